@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pocnpath.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlists test filters signoff clean
 
@@ -23,7 +24,7 @@ build/deps.stamp: requirements.txt
 netlists: $(NETLISTS)
 
 # Netlist each leaf cell as a subcircuit
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
@@ -36,7 +37,7 @@ filters: deps netlists
 	signoff sim $(CONFIG) filter400 filter1g --corner tt
 
 signoff: deps netlists
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build spec tests/cases/generated

@@ -8,6 +8,7 @@ vlnta vdd_lnta 0 {vdd}
 iib 0 ibias 10u
 ven_bias en_bias 0 {vdd}
 ven_lo en_lo 0 {vdd}
+xtrim trim0 trim1 trim2 vdd 0 trim_code
 
 * centre and +-50 MHz on a 10 MHz grid; the centre tone starts at 250 ns, after the feedthrough window
 vtc s0 s1 dc 0 sin(0 10m 400e6 250n 0 0)
@@ -18,7 +19,7 @@ rsn s3 rf_n 25
 
 * clock, filter and next stage
 xclock clk_p clk_n 0 clock frequency=800e6 high={vdd}
-xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo vdd 0 pocnpath
+xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo trim0 trim1 trim2 vdd 0 pocnpath
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 
 .control
