@@ -29,7 +29,7 @@ C {lab_pin.sym} 1100 0 0 0 {name=l7 lab=nbias}
 C {lab_pin.sym} 1140 -30 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 1140 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 1140 0 0 1 {name=l10 lab=vss}
-T {MOS capacitor, about 1.3 pF in inversion, pole near 6 MHz} 1210 -20 0 0 0.2 0.2 {}
+T {MOS capacitor, 1.1 pF, pole near 7 MHz with Rnb} 1210 -20 0 0 0.2 0.2 {}
 T {Replica feed} -40 240 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mnfi l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 340 0 0 {name=l11 lab=icgm}
@@ -60,7 +60,7 @@ C {lab_pin.sym} -20 560 0 0 {name=l27 lab=vrep}
 C {lab_pin.sym} 20 530 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 20 590 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 20 560 0 1 {name=l30 lab=vss}
-T {MOS capacitor on the replica supply, filters the mirror noise} 90 540 0 0 0.2 0.2 {}
+T {MOS capacitor, 1.2 pF on the replica supply, filters the mirror noise} 90 540 0 0 0.2 0.2 {}
 T {Replica inverter} -40 800 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mprep l=0.2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l31 lab=vcm}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1100 900 0 0 {name=l39 lab=vcm}
 C {lab_pin.sym} 1140 870 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 1140 930 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1140 900 0 1 {name=l42 lab=vss}
-T {MOS capacitor, vcm decoupling, only 1 to 2 pF because vcm is near threshold} 1210 880 0 0 0.2 0.2 {}
+T {MOS capacitor, 4 pF of vcm decoupling, long channel so it stays inverted at vcm} 1210 880 0 0 0.2 0.2 {}
 T {Error amplifier} -40 1140 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=Mntail l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1240 0 0 {name=l43 lab=nbias}
@@ -123,10 +123,10 @@ C {lab_pin.sym} -20 1800 0 0 {name=l67 lab=pg}
 C {lab_pin.sym} 20 1770 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 20 1830 0 1 {name=l69 lab=vddgm}
 C {lab_pin.sym} 20 1800 0 1 {name=l70 lab=vdd}
-T {about 1 mA for the four cells} 90 1780 0 0 0.2 0.2 {}
+T {1.1 mA for the four cells at tt, a third of the first pass device} 90 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1800 0 0 {name=Mcgm l=10u w=40u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1800 0 0 {name=l71 lab=vddgm}
 C {lab_pin.sym} 580 1770 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 580 1830 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 580 1800 0 1 {name=l74 lab=vss}
-T {MOS capacitor, vddgm decoupling} 650 1780 0 0 0.2 0.2 {}
+T {MOS capacitor, 9.6 pF, keeps the vddgm pole well above the 15 MHz crossover} 650 1780 0 0 0.2 0.2 {}
