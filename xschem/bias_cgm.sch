@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 340 0 0 {name=l9 lab=z}
 C {lab_pin.sym} 20 310 0 1 {name=l10 lab=z}
 C {lab_pin.sym} 20 370 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 340 0 1 {name=l12 lab=vss}
-T {carries both legs, lifts the multiplier so that the switch replica sits near vcm} 90 320 0 0 0.2 0.2 {}
+T {carries both legs, lifts the chain to about 0.2 V, see the design note on delta tracking} 90 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 340 0 0 {name=Mn1 l=3u w=192u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 340 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 580 310 0 1 {name=l14 lab=nb}
