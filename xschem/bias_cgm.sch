@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 340 0 0 {name=l9 lab=z}
 C {lab_pin.sym} 20 310 0 1 {name=l10 lab=z}
 C {lab_pin.sym} 20 370 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 340 0 1 {name=l12 lab=vss}
-T {carries both legs, lifts the chain to about 0.2 V, see the design note on delta tracking} 90 320 0 0 0.2 0.2 {}
+T {carries both legs and holds the chain near 0.2 V, where the extra overdrive of the switch replica offsets the drift of the multiplier} 90 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 340 0 0 {name=Mn1 l=3u w=192u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 340 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 580 310 0 1 {name=l14 lab=nb}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 1100 560 0 0 {name=l33 lab=pb}
 C {lab_pin.sym} 1140 530 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 1140 590 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1140 560 0 1 {name=l36 lab=vdd}
-T {MOS capacitor, holds the mirror gates against supply steps} 1210 540 0 0 0.2 0.2 {}
+T {MOS capacitor, 1.1 pF, holds the mirror gates against supply steps} 1210 540 0 0 0.2 0.2 {}
 T {R_th replica, four times R_th} -40 800 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rport w=4u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 870 0 0 {name=l37 lab=nr}
 C {lab_pin.sym} 0 930 0 0 {name=l38 lab=ri1}
-T {92 Ohm, four times the 23 Ohm port share} 60 880 0 0 0.2 0.2 {}
+T {about 95 Ohm, four times the port share of about 23 Ohm} 60 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 560 900 0 0 {name=Riso1 w=2u l=70u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 870 0 0 {name=l39 lab=ri1}
 C {lab_pin.sym} 560 930 0 0 {name=l40 lab=ri2}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 540 1120 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 580 1090 0 1 {name=l48 lab=rs}
 C {lab_pin.sym} 580 1150 0 1 {name=l49 lab=z}
 C {lab_pin.sym} 580 1120 0 1 {name=l50 lab=vss}
-T {one finger of a bank switch, gate at vdd and channel at vcm like a switch that is on} 650 1100 0 0 0.2 0.2 {}
+T {one finger of a bank switch, gate at vdd like a switch that is on} 650 1100 0 0 0.2 0.2 {}
 T {Power-down} -40 1360 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=Mpoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1460 0 0 {name=l51 lab=en_bias}

@@ -66,7 +66,7 @@ C {lab_pin.sym} -20 440 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 20 410 0 1 {name=l34 lab=vddgm}
 C {lab_pin.sym} 20 470 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 20 440 0 1 {name=l36 lab=vddgm}
-T {3 narrow fingers, 7.5% more width than the diode load leaves gout near +25 uS} 90 420 0 0 0.2 0.2 {}
+T {3 narrow fingers, 7.5% more width than the diode load leaves gout near +30 uS at tt} 90 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 440 0 0 {name=Mnxp l=0.5u w=17.2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 440 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 580 410 0 1 {name=l38 lab=outp}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1100 440 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1140 410 0 1 {name=l42 lab=vddgm}
 C {lab_pin.sym} 1140 470 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 1140 440 0 1 {name=l44 lab=vddgm}
-T {3 narrow fingers, 7.5% more width than the diode load leaves gout near +25 uS} 1210 420 0 0 0.2 0.2 {}
+T {3 narrow fingers, 7.5% more width than the diode load leaves gout near +30 uS at tt} 1210 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 440 0 0 {name=Mnxn l=0.5u w=17.2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 440 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 1700 410 0 1 {name=l46 lab=outn}

@@ -11,7 +11,7 @@ bias_cgm is a beta multiplier whose resistor is a replica of the bank's Thevenin
 
 | Part of the replica | Device | R_th part |
 |---|---|---|
-| Rport | rppd, 4 µm by 1.2 µm, about 92 Ω | port share, 23 Ω |
+| Rport | rppd, 4 µm by 1.2 µm, about 95 Ω | port share, about 23 Ω |
 | Riso1 to Riso4 | rsil, 2 µm by 70 µm each, as R_iso | R_iso, about 245 Ω |
 | Msw | sg13_lv_nmos, 4 µm / 0.13 µm, one finger, gate at vdd | R_sw, about 80 Ω |
 
