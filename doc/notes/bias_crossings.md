@@ -28,4 +28,6 @@ The sign-off corners are from `signoff sim signoff/pocnpath.toml gm_nauta --corn
 
 δ spans 1.600 (ff, bcs, −20 °C, 1.14 V) to 1.799 (ff, wcs, 85 °C, 1.26 V), so it is inside 1.6 to 1.8 everywhere, with no margin at those two crossings. The mismatch sigma of δ is 0.033 at tt (20 samples). δ still rises with R_th, because the multiplier's gm·R grows as its devices move towards weak inversion (see the design note on δ tracking).
 
-vcm exceeds 0.38 V at ss with bcs passives, −20 °C and 1.26 V (0.388 V). The switch overdrive is larger there than at slow_cold, because the supply is 0.12 V higher. vddgm falls under the budgeted 0.7 V at every ff corner at 85 °C (0.591 to 0.632 V) and at tt at 85 °C (0.696 V), while rail_floor (0.55 V) holds. The filter benches were not run at the crossings.
+vcm exceeds 0.38 V at ss with bcs passives, −20 °C and 1.26 V (0.388 V). The switch overdrive is larger there than at slow_cold, because the supply is 0.12 V higher. vddgm falls under the budgeted 0.7 V at every ff corner at 85 °C (0.591 to 0.632 V) and at tt at 85 °C (0.696 V), while rail_floor (0.55 V) holds. A pmos with one eighth of the W/L in the cells and the replica (0.8 µm long and half as wide) raised vddgm to 0.714 to 0.988 V at every corner and crossing, but g fell by 27% and the ratio of the highest to the lowest δ grew from 1.124 to 1.156, wider than the 1.6 to 1.8 window allows. The cells therefore keep the 0.2 µm pmos, and vddgm misses its budget at hot fast corners.
+
+The filter benches were not run at the crossings.
