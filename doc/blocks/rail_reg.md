@@ -15,7 +15,7 @@ rail_reg regulates vddgm so that a replica of the transconductor inverter, held 
 
 vsense is a port of its own so that the testbench can break the loop for Tian's double injection. At the level above you must connect it to vddgm.
 
-The amplifier is an nmos pair of W/L 0.5 (2 µm / 4 µm) with a pmos mirror load and a 10 µA tail copied from ibias. The pass device is 320 µm / 0.13 µm for the 1.1 mA of the four cells at tt. The dominant pole is at the pass gate. The four cells load the rail with about 10 mS at tt, which puts the vddgm pole near 160 MHz, far above the crossover.
+The amplifier is an nmos pair of W/L 0.5 (2 µm / 4 µm) with a pmos mirror load and a 10 µA tail copied from ibias. The pass device is 320 µm / 0.13 µm for the 1.1 mA of the four cells at tt. The dominant pole is at the pass gate. The four cells load the rail with about 10 mS at tt, so Mcgm alone would put the vddgm pole near 170 MHz, far above the crossover (a block run with vddgm forced, schematic).
 
 Every capacitor is a MOS device with source, drain and body tied, so that the IP keeps its MIM for the core and gm_out.
 
