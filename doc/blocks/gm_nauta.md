@@ -15,7 +15,7 @@ gm_nauta is the Nauta transconductor that shifts the bank centres. It has six in
 | Mpdp/Mndp, Mpdn/Mndn | 2 | diode loads, hold the output common mode |
 | Mpxp/Mnxp, Mpxn/Mnxn | 3 narrow fingers, 7.5% more width than the diode loads | cross-coupled loads, cancel most of the differential conductance |
 
-g is the transconductance (gmn + gmp) of one main inverter. A differential input v drives g·v/2 into each output, and the testbench reports gout on the same footing (current into one output over the differential output voltage). The cell is sized for g of about 2.45 mS, which gives a shape factor δ = 2·g·R_th of 1.7 at R_th of about 350 Ω.
+g is the transconductance (gmn + gmp) of one main inverter. A differential input v drives g·v/2 into each output, and the testbench reports gout on the same footing (current into one output over the differential output voltage). The cell is sized for g of about 2.45 mS, which gives a shape factor δ = 2·g·R_th of 1.7 at R_th of about 350 Ω. The bias centres δ on 1.7 over every corner and crossing rather than at tt, so g is 2.37 mS and δ is 1.65 at tt.
 
 The cross-coupled loads are three fingers of 5.73 µm (nmos) and 11.47 µm (pmos). Note that the balance between diode and cross loads depends on the finger width as well as the total width, so you must not redraw them as two wide fingers (see the design note on the cross-coupled load width).
 
