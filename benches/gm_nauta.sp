@@ -27,7 +27,7 @@ xload3 vcm vcm out3 out3 vddgm 0 gm_nauta
 * Replicate one side of the bank for R_th, R_iso and a switch that is on
 * Both ends sit on the buffered vcm, so the sweep does not disturb the rail.
 vrth rth_a ocm dc 0
-xriso rth_a rth_b 0 rsil w=2u l=70u m=1 b=0
+xriso rth_a rth_b 0 rsil w=2u l=76u m=1 b=0
 xswitch rth_b vdd rth_c 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 vrth_meter rth_c ocm dc 0
 

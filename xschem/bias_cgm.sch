@@ -22,24 +22,24 @@ C {lab_pin.sym} 580 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vss}
 T {logic inverter} 650 -20 0 0 0.2 0.2 {}
 T {Beta multiplier} -40 240 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mz l=3u w=384u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mz l=8u w=1024u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 340 0 0 {name=l9 lab=z}
 C {lab_pin.sym} 20 310 0 1 {name=l10 lab=z}
 C {lab_pin.sym} 20 370 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 340 0 1 {name=l12 lab=vss}
 T {carries both legs and holds the chain near 0.2 V, where the extra overdrive of the switch replica offsets the drift of the multiplier} 90 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 340 0 0 {name=Mn1 l=3u w=192u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 340 0 0 {name=Mn1 l=4u w=256u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 340 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 580 310 0 1 {name=l14 lab=nb}
 C {lab_pin.sym} 580 370 0 1 {name=l15 lab=z}
 C {lab_pin.sym} 580 340 0 1 {name=l16 lab=vss}
-T {four fingers, W/L and current per finger of the transconductor nmos, 3 um long against drain-induced drift} 650 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 340 0 0 {name=Mn2 l=3u w=1656.5u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four fingers, W/L and current per finger of the transconductor nmos, 4 um long against drain-induced drift} 650 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 340 0 0 {name=Mn2 l=4u w=1984u ng=31 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 340 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 1140 310 0 1 {name=l18 lab=pb}
 C {lab_pin.sym} 1140 370 0 1 {name=l19 lab=nr}
 C {lab_pin.sym} 1140 340 0 1 {name=l20 lab=vss}
-T {K = 8.6, gm of Mn1 set by the R_th replica, fingers 1.4% narrower to centre delta on 1.7} 1210 320 0 0 0.2 0.2 {}
+T {K = 7.75, gm of Mn1 set by the R_th replica, centres delta on 1.7 over the corners} 1210 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 340 0 0 {name=Mp1 l=1u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 340 0 0 {name=l21 lab=pb}
 C {lab_pin.sym} 1700 310 0 1 {name=l22 lab=vdd}
@@ -69,19 +69,19 @@ C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rport w=4u l=1.2u model=rppd body=vss spi
 C {lab_pin.sym} 0 870 0 0 {name=l37 lab=nr}
 C {lab_pin.sym} 0 930 0 0 {name=l38 lab=ri1}
 T {about 95 Ohm, four times the port share of about 23 Ohm} 60 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 560 900 0 0 {name=Riso1 w=2u l=70u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 560 900 0 0 {name=Riso1 w=2u l=76u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 870 0 0 {name=l39 lab=ri1}
 C {lab_pin.sym} 560 930 0 0 {name=l40 lab=ri2}
 T {one R_iso, rsil as in the bank} 620 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1120 900 0 0 {name=Riso2 w=2u l=70u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1120 900 0 0 {name=Riso2 w=2u l=76u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 870 0 0 {name=l41 lab=ri2}
 C {lab_pin.sym} 1120 930 0 0 {name=l42 lab=ri3}
 T {one R_iso} 1180 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1680 900 0 0 {name=Riso3 w=2u l=70u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1680 900 0 0 {name=Riso3 w=2u l=76u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 870 0 0 {name=l43 lab=ri3}
 C {lab_pin.sym} 1680 930 0 0 {name=l44 lab=ri4}
 T {one R_iso} 1740 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 1120 0 0 {name=Riso4 w=2u l=70u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1120 0 0 {name=Riso4 w=2u l=76u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1090 0 0 {name=l45 lab=ri4}
 C {lab_pin.sym} 0 1150 0 0 {name=l46 lab=rs}
 T {one R_iso} 60 1100 0 0 0.2 0.2 {}
