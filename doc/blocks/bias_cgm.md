@@ -5,19 +5,19 @@ bias_cgm is a beta multiplier whose resistor is a replica of the bank's Thevenin
 | Port | Direction | Description |
 |---|---|---|
 | en_bias | in | enable, high to run |
-| icgm | out | 33 µA at tt (23 to 44 µA over the corners), sourced into rail_reg |
+| icgm | out | 30 µA at tt (22 µA at slow_cold, 40 µA at fast_hot), sourced into rail_reg |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | supply | ground |
 
 | Part of the replica | Device | R_th part |
 |---|---|---|
 | Rport | rppd, 4 µm by 1.2 µm, about 95 Ω | port share, about 23 Ω |
-| Riso1 to Riso4 | rsil, 2 µm by 70 µm each, as R_iso | R_iso, about 245 Ω |
+| Riso1 to Riso4 | rsil, 2 µm by 76 µm each, as R_iso | R_iso, about 266 Ω |
 | Msw | sg13_lv_nmos, 4 µm / 0.13 µm, one finger, gate at vdd | R_sw, about 80 Ω |
 
-The whole multiplier stands on Mz, a diode that carries both legs. Mz has the W/L of the unit nmos but is 3 µm long, and it holds the bottom of the chain at about 0.21 V at tt, where vcm is 0.32 V. The switch replica has its gate at vdd and its channel at that level, so it sees about 0.1 V more overdrive than a bank switch, and R_bias/4 is 330 Ω against an R_th of 349 Ω at tt and 17% below R_th at slow_cold. This error is intended. It offsets the lower gm·R of the multiplier where its devices move towards strong inversion, and δ then stays within 1.60 to 1.80 at every corner and crossing. With Mz drawn like the unit nmos (0.5 µm long), z sits at vcm and the chain tracks R_th within 3%, but δ spreads from 1.35 to 1.75 (see the design note on δ tracking).
+The whole multiplier stands on Mz, a diode that carries both legs. Mz has the W/L of the unit nmos but is 8 µm long, and it holds the bottom of the chain at about 0.17 V at tt, where vcm is 0.31 V. The switch replica has its gate at vdd and its channel at that level, so it sees more overdrive than a bank switch, and R_bias/4 is 345 Ω against an R_th of 368 Ω at tt and 19% below R_th at slow_cold. This error is intended. It offsets the lower gm·R of the multiplier where its devices move towards strong inversion, and δ then stays within 1.60 to 1.80 at every corner and crossing. With Mz drawn like the unit nmos (0.5 µm long), z sits at vcm and the chain tracks R_th within 3%, but δ spreads from 1.34 to 1.73 (see the design note on δ tracking).
 
-Mn1 has four fingers with the W/L and current per finger of the transconductor nmos, but is 3 µm long, and Mn2 is 8.6 times Mn1. The long devices keep the drain voltage of Mn2, which follows vdd, from moving its threshold, which moved δ by 5 to 8% over the supply range when they were 0.5 µm long (see the design note on δ tracking). The K of 8.6 is set with fingers of Mn2 that are 1.4% narrower than those of Mn1, which centres δ on 1.7 over the corners and crossings.
+Mn1 has four fingers with the W/L and current per finger of the transconductor nmos, but is 4 µm long, and Mn2 is 7.75 times Mn1 (31 fingers). The long devices keep the drain voltage of Mn2, which follows vdd, from moving its threshold, which moved δ by 5 to 8% over the supply range when they were 0.5 µm long. K is chosen to centre δ on 1.7 over the corners and crossings. Note that Mz and Mn2 are large (about 8,200 µm² and 7,900 µm² of gate), which the layout must allow for.
 
 ## Start-up and power-down
 
@@ -33,7 +33,7 @@ The startup testbench runs bias_cgm and rail_reg with four gm_nauta cells throug
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| worst_error_pct | 2.9e-6 | 6.3e-8 | 4.1e-4 |
-| off_icgm_na | 0.07 | 0.004 | 5.3 |
+| worst_error_pct | 2.7e-6 | 1.3e-7 | 3.8e-4 |
+| off_icgm_na | 0.07 | 0.004 | 6.0 |
 
-The figures are from `signoff sim signoff/pocnpath.toml startup --corner NAME` at commit cca0d98 on 2026-12-21, on the schematic. With the planted fault of the kick's polarity applied to a copy, the same testbench printed 10⁶ % at tt, slow_cold and fast_hot, because the inverted kick holds the mirror on while en_bias is low (about 110 µA on icgm).
+The figures are from `signoff sim signoff/pocnpath.toml startup --corner NAME` at commit 8115a34 on 2026-12-21, on the schematic. With the planted fault of the kick's polarity applied to a copy, the same testbench printed 10⁶ % at tt, slow_cold and fast_hot, because the inverted kick holds the mirror on while en_bias is low (about 115 µA on icgm).

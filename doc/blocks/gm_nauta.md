@@ -15,23 +15,23 @@ gm_nauta is the Nauta transconductor that shifts the bank centres. It has six in
 | Mpdp/Mndp, Mpdn/Mndn | 2 | diode loads, hold the output common mode |
 | Mpxp/Mnxp, Mpxn/Mnxn | 3 narrow fingers, 7.5% more width than the diode loads | cross-coupled loads, cancel most of the differential conductance |
 
-g is the transconductance (gmn + gmp) of one main inverter. A differential input v drives g·v/2 into each output, and the testbench reports gout on the same footing (current into one output over the differential output voltage). The cell is sized for g of about 2.45 mS, which gives a shape factor δ = 2·g·R_th of 1.7 at R_th of about 350 Ω. The bias centres δ on 1.7 over every corner and crossing rather than at tt, so g is 2.37 mS and δ is 1.65 at tt.
+g is the transconductance (gmn + gmp) of one main inverter. A differential input v drives g·v/2 into each output, and the testbench reports gout on the same footing (current into one output over the differential output voltage). The cell is sized for g of about 2.3 mS, which gives a shape factor δ = 2·g·R_th of 1.7 at the drawn bank's R_th of about 370 Ω. The bias centres δ on 1.7 over every corner and crossing rather than at tt, so g is 2.25 mS and δ is 1.65 at tt.
 
 The cross-coupled loads are three fingers of 5.73 µm (nmos) and 11.47 µm (pmos). Note that the balance between diode and cross loads depends on the finger width as well as the total width, so you must not redraw them as two wide fingers (see the design note on the cross-coupled load width).
 
 ## Results
 
-The gm_nauta testbench feeds one cell and three loading cells from the real bias_cgm and rail_reg, with the inputs at vcm and the outputs held at vcm through ammeters. It also builds one side of a bank in the same deck (rsil 2 µm by 70 µm, a switch of 16 µm / 0.13 µm in 4 fingers with its gate at vdd and its channel at vcm, and 23 Ω of port share) and prints R_th and δ = 2·g·R_th.
+The gm_nauta testbench feeds one cell and three loading cells from the real bias_cgm and rail_reg, with the inputs at vcm and the outputs held at vcm through ammeters. It also builds one side of a bank in the same deck (rsil 2 µm by 76 µm as in the bank, a switch of 16 µm / 0.13 µm in 4 fingers with its gate at vdd and its channel at vcm, and 23 Ω of port share) and prints R_th and δ = 2·g·R_th.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| g_ms | 2.37 | 2.02 | 2.58 |
-| r_th_ohm | 349 | 428 | 333 |
-| delta | 1.652 | 1.725 | 1.718 |
-| gout_us | 29.8 | 14.7 | 46.3 |
-| vcm_v | 0.316 | 0.370 | 0.259 |
-| vddgm_v | 0.760 | 0.871 | 0.631 |
+| g_ms | 2.25 | 1.97 | 2.42 |
+| r_th_ohm | 368 | 447 | 353 |
+| delta | 1.655 | 1.761 | 1.709 |
+| gout_us | 27.5 | 13.9 | 42.9 |
+| vcm_v | 0.312 | 0.368 | 0.252 |
+| vddgm_v | 0.752 | 0.868 | 0.619 |
 
-The table is from `signoff sim signoff/pocnpath.toml gm_nauta --corner NAME` at commit cca0d98 on 2026-12-21, on the schematic. The same runs gave an offset sigma of 1.10 mV over 20 mismatch samples at tt, a g sigma of 0.044 mS, a gout of 21.8 µS or more and a δ sigma of 0.033. At slow_cold the smallest gout of the 20 samples was 3.0 µS. The crossings and tt at both temperature ends are in the design note on the crossings of the bias and rail.
+The table is from `signoff sim signoff/pocnpath.toml gm_nauta --corner NAME` at commit 8115a34 on 2026-12-21, on the schematic. The same runs gave an offset sigma of 1.10 mV over 20 mismatch samples at tt, a g sigma of 0.043 mS, a gout of 19.6 µS or more and a δ sigma of 0.034. At slow_cold the smallest gout of the 20 samples was 2.4 µS. The crossings and tt at both temperature ends are in the design note on the crossings of the bias and rail.
 
-In a block run on the schematic at tt, the four cells drew 1.10 mA from vddgm, which is 1.31 mW when you count it at vdd.
+In a block run on the schematic at tt (commit 8115a34), the four cells drew 1.02 mA from vddgm, which is 1.22 mW when you count it at vdd.

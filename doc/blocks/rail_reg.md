@@ -15,7 +15,7 @@ rail_reg regulates vddgm so that a replica of the transconductor inverter, held 
 
 vsense is a port of its own so that the testbench can break the loop for Tian's double injection. At the level above you must connect it to vddgm.
 
-The amplifier is an nmos pair of W/L 0.5 (2 µm / 4 µm) with a pmos mirror load and a 10 µA tail copied from ibias. The pass device is 320 µm / 0.13 µm for the 1.1 mA of the four cells at tt. The dominant pole is at the pass gate. The four cells load the rail with about 10 mS at tt, so Mcgm alone would put the vddgm pole near 170 MHz, far above the crossover (a block run with vddgm forced, schematic).
+The amplifier is an nmos pair of W/L 0.5 (2 µm / 4 µm) with a pmos mirror load and a 10 µA tail copied from ibias. The pass device is 320 µm / 0.13 µm for the 1.0 mA of the four cells at tt. The dominant pole is at the pass gate. The four cells load the rail with about 10 mS at tt, so Mcgm alone would put the vddgm pole near 170 MHz, far above the crossover (a block run with vddgm forced, schematic).
 
 Every capacitor is a MOS device with source, drain and body tied, so that the IP keeps its MIM for the core and gm_out.
 
@@ -32,11 +32,11 @@ The values are gate capacitances at the operating point from a block run on the 
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase_margin_deg | 66.1 | 66.1 | 66.0 |
-| ugf_mhz | 15.0 | 16.1 | 13.5 |
-| loop_gain_dc_db | 32.7 | 28.8 | 33.8 |
-| rail_v | 0.760 | 0.871 | 0.631 |
+| phase_margin_deg | 65.7 | 65.9 | 65.4 |
+| ugf_mhz | 15.0 | 16.1 | 13.4 |
+| loop_gain_dc_db | 32.8 | 29.2 | 33.8 |
+| rail_v | 0.752 | 0.868 | 0.619 |
 
-The figures are from `signoff sim signoff/pocnpath.toml regulator --corner NAME` at commit cca0d98 on 2026-12-21, on the schematic. Over the crossings the phase margin stays between 64.4° and 68.2° (see the design note on the crossings of the bias and rail). In a block run on the schematic at tt, the bias, the regulator and the four cells together drew 1.34 mA (1.60 mW), ibias not counted.
+The figures are from `signoff sim signoff/pocnpath.toml regulator --corner NAME` at commit 8115a34 on 2026-12-21, on the schematic. Over the crossings the phase margin stays between 63.7° and 68.0° (see the design note on the crossings of the bias and rail). In a block run on the schematic at tt, the bias, the regulator and the four cells together drew 1.24 mA (1.49 mW), ibias not counted.
 
-Note that vddgm sits under the budgeted 0.7 V at fast_hot (0.631 V) and down to 0.591 V at the ff, wcs, 85 °C, 1.14 V crossing. The rows rail_headroom and rail_floor are met everywhere.
+Note that vddgm sits under the budgeted 0.7 V at fast_hot (0.619 V) and down to 0.580 V at the ff, wcs, 85 °C, 1.14 V crossing. The rows rail_headroom and rail_floor are met everywhere.

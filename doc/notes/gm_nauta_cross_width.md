@@ -6,4 +6,4 @@ Scaled to a quarter, the cell had two diode-load fingers and 2.25 fingers' worth
 
 ## Fix
 
-The cross-coupled loads are three narrow fingers with 7.5% more total width than the diode loads (nmos 17.2 µm, pmos 34.4 µm). gout is 29.8 µS at tt, 14.7 µS at slow_cold and 46.3 µS at fast_hot (gm_nauta testbench, schematic, commit cca0d98), and the smallest of 20 mismatch samples at slow_cold is 3.0 µS. gout falls by about 6 µS for each 1% of extra cross width.
+The cross-coupled loads are three narrow fingers with 7.5% more total width than the diode loads (nmos 17.2 µm, pmos 34.4 µm). gout is 27.5 µS at tt, 13.9 µS at slow_cold and 42.9 µS at fast_hot (gm_nauta testbench, schematic, commit 8115a34), and the smallest of 20 mismatch samples at slow_cold is 2.4 µS. gout falls by about 6 µS for each 1% of extra cross width.
