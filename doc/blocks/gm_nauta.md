@@ -1,6 +1,6 @@
 # gm_nauta
 
-gm_nauta is the Nauta transconductor that shifts the bank centres. It has six inverters on vddgm, all built from one unit finger (nmos 8 µm / 0.5 µm, pmos 16 µm / 0.2 µm) except the cross-coupled loads. The long nmos puts the trip point near 0.32 V on a 0.76 V rail at tt. Every inverter, the replica in rail_reg and the multiplier devices in bias_cgm run at the same current per unit of W/L, so they share the trip point and g follows the R_th replica of the bias.
+gm_nauta is the Nauta transconductor that shifts the bank centres. It has six inverters on vddgm, all built from one unit finger (nmos 8 µm / 0.5 µm, pmos 16 µm / 0.2 µm) except the cross-coupled loads. The long nmos puts the trip point near 0.31 V on a 0.75 V rail at tt. Every inverter, the replica in rail_reg and the multiplier devices in bias_cgm run at the same current per unit of W/L, so they share the trip point and g follows the R_th replica of the bias.
 
 | Port | Direction | Description |
 |---|---|---|
