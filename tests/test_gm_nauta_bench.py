@@ -57,8 +57,8 @@ def test_known_cell_and_replica(tmp_path):
     assert figures["g_ms"] == pytest.approx(2.5, rel=1e-3)
     assert figures["gout_us"] == pytest.approx(50, rel=1e-3)
     assert figures["offset_mv"] == pytest.approx(0, abs=1e-6)
-    assert figures["r_th_ohm"] == pytest.approx(245 + 77 + 23, rel=1e-3)
-    assert figures["delta"] == pytest.approx(2 * 2.5e-3 * 345, rel=1e-3)
+    assert figures["r_th_ohm"] == pytest.approx(266 + 77 + 23, rel=1e-3)
+    assert figures["delta"] == pytest.approx(2 * 2.5e-3 * 366, rel=1e-3)
     assert figures["vcm_v"] == pytest.approx(0.3, abs=1e-6)
 
 
