@@ -16,7 +16,7 @@ vref sref 0 {vdd}
 rref sref dref 1
 iref 0 ibref 10u
 xref dref dref ibref gref cref rail_system
-.ic v(xref.xbias.nb)=0.7 v(xref.xbias.z)=0.3 v(xref.xbias.pb)=0.6
+.ic v(xref.xbias.nb)=0.7 v(xref.xbias.z)=0.2 v(xref.xbias.pb)=0.6
 
 * Ramp the supply in 1 ns, 10 us and 1 ms, enable tied to the supply
 vfast sfast 0 pwl(0 0 1n {vdd})
