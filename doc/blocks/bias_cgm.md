@@ -33,7 +33,7 @@ The startup testbench runs bias_cgm and rail_reg with four gm_nauta cells throug
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| worst_error_pct | 2.7e-6 | 1.3e-7 | 3.8e-4 |
+| worst_error_pct | 2.7e-6 | 1.5e-7 | 3.8e-4 |
 | off_icgm_na | 0.07 | 0.004 | 6.0 |
 
-The figures are from `signoff sim signoff/pocnpath.toml startup --corner NAME` at commit 8115a34 on 2026-12-21, on the schematic. With the planted fault of the kick's polarity applied to a copy, the same testbench printed 10⁶ % at tt, slow_cold and fast_hot, because the inverted kick holds the mirror on while en_bias is low (about 115 µA on icgm).
+The figures are from `signoff sim signoff/pocnpath.toml startup --corner NAME` at commit e65bb09 on 2026-12-21, on the schematic. With the planted fault of the kick's polarity applied to a copy, the same testbench printed 10⁶ % at tt, slow_cold and fast_hot, because the inverted kick holds the mirror on while en_bias is low (about 115 µA on icgm).
