@@ -7,8 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pocnpath.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists test filters signoff clean
+.PHONY: all deps netlists layout test filters signoff clean
 
 all: netlists
 
@@ -27,6 +28,19 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# Draw the core and write its flat schematic for LVS
+layout: build/layout/npath_core.gds build/npath_core.spice
+
+build/layout/npath_core.gds: layout/npath_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/npath_core.tcl > npath_core.log 2>&1 || (cat npath_core.log; exit 1)
+	@grep -E '^(npath_core|route) ' $(@D)/npath_core.log > $(@D)/npath_core.txt
+	@cat $(@D)/npath_core.txt
+	@test -s $@
+
+build/npath_core.spice: build/xschem/npath_bank.spice build/xschem/gm_nauta.spice spice/npath_core.spice
+	grep -hv '^\.include' $^ > $@
 
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
