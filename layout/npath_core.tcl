@@ -39,6 +39,8 @@ proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
 # over a via in Magic replaces it.
 proc rect {layer x1 y1 x2 y2} {
     global held_vias
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     if {[string match via* $layer]} {
         lappend held_vias [list $layer $x1 $y1 $x2 $y2]
         return
@@ -58,22 +60,21 @@ proc paint_vias {} {
 }
 set held_vias {}
 
-# paint a wire and add its squares to a route
-proc wire {metal x1 y1 x2 y2 {route ""}} {
-    global squares resistance sheet
+# paint a wire; a named route keeps its squares under the kind of piece
+proc wire {metal x1 y1 x2 y2 {route ""} {kind ""}} {
+    global pieces
     rect metal$metal $x1 $y1 $x2 $y2
     if {$route ne ""} {
         set dx [expr {abs($x2 - $x1)}]
         set dy [expr {abs($y2 - $y1)}]
-        set count [expr {$dx > $dy ? $dx / $dy : $dy / $dx}]
-        set squares($route,$metal) [expr {[get_or_zero squares($route,$metal)] + $count}]
+        lappend pieces($route) [list $kind $metal [expr {$dx > $dy ? $dx / $dy : $dy / $dx}]]
     }
 }
 
-proc get_or_zero {name} {
-    upvar 1 $name value
-    if {[info exists value]} { return $value }
-    return 0
+# where a route meets its horizontal track: feed or far end
+proc tap {route end x} {
+    global taps
+    lappend taps($route,$end) $x
 }
 
 # stack of vias from one metal to another, with landing pads
@@ -258,7 +259,8 @@ set rsil [device rsil w 2 l 70 bar 0 guard 0]
 load npath_core
 
 # columns: I or Q, bank with the largest trim bit (A on even rows), trim
-# orientation; columns 4 to 7 are the 180 degree turn of columns 3 to 0
+# orientation; columns 4 to 7 mirror columns 3 to 0 about the centre line,
+# with their rows in reverse order
 set columns {
     {i a p} {q a p} {q b p} {i b p} {i b n} {q b n} {q a n} {i a n}
 }
@@ -296,7 +298,7 @@ set column_pitch 0
 foreach column $columns {
     lassign $column iq big orient
     set small [expr {$big eq "a" ? "b" : "a"}]
-    set nets [list a${iq}_p a${iq}_n b${iq}_p b${iq}_n]
+    set nets [list a${iq}_p b${iq}_p b${iq}_n a${iq}_n]
     foreach bit [lrange $trim_bits 0 end-1] { lappend nets ${small}${iq}_t${orient}$bit }
     lappend nets ${big}${iq}_t${orient}$big_bit
     set x [expr {$cap_half + $tab_end + 1.0}]
@@ -341,13 +343,18 @@ set units_drawn 0
 for {set c 0} {$c < [llength $columns]} {incr c} {
     lassign [lindex $columns $c] iq big orient
     set small [expr {$big eq "a" ? "b" : "a"}]
-    set x0 [expr {$c * $column_pitch}]
-    set xc [expr {$x0 + $cap_half + 0.5}]
+    set half_count [expr {[llength $columns] / 2}]
+    set dir [expr {$c < $half_count ? 1 : -1}]
+    set x0 [expr {($dir > 0 ? $c : [llength $columns] - 1 - $c) * $column_pitch}]
+    set xc [expr {$centre + $dir * ($x0 + $cap_half + 0.5 - $centre)}]
     set tracks {}
     foreach track [lindex $column_tracks $c] {
         lassign $track net t1 t2
-        lappend tracks [list $net [expr {$x0 + $t1}] [expr {$x0 + $t2}]]
+        set a [expr {$centre + $dir * ($x0 + $t1 - $centre)}]
+        set b [expr {$centre + $dir * ($x0 + $t2 - $centre)}]
+        lappend tracks [list $net [expr {min($a, $b)}] [expr {max($a, $b)}]]
     }
+    set direction($c) $dir
     set big_k 0
     set small_k 0
     for {set r 0} {$r < $rows} {incr r} {
@@ -376,13 +383,13 @@ for {set c 0} {$c < [llength $columns]} {incr c} {
         incr units_drawn
 
         # top plate: topmetal1 tab down to metal4, bottom plate: metal5 tab
-        rect metal6 [expr {$xc + 14.0}] [expr {$yc + 7.5}] [expr {$xc + $tab_end}] [expr {$yc + 10.5}]
-        stack [expr {$xc + 21.0}] [expr {$yc + 9.0}] 4 6 1.2
-        rect metal5 [expr {$xc + 15.0}] [expr {$yc - 10.5}] [expr {$xc + $tab_end}] [expr {$yc - 7.5}]
-        stack [expr {$xc + 21.0}] [expr {$yc - 9.0}] 4 5 1.2
+        rect metal6 [expr {$xc + $dir * 14.0}] [expr {$yc + 7.5}] [expr {$xc + $dir * $tab_end}] [expr {$yc + 10.5}]
+        stack [expr {$xc + $dir * 21.0}] [expr {$yc + 9.0}] 4 6 1.2
+        rect metal5 [expr {$xc + $dir * 15.0}] [expr {$yc - 10.5}] [expr {$xc + $dir * $tab_end}] [expr {$yc - 7.5}]
+        stack [expr {$xc + $dir * 21.0}] [expr {$yc - 9.0}] 4 5 1.2
         foreach {net y} [list $top [expr {$yc + 9.0}] $bottom [expr {$yc - 9.0}]] {
             lassign [track_of $tracks $net] - t1 t2
-            rect metal4 [expr {$xc + 20.25}] [expr {$y - 1.5}] $t2 [expr {$y + 1.5}]
+            rect metal4 [expr {$xc + $dir * 20.25}] [expr {$y - 1.5}] [expr {$dir > 0 ? $t2 : $t1}] [expr {$y + 1.5}]
             rect via3 [expr {$t1 + 0.1}] [expr {$y - 1.3}] [expr {$t2 - 0.1}] [expr {$y + 1.3}]
         }
     }
@@ -399,8 +406,9 @@ set switch_count 0
 for {set c 0} {$c < [llength $columns]} {incr c} {
     lassign [lindex $columns $c] iq big orient
     set tracks $column_at($c)
-    set x0 [expr {$c * $column_pitch}]
-    set xc [expr {$x0 + $cap_half + 0.5}]
+    set dir $direction($c)
+    set x0 [expr {($dir > 0 ? $c : [llength $columns] - 1 - $c) * $column_pitch}]
+    set xc [expr {$centre + $dir * ($x0 + $cap_half + 0.5 - $centre)}]
     set k 0
     foreach track $tracks {
         lassign $track net t1 t2
@@ -408,14 +416,14 @@ for {set c 0} {$c < [llength $columns]} {incr c} {
         set bit_index [lsearch $trim_bits $bit]
         lassign [lindex $trim_sizes $bit_index] width fingers
         set other [expr {$side eq "p" ? "${bank}${iq}_n" : "${bank}${iq}_p"}]
-        set sx [expr {$xc - 10.0 + 10.0 * $k}]
+        set sx [expr {$xc + $dir * (10.0 * $k - 10.0)}]
         set m [mos sg13_lv_nmos trim${c}_$k $sx $trim_y $width 0.13 $fingers bottom]
         incr switch_count
 
         # drain down on metal3, across on metal4 into its trim track
         set drain_jog [expr {$jog_base + (2 * $k) * $jog_pitch}]
         rect metal3 [expr {$sx + 0.2}] [expr {$drain_jog - 0.6}] [expr {$sx + 1.2}] [lindex [dict get $m drain] 3]
-        rect metal4 [expr {$sx + 0.2}] [expr {$drain_jog - 0.6}] $t2 [expr {$drain_jog + 0.6}]
+        rect metal4 [expr {$sx + ($dir > 0 ? 0.2 : 1.2)}] [expr {$drain_jog - 0.6}] [expr {$dir > 0 ? $t2 : $t1}] [expr {$drain_jog + 0.6}]
         rect via3 [expr {$sx + 0.3}] [expr {$drain_jog - 0.5}] [expr {$sx + 1.1}] [expr {$drain_jog + 0.5}]
         rect metal3 $t1 $array_y $t2 [expr {$drain_jog + 0.6}]
         rect via3 [expr {$t1 + 0.1}] [expr {$drain_jog - 0.5}] [expr {$t2 - 0.1}] [expr {$drain_jog + 0.5}]
@@ -428,7 +436,7 @@ for {set c 0} {$c < [llength $columns]} {incr c} {
         rect via3 [expr {$sx - 0.9}] [expr {$y1 + 0.05}] [expr {$sx - 0.3}] [expr {$y2 - 0.05}]
         rect via4 [expr {$sx - 0.9}] [expr {$y1 + 0.05}] [expr {$sx - 0.3}] [expr {$y2 - 0.05}]
         lassign [track_of $tracks $other] - o1 o2
-        rect metal5 [expr {$sx - 1.0}] [expr {$source_jog - 0.6}] [expr {$o2}] [expr {$source_jog + 0.6}]
+        rect metal5 [expr {$sx - ($dir > 0 ? 1.0 : 0.2)}] [expr {$source_jog - 0.6}] [expr {$dir > 0 ? $o2 : $o1}] [expr {$source_jog + 0.6}]
         stack [expr {($o1 + $o2) / 2}] $source_jog 3 5 0.6
 
         # gate up on metal2 to its trim line
@@ -454,14 +462,15 @@ ptap 0 [expr {$trim_y + 4.0}] $core_width [expr {$trim_y + 5.0}]
 set jog_top [expr {$jog_base + 6 * $jog_pitch}]
 foreach net $bus_order {
     set y [bus_y $net]
-    wire 4 0 [expr {$y - $bus_width / 2}] $core_width [expr {$y + $bus_width / 2}] $net
+    wire 4 0 [expr {$y - $bus_width / 2}] $core_width [expr {$y + $bus_width / 2}]
 }
 for {set c 0} {$c < [llength $columns]} {incr c} {
     foreach track $column_at($c) {
         lassign $track net t1 t2
         if {[string match *_t* $net]} { continue }
         set y [bus_y $net]
-        wire 3 $t1 [expr {$y - $bus_width / 2}] $t2 $array_top $net
+        wire 3 $t1 [expr {[bus_y [lindex $bus_order end]] - $bus_width / 2}] $t2 $array_top $net column
+        tap $net far [expr {($t1 + $t2) / 2}]
         rect metal3 $t1 $array_top $t2 $jog_top
         rect via3 [expr {$t1 + 0.1}] [expr {$y - $bus_width / 2 + 0.2}] [expr {$t2 - 0.1}] [expr {$y + $bus_width / 2 - 0.2}]
     }
@@ -469,7 +478,9 @@ for {set c 0} {$c < [llength $columns]} {incr c} {
 
 # ---------------------------------------------------------------- bank switches
 
-# by phase, A and B side by side; ph1 and ph3 land on I, ph2 and ph4 on Q
+# by phase, A and B side by side; ph1 and ph3 land on I, ph2 and ph4 on Q.
+# Groups run ph1 ph2 ph4 ph3, so the two switches of every baseband node
+# sit symmetric about the centre line.
 set switch_pitch 7.0
 set rf_order {rfa_p rfb_p rfa_n rfb_n}
 set phase_order {ph1 ph2 ph3 ph4}
@@ -479,7 +490,7 @@ proc low_track_y {k} {
     return [expr {$track_top - 1.0 - $k * $track_pitch}]
 }
 set switches {}
-foreach phase $phase_order {
+foreach phase {ph1 ph2 ph4 ph3} {
     foreach {bank side} {a p b p b n a n} { lappend switches [list $bank $side $phase] }
 }
 set row_left [expr {$centre - ([llength $switches] - 1) * $switch_pitch / 2.0}]
@@ -502,12 +513,14 @@ foreach switch $switches {
     set sy [expr {([lindex $strap 1] + [lindex $strap 3]) / 2}]
     stack $x $sy 3 5 0.6
     set by [bus_y $baseband]
-    wire 5 [expr {$x - 1.0}] $sy [expr {$x + 1.0}] [expr {$by + 1.0}] $baseband
+    wire 5 [expr {$x - 1.0}] $sy [expr {$x + 1.0}] [bus_y [lindex $bus_order 0]] $baseband source
+    tap $baseband feed $x
     stack $x $by 4 5 1.0
 
     # drain (RF node) down on metal3, every riser to the lowest RF track
     set k [lsearch $rf_order $rf]
-    wire 3 [expr {$x + 0.2}] [expr {$lowest_rf - 1.0}] [expr {$x + 1.2}] [lindex [dict get $m drain] 3] $rf
+    wire 3 [expr {$x + 0.2}] [expr {$lowest_rf - 1.0}] [expr {$x + 1.2}] [lindex [dict get $m drain] 3] $rf drain
+    tap $rf far [expr {$x + 0.7}]
     rect via3 [expr {$x + 0.3}] [expr {[low_track_y $k] - 0.8}] [expr {$x + 1.1}] [expr {[low_track_y $k] + 0.8}]
 
     # gate down on metal2, every riser to the lowest phase track
@@ -523,16 +536,15 @@ ptap [expr {$row_left - 3.0}] [expr {$switch_y + 5.0}] [expr {$track_right - 34.
 set k 0
 foreach net [concat $rf_order $phase_order] {
     set y [low_track_y $k]
-    set route [expr {$net in $rf_order ? $net : ""}]
-    wire 4 $track_left [expr {$y - 1.0}] $track_right [expr {$y + 1.0}] $route
+    wire 4 $track_left [expr {$y - 1.0}] $track_right [expr {$y + 1.0}]
     port_label $net 4 [expr {$track_right - 2.0}] [expr {$y - 1.0}] $track_right [expr {$y + 1.0}]
     incr k
 }
 
 # ---------------------------------------------------------------- R_iso
 
-# in the gaps beside the centre, A and B mirrored; rf_n ties the inner pair
-set rsil_x [dict create rfa_p 5.5 rfa_n 6.5 rfb_n 8.5 rfb_p 9.5]
+# in the gaps beside the centre, each the same distance from its farthest switch
+set rsil_x [dict create rfa_p 5.5 rfb_p 6.5 rfb_n 8.5 rfa_n 9.5]
 set rsil_centre [expr {$rsil_y + 36.0}]
 set rsil_top [expr {$rsil_centre + 35.2}]
 set rsil_bottom [expr {$rsil_centre - 35.2}]
@@ -541,7 +553,8 @@ dict for {rf gap} $rsil_x {
     set x [expr {$row_left + $gap * $switch_pitch}]
     place $rsil r_$rf $x $rsil_centre
     set k [lsearch $rf_order $rf]
-    wire 2 [expr {$x - 0.6}] [expr {$rsil_top - 0.1}] [expr {$x + 0.6}] [expr {[low_track_y $k] + 0.3}] $rf
+    wire 2 [expr {$x - 0.6}] [expr {$rsil_top - 0.1}] [expr {$x + 0.6}] [expr {[low_track_y 0] + 0.3}] $rf riser
+    tap $rf feed $x
     stack $x [low_track_y $k] 2 4 0.4
     set port [expr {[string match *_p $rf] ? "rf_p" : "rf_n"}]
     set py [dict get $port_y $port]
@@ -550,8 +563,9 @@ dict for {rf gap} $rsil_x {
 }
 foreach {port a b} {rf_p rfa_p rfb_p rf_n rfa_n rfb_n} {
     set y [dict get $port_y $port]
-    set x1 [expr {$row_left + [dict get $rsil_x $a] * $switch_pitch - 1.0}]
-    set x2 [expr {$row_left + [dict get $rsil_x $b] * $switch_pitch + 1.0}]
+    set gaps [lsort -real [list [dict get $rsil_x $a] [dict get $rsil_x $b]]]
+    set x1 [expr {$row_left + [lindex $gaps 0] * $switch_pitch - 1.0}]
+    set x2 [expr {$row_left + [lindex $gaps 1] * $switch_pitch + 1.0}]
     rect metal4 $x1 [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
     port_label $port 4 $x1 [expr {$y - 1.0}] [expr {$x1 + 2.0}] [expr {$y + 1.0}]
 }
@@ -610,17 +624,40 @@ port_label vddgm 3 $left_edge [expr {$vdd_y - 0.75}] [expr {$left_edge + 2.0}] [
 # ---------------------------------------------------------------- report
 
 puts "npath_core units $units_drawn mim_um2 [expr {$units_drawn * 900}] trim_switches $switch_count"
-set routes [concat $rf_order $bus_order]
-foreach route $routes {
-    set total 0.0
-    set ohms 0.0
-    foreach metal {1 2 3 4 5 6 7} {
-        if {[info exists squares($route,$metal)]} {
-            set total [expr {$total + $squares($route,$metal)}]
-            set ohms [expr {$ohms + $squares($route,$metal) * $sheet($metal)}]
+# worst series path of each route: the longest piece of each kind, and the
+# track from the far end farthest from its nearest feed
+proc path {route width metal} {
+    global pieces taps sheet
+    set worst [dict create]
+    foreach piece $pieces($route) {
+        lassign $piece kind layer count
+        if {![dict exists $worst $kind] || [lindex [dict get $worst $kind] 1] < $count} {
+            dict set worst $kind [list $layer $count]
         }
     }
-    puts [format "route %s squares %.2f ohm %.3f" $route $total $ohms]
+    set span 0.0
+    foreach far $taps($route,far) {
+        set nearest inf
+        foreach feed $taps($route,feed) { set nearest [expr {min($nearest, abs($far - $feed))}] }
+        set span [expr {max($span, $nearest)}]
+    }
+    dict set worst track [list $metal [expr {$span / $width}]]
+    set total 0.0
+    set ohms 0.0
+    dict for {kind piece} $worst {
+        lassign $piece layer count
+        set total [expr {$total + $count}]
+        set ohms [expr {$ohms + $count * $sheet($layer)}]
+    }
+    return [list $total $ohms]
+}
+foreach route $rf_order {
+    lassign [path $route 2.0 4] total ohms
+    puts [format "route rf %s squares %.2f ohm %.3f" $route $total $ohms]
+}
+foreach route $bus_order {
+    lassign [path $route $bus_width 4] total ohms
+    puts [format "route cd %s squares %.2f ohm %.3f" $route $total $ohms]
 }
 
 paint_vias
