@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Draw the core and write its flat schematic for LVS
 layout: build/layout/npath_core.gds build/npath_core.spice
 
-build/layout/npath_core.gds: layout/npath_core.tcl
+build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta.spice
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/npath_core.tcl > npath_core.log 2>&1 || (cat npath_core.log; exit 1)
 	@grep -E '^(npath_core|route) ' $(@D)/npath_core.log > $(@D)/npath_core.txt

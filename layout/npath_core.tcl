@@ -19,14 +19,14 @@ set track_space 0.8
 # metal sheet resistance at tt (ohm per square)
 array set sheet {1 0.135 2 0.103 3 0.103 4 0.103 5 0.103 6 0.021 7 0.015}
 
-# gm_nauta inverters: gate net, drain net, pmos w l ng, nmos w l ng
+# gm_nauta inverters: gate net, drain net, pmos and nmos by schematic name
 set gm_inverters {
-    {inp  outn {64 0.2 16} {32 0.5 16}}
-    {inn  outp {64 0.2 16} {32 0.5 16}}
-    {outp outp {32 0.2 8} {16 0.5 8}}
-    {outn outn {32 0.2 8} {16 0.5 8}}
-    {outn outp {34.92 0.2 9} {17.46 0.5 9}}
-    {outp outn {34.92 0.2 9} {17.46 0.5 9}}
+    {inp  outn XMpa  XMna}
+    {inn  outp XMpb  XMnb}
+    {outp outp XMpdp XMndp}
+    {outn outn XMpdn XMndn}
+    {outn outp XMpxp XMnxp}
+    {outp outn XMpxn XMnxn}
 }
 
 # ---------------------------------------------------------------- helpers
@@ -122,9 +122,9 @@ proc place {cell name x y} {
 # source strap on the other, both on metal3
 proc mos {type name x y w l nf gate args} {
     set finger [expr {double($w) / $nf}]
-    # short fingers: the kit's full-length metal2 comes too close to the gate bar
-    if {$finger < 3.0} { lappend args viasrc 80 viadrn 80 }
-    set cell [device $type w $finger l $l nf $nf conn_gates 1 {*}$args]
+    # the kit's full-length metal2 on the diffusions can come too close to the
+    # gate bar, so its vias cover 80% of each finger
+    set cell [device $type w $finger l $l nf $nf conn_gates 1 viasrc 80 viadrn 80 {*}$args]
     place $cell $name $x $y
     set pitch [expr {$l + 0.38}]
     set first [expr {$x - $nf * $pitch / 2.0}]
@@ -133,7 +133,7 @@ proc mos {type name x y w l nf gate args} {
     set half [expr {$finger / 2.0}]
 
     # drain strap next to the gate side, source strap on the far half
-    set inner [expr {$half - 0.3}]
+    set inner [expr {min($half - 0.3, 0.75 * $half)}]
     set near_a [expr {$y + $sign * 0.15}]
     set near_b [expr {$y + $sign * $inner}]
     set far_a [expr {$y - $sign * 0.15}]
@@ -167,17 +167,43 @@ proc port_label {name metal x1 y1 x2 y2} {
     port make
 }
 
+# device sizes (w l ng, in um) from a netlisted leaf cell
+proc netlist_sizes {path} {
+    set sizes [dict create]
+    set stream [open $path]
+    foreach line [split [read $stream] "\n"] {
+        if {![string match X* $line]} { continue }
+        set size [dict create ng 1]
+        foreach word [lrange $line 1 end] {
+            if {[regexp {^(w|l|ng)=([0-9.e+-]+)(u?)$} $word - key number micro]} {
+                dict set size $key [expr {$micro eq "u" || $key eq "ng" ? $number : $number * 1e6}]
+            }
+        }
+        if {[dict exists $size w] && [dict exists $size l]} {
+            dict set sizes [lindex $line 0] [list [dict get $size w] [dict get $size l] [dict get $size ng]]
+        }
+    }
+    close $stream
+    return $sizes
+}
+
+set gm_sizes [netlist_sizes [file join $root build xschem gm_nauta.spice]]
+set bank_sizes [netlist_sizes [file join $root build xschem npath_bank.spice]]
+lassign [dict get $bank_sizes XR1] iso_width iso_length
+
 # ---------------------------------------------------------------- gm_nauta
 
 # one gm_nauta: nmos row, four signal tracks on metal4, pmos row; each
 # signal leaves upwards on metal5 at the x kept in gm_port_x
 proc gm_cell {} {
-    global gm_inverters gm_port_x gm_track_y gm_width gm_height
+    global gm_inverters gm_sizes gm_port_x gm_track_y gm_width gm_height
     load gm_cell
     set n_half 0
     set p_half 0
     foreach inverter $gm_inverters {
-        lassign $inverter gate_net drain_net pmos nmos
+        lassign $inverter gate_net drain_net pname nname
+        set pmos [dict get $gm_sizes $pname]
+        set nmos [dict get $gm_sizes $nname]
         set p_half [expr {max($p_half, [lindex $pmos 0] / [lindex $pmos 2] / 2.0)}]
         set n_half [expr {max($n_half, [lindex $nmos 0] / [lindex $nmos 2] / 2.0)}]
     }
@@ -191,8 +217,9 @@ proc gm_cell {} {
     set x 2.0
     set index 0
     foreach inverter $gm_inverters {
-        lassign $inverter gate_net drain_net pmos nmos
-        lassign $pmos pw pl pn
+        lassign $inverter gate_net drain_net pname nname
+        lassign [dict get $gm_sizes $pname] pw pl pn
+        set nmos [dict get $gm_sizes $nname]
         lassign $nmos nw nl nn
         set width [expr {max($pn * ($pl + 0.38), $nn * ($nl + 0.38))}]
         set x [expr {$x + $width / 2.0 + 1.0}]
@@ -255,7 +282,7 @@ proc gm_cell {} {
 
 set gm [gm_cell]
 set cap [device cap_cmim w 30 l 30]
-set rsil [device rsil w 2 l 70 bar 0 guard 0]
+set rsil [device rsil w $iso_width l $iso_length bar 0 guard 0]
 load npath_core
 
 # columns: I or Q, bank with the largest trim bit (A on even rows), trim
@@ -318,7 +345,7 @@ set centre [expr {$core_width / 2.0}]
 # vertical plan, from the bottom
 set gm_y 0.0
 set rsil_y 2.0
-set track_top [expr {$rsil_y + 73.0 + 8 * 3.5 + 1.0}]
+set track_top [expr {$rsil_y + $iso_length + 3.0 + 8 * 3.5 + 1.0}]
 set switch_y [expr {$track_top + 6.0}]
 set bus_bottom [expr {$switch_y + 14.0}]
 set bus_order {ai_p bi_p ai_n bi_n aq_p bq_p aq_n bq_n}
@@ -545,9 +572,9 @@ foreach net [concat $rf_order $phase_order] {
 
 # in the gaps beside the centre, each the same distance from its farthest switch
 set rsil_x [dict create rfa_p 5.5 rfb_p 6.5 rfb_n 8.5 rfa_n 9.5]
-set rsil_centre [expr {$rsil_y + 36.0}]
-set rsil_top [expr {$rsil_centre + 35.2}]
-set rsil_bottom [expr {$rsil_centre - 35.2}]
+set rsil_centre [expr {$rsil_y + $iso_length / 2.0 + 1.0}]
+set rsil_top [expr {$rsil_centre + $iso_length / 2.0 + 0.2}]
+set rsil_bottom [expr {$rsil_centre - $iso_length / 2.0 - 0.2}]
 set port_y [dict create rf_n [expr {$rsil_bottom - 3.0}] rf_p [expr {$rsil_bottom - 6.0}]]
 dict for {rf gap} $rsil_x {
     set x [expr {$row_left + $gap * $switch_pitch}]
