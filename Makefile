@@ -50,7 +50,7 @@ test: deps netlists
 filters: deps netlists
 	signoff sim $(CONFIG) filter400 filter1g --corner tt
 
-signoff: deps netlists
+signoff: deps netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
