@@ -161,10 +161,14 @@ proc ptap {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# ports numbered in the schematic's order, which the extracted netlist keeps
+set port_order {rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm vss}
+
 proc port_label {name metal x1 y1 x2 y2} {
+    global port_order
     box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
     label $name c metal$metal
-    port make
+    port make [expr {[lsearch $port_order $name] + 1}]
 }
 
 # device sizes (w l ng, in um) from a netlisted leaf cell
