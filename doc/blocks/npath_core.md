@@ -38,6 +38,8 @@ The four gm_nauta cells are mirror images about the centre line, bank A on the l
 
 The MIM area is the same at every trim code, because the trim units are switched in and out, not removed. It is 78% of the kit's MIM.gR limit of 174,800 µm² per chip, and with gm_out's coupling capacitors (about 8,000 µm²) the IP stays under its MIM budget of 160,000 µm². The outline and the MIM area come from the layout script and `signoff run signoff/npath_core.toml --only drc,lvs` at commit eaad67a (2026-12-21).
 
+The extracted wiring capacitance (signoff's extraction of commit eaad67a, summed per net, 2026-12-21) is 57.1 fF on rfa_p, 58.8 fF on rfb_p, 58.8 fF on rfa_n and 58.6 fF on rfb_n, and 39.2 to 40.9 fF on each phase. The baseband nodes carry 1.24 pF (ai_p), 1.25 pF (aq_p) and 1.31 to 1.32 pF (the other six). The 65 fF that ai_p and aq_p lack against bi_p and bq_p is 0.16% of C_d, and its cause has not been traced.
+
 ## Wire resistance
 
 Only capacitance is extracted, so the script prints the squares of the worst series path of each route and its resistance at the typical sheet resistance (Metal1 0.135 Ω, Metal2 to Metal5 0.103 Ω, TopMetal1 0.021 Ω per square). An RF route runs from the top of R_iso along its RF track to the switch farthest from it, and down that switch's drain riser. A switch-to-C_d route runs from a switch up its Metal5 riser, along the bus to the column track farthest from its nearer switch, and up the whole of that column track. tests/test_layout_routes.py holds bank A against bank B within 1%.
@@ -56,5 +58,7 @@ The figures are from `make layout` at commit eaad67a, drawn layout, not simulate
 ## Sign-off
 
 signoff/npath_core.toml (kind analog) includes the locked limits of the core and names its layout, its flat schematic and the core400 testbench. At commit eaad67a (2026-12-21), `signoff run signoff/npath_core.toml --only drc,lvs` gives zero errors in the kit's KLayout deck, MIM.gR included, and an LVS match against npath_bank as re-levelled on 2026-12-21 and gm_nauta of the first circuit, which is still the netlisted one. The planted fault tests/faults/layout_open_unit.patch leaves one fixed unit of bank B unconnected, and LVS catches it (`signoff run signoff/npath_core.toml --only faults`).
+
+The benches simulate the project's own extraction, build/layout/npath_core_extracted.spice, which layout/extract.tcl writes with Magic (`make layout`). It extracts capacitance only, like signoff's, and merges the parallel fingers of every device into one instance with a multiplier, so the core has 88 MOS instances instead of 656 fingers. signoff's pex check accepts it (it matches the schematic and holds Magic's capacitance), and a 10 ns run of the core took 3.6 s of analysis time against 25 s for the finger-by-finger netlist (tt, 2026-12-21).
 
 benches/core400.sp drives the core alone at a 400 MHz centre with the nominal trim code (cd_trim0 and cd_trim1 high, cd_trim2 low). The phases are bench pulses (25%, 30 ps edges and 30 ps gaps, through 20 Ω), vddgm is 0.8 V, and the port's common mode comes from a 0.33 V source through two rppd resistors of about 20 kΩ. A floating source of 2 × 25 Ω carries 10 mV tones at the centre and ±50 MHz, ramped on over 30 ns. The bench saves only the four RF nodes, and `measure.tones core` reads rej50_db from single-bin DFTs of rfa − rfb over whole 100 ns periods.
