@@ -57,8 +57,23 @@ The figures are from `make layout` at commit eaad67a, drawn layout, not simulate
 
 ## Sign-off
 
-signoff/npath_core.toml (kind analog) includes the locked limits of the core and names its layout, its flat schematic and the core400 testbench. At commit eaad67a (2026-12-21), `signoff run signoff/npath_core.toml --only drc,lvs` gives zero errors in the kit's KLayout deck, MIM.gR included, and an LVS match against npath_bank as re-levelled on 2026-12-21 and gm_nauta of the first circuit, which is still the netlisted one. The planted fault tests/faults/layout_open_unit.patch leaves one fixed unit of bank B unconnected, and LVS catches it (`signoff run signoff/npath_core.toml --only faults`).
+signoff/npath_core.toml (kind analog) includes the locked limits of the core and names its layout, its flat schematic and the core400 testbench. At commit eaad67a (2026-12-21), `signoff run signoff/npath_core.toml --only drc,lvs` gives zero errors in the kit's KLayout deck, MIM.gR included, and an LVS match against npath_bank as re-levelled on 2026-12-21 and gm_nauta of the first circuit, which is still the netlisted one. With the gm_nauta scaled to a quarter of its main fingers (schematic of 2026-12-21, netlisted in its place) the script draws the smaller cells, and DRC, LVS and pex pass as well (commit 2d42669). The planted fault tests/faults/layout_open_unit.patch leaves one fixed unit of bank B unconnected, and LVS catches it (`signoff run signoff/npath_core.toml --only faults`).
 
 The benches simulate the project's own extraction, build/layout/npath_core_extracted.spice, which layout/extract.tcl writes with Magic (`make layout`). It extracts capacitance only, like signoff's, and merges the parallel fingers of every device into one instance with a multiplier, so the core has 88 MOS instances instead of 656 fingers. signoff's pex check accepts it (it matches the schematic and holds Magic's capacitance), and a 10 ns run of the core took 3.6 s of analysis time against 25 s for the finger-by-finger netlist (tt, 2026-12-21).
 
 benches/core400.sp drives the core alone at a 400 MHz centre with the nominal trim code (cd_trim0 and cd_trim1 high, cd_trim2 low). The phases are bench pulses (25%, 30 ps edges and 30 ps gaps, through 20 Ω), vddgm is 0.8 V, and the port's common mode comes from a 0.33 V source through two rppd resistors of about 20 kΩ. A floating source of 2 × 25 Ω carries 10 mV tones at the centre and ±50 MHz, ramped on over 30 ns. The bench saves only the four RF nodes, and `measure.tones core` reads rej50_db from single-bin DFTs of rfa − rfb over whole 100 ns periods.
+
+## Results
+
+The core's row asks for rej50 of at least 35 dB at every corner. The runs so far, all `signoff sim signoff/npath_core.toml core400` on 2026-12-21 (commits 2d42669 and b985372, which differ only in documents):
+
+| Netlist | gm_nauta | Corner | rej50 | Centre re available input | Analysis time |
+|---|---|---|---|---|---|
+| own extraction | first circuit | tt | 15.2 dB | −10.2 dB | 141 s |
+| signoff's extraction, finger by finger | first circuit | tt | 15.1 dB | −10.1 dB | 1,103 s |
+| schematic | first circuit | tt | 11.4 dB | −13.6 dB | |
+| own extraction | quarter-scaled | tt | 36.0 dB | −2.9 dB | 171 s |
+| own extraction | quarter-scaled | slow_cold | 52.8 dB | −1.5 dB | 172 s |
+| own extraction | quarter-scaled | fast_hot | 25.9 dB | −5.4 dB | 162 s |
+
+The first-circuit gm_nauta is far too strong for the re-levelled bank, so the core misses by 20 dB with it (see the design note on the core's gm level). The two extractions agree within 0.1 dB. With the quarter-scaled gm_nauta the core meets its row at tt and slow_cold but not at fast_hot, where the bench holds vddgm at 0.8 V. In the IP the regulator lowers the rail at fast_hot (0.616 V in the datasheet's rail figures) to keep g·R_th constant, and a copy of core400 with vddgm at 0.616 V gave 37.1 dB at fast_hot (own extraction, quarter-scaled gm_nauta). The bench's fixed rail therefore needs the corner's regulated value before the row can be met at fast_hot. Every figure here is from the extracted layout except the schematic line, and no mismatch was run on the core.
