@@ -76,4 +76,4 @@ The core's row asks for rej50 of at least 35 dB at every corner. The runs so far
 | own extraction | quarter-scaled | slow_cold | 52.8 dB | −1.5 dB | 172 s |
 | own extraction | quarter-scaled | fast_hot | 25.9 dB | −5.4 dB | 162 s |
 
-The first-circuit gm_nauta is far too strong for the re-levelled bank, so the core misses by 20 dB with it (see the design note on the core's gm level). The two extractions agree within 0.1 dB. With the quarter-scaled gm_nauta the core meets its row at tt and slow_cold but not at fast_hot, where the bench holds vddgm at 0.8 V. In the IP the regulator lowers the rail at fast_hot (0.616 V in the datasheet's rail figures) to keep g·R_th constant, and a copy of core400 with vddgm at 0.616 V gave 37.1 dB at fast_hot (own extraction, quarter-scaled gm_nauta). The bench's fixed rail therefore needs the corner's regulated value before the row can be met at fast_hot. Every figure here is from the extracted layout except the schematic line, and no mismatch was run on the core.
+The first-circuit gm_nauta is far too strong for the re-levelled bank, so the core misses by 20 dB with it (see the design note on the core's gm level). The two extractions agree within 0.1 dB. With the quarter-scaled gm_nauta the core meets its row at tt and slow_cold but not at fast_hot, where the bench holds vddgm at 0.8 V. In the IP the regulator lowers the rail at fast_hot to keep g·R_th constant (regulator.rail_v of the first circuit was 0.616 V at fast_hot, 0.754 V at tt and 0.875 V at slow_cold, schematic, CI run of commit 9a41ad6), and a copy of core400 with vddgm at 0.616 V gave 37.1 dB at fast_hot (own extraction, quarter-scaled gm_nauta). The bench's fixed rail therefore needs the corner's regulated value before the row can be met at fast_hot. Every figure here is from the extracted layout except the schematic line, and no mismatch was run on the core.
