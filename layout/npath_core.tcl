@@ -329,7 +329,14 @@ set column_pitch 0
 foreach column $columns {
     lassign $column iq big orient
     set small [expr {$big eq "a" ? "b" : "a"}]
-    set nets [list a${iq}_p b${iq}_p b${iq}_n a${iq}_n]
+    # outer columns put bank B's tracks side by side, inner columns bank A's,
+    # so both banks see the same coupling over a pair's four columns
+    set index [llength $column_tracks]
+    if {$index < 2 || $index >= [llength $columns] - 2} {
+        set nets [list a${iq}_p b${iq}_p b${iq}_n a${iq}_n]
+    } else {
+        set nets [list b${iq}_p a${iq}_p a${iq}_n b${iq}_n]
+    }
     foreach bit [lrange $trim_bits 0 end-1] { lappend nets ${small}${iq}_t${orient}$bit }
     lappend nets ${big}${iq}_t${orient}$big_bit
     set x [expr {$cap_half + $tab_end + 1.0}]
