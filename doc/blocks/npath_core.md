@@ -23,7 +23,7 @@ Every port is labelled on metal in the top cell: rf_p and rf_n on Metal4 below t
 
 The switches are grouped by phase in the order ph1, ph2, ph4, ph3, and each group holds A+, B+, B−, A− (the RF node of bank A or B, p or n side). The RF node is on the inner drains of every switch. With this order the two switches of every baseband node sit symmetric about the centre line, and each R_iso is in the gap that puts it the same distance (6.5 switch pitches) from the farthest switch of its node. Every gate riser runs on Metal2 down to the lowest phase track and every drain riser on Metal3 down to the lowest RF track, whichever track it lands on, so all sixteen switches see the same gate and drain wires and each phase track carries four identical taps.
 
-The C_d units are common-centroid across A and B and across I and Q. I takes columns 0, 3, 4 and 7 and Q columns 1, 2, 5 and 6, and within every column A and B alternate row by row. Columns 4 to 7 are the mirror images of columns 3 to 0 about the centre line, with their rows in reverse order, so each pair's fixed units of either orientation have their centroid at the array centre. A column holds 10 units of one bank (6 fixed, 4 of the largest trim bit) and 9 of the other (6 fixed, the 1- and 2-unit trim bits), and the bank with 10 alternates so that each pair gets 19 units in the outer and 19 in the inner columns. Trim units sit in the middle rows of their column.
+The C_d units are common-centroid across A and B and across I and Q. I takes columns 0, 3, 4 and 7 and Q columns 1, 2, 5 and 6, and within every column A and B alternate row by row. Columns 4 to 7 are the mirror images of columns 3 to 0 about the centre line, with their rows in reverse order, so each pair's fixed units of either orientation have their centroid at the array centre. The four main tracks of a channel run A+, B+, B−, A− in the outer columns (0, 1, 6 and 7) and B+, A+, A−, B− in the inner ones, so over its four columns each pair has its p and n tracks side by side twice and apart twice, in both banks. A column holds 10 units of one bank (6 fixed, 4 of the largest trim bit) and 9 of the other (6 fixed, the 1- and 2-unit trim bits), and the bank with 10 alternates so that each pair gets 19 units in the outer and 19 in the inner columns. Trim units sit in the middle rows of their column.
 
 The four gm_nauta cells are mirror images about the centre line, bank A on the left and bank B on the right.
 
@@ -36,9 +36,9 @@ The four gm_nauta cells are mirror images about the centre line, bank A on the l
 | MIM area | 136,800 µm² |
 | Trim switches | 24 |
 
-The MIM area is the same at every trim code, because the trim units are switched in and out, not removed. It is 78% of the kit's MIM.gR limit of 174,800 µm² per chip, and with gm_out's coupling capacitors (about 8,000 µm²) the IP stays under its MIM budget of 160,000 µm². The outline and the MIM area come from the layout script and `signoff run signoff/npath_core.toml --only drc,lvs` at commit eaad67a (2026-12-21).
+The MIM area is the same at every trim code, because the trim units are switched in and out, not removed. It is 78% of the kit's MIM.gR limit of 174,800 µm² per chip, and with gm_out's coupling capacitors (about 8,000 µm²) the IP stays under its MIM budget of 160,000 µm². The outline and the MIM area come from the layout script and signoff's area figure at commit cc6c524 (2026-12-21).
 
-The extracted wiring capacitance (signoff's extraction of commit eaad67a, summed per net, 2026-12-21) is 57.1 fF on rfa_p, 58.8 fF on rfb_p, 58.8 fF on rfa_n and 58.6 fF on rfb_n, and 39.2 to 40.9 fF on each phase. The baseband nodes carry 1.24 pF (ai_p), 1.25 pF (aq_p) and 1.31 to 1.32 pF (the other six). The 65 fF that ai_p and aq_p lack against bi_p and bq_p is 0.16% of C_d, and its cause has not been traced.
+The extracted wiring capacitance (the project's extraction at commit cc6c524, summed per net, 2026-12-21) is 53.9 fF on rfa_p, 52.5 fF on rfb_p, 57.1 fF on rfa_n and 55.7 fF on rfb_n, and 38.7 to 40.3 fF on each phase. The baseband p nodes carry 0.99 pF (ai_p), 1.03 pF (bi_p, aq_p) and 1.02 pF (bq_p), and the n nodes 1.13 to 1.14 pF. Bank A and bank B differ by at most 41 fF on a baseband node, 0.1% of C_d. The p and n nodes differ by about 0.11 pF in both banks alike, so that part cancels in the bank difference.
 
 ## Wire resistance
 
@@ -53,27 +53,27 @@ Only capacitance is extracted, so the script prints the squares of the worst ser
 | switch to C_d, Q p | 342.87 | 344.10 | 35.32 Ω | 35.44 Ω |
 | switch to C_d, Q n | 346.57 | 345.34 | 35.70 Ω | 35.57 Ω |
 
-The figures are from `make layout` at commit eaad67a, drawn layout, not simulated. About 26 Ω of each switch-to-C_d figure is one column track, which the units along it share, so a unit in the middle of the array sees far less. The RF route adds about 2.6% to R_iso's 266 Ω.
+The figures are from `make layout` at commit cc6c524, drawn layout, not simulated. About 26 Ω of each switch-to-C_d figure is one column track, which the units along it share, so a unit in the middle of the array sees far less. The RF route adds about 2.6% to R_iso's 266 Ω.
 
 ## Sign-off
 
-signoff/npath_core.toml (kind analog) includes the locked limits of the core and names its layout, its flat schematic and the core400 testbench. At commit eaad67a (2026-12-21), `signoff run signoff/npath_core.toml --only drc,lvs` gives zero errors in the kit's KLayout deck, MIM.gR included, and an LVS match against npath_bank as re-levelled on 2026-12-21 and gm_nauta of the first circuit, which is still the netlisted one. With the gm_nauta scaled to a quarter of its main fingers (schematic of 2026-12-21, netlisted in its place) the script draws the smaller cells, and DRC, LVS and pex pass as well (commit 2d42669). The planted fault tests/faults/layout_open_unit.patch leaves one fixed unit of bank B unconnected, and LVS catches it (`signoff run signoff/npath_core.toml --only faults`).
+signoff/npath_core.toml (kind analog) includes the locked limits of the core and names its layout, its flat schematic, its extracted netlist and the core400 testbench. At commit cc6c524 (2026-12-21), `signoff run signoff/npath_core.toml --only drc,lvs,pex,faults,lock` gives zero errors in the kit's KLayout deck, MIM.gR included, an LVS match against the re-levelled npath_bank and the scaled gm_nauta, and a caught planted fault: tests/faults/layout_open_unit.patch leaves one fixed unit of bank B unconnected, and LVS fails on it.
 
-The benches simulate the project's own extraction, build/layout/npath_core_extracted.spice, which layout/extract.tcl writes with Magic (`make layout`). It extracts capacitance only, like signoff's, and merges the parallel fingers of every device into one instance with a multiplier, so the core has 88 MOS instances instead of 656 fingers. signoff's pex check accepts it (it matches the schematic and holds Magic's capacitance), and a 10 ns run of the core took 3.6 s of analysis time against 25 s for the finger-by-finger netlist (tt, 2026-12-21).
+The benches simulate the project's own extraction, build/layout/npath_core_extracted.spice, which layout/extract.tcl writes with Magic (`make layout`). It extracts capacitance only, like signoff's, and merges the parallel fingers of every device into one instance with a multiplier, so the core has 88 MOS instances instead of 272 fingers. signoff's pex check accepts it (it matches the schematic and holds Magic's capacitance). With the first-circuit gm_nauta (656 fingers) core400 at tt took 141 s of analysis time on this netlist and 1,103 s on signoff's finger-by-finger one, and the two gave 15.2 and 15.1 dB (2026-12-21).
 
 benches/core400.sp drives the core alone at a 400 MHz centre with the nominal trim code (cd_trim0 and cd_trim1 high, cd_trim2 low). The phases are bench pulses (25%, 30 ps edges and 30 ps gaps, through 20 Ω), vddgm is 0.8 V, and the port's common mode comes from a 0.33 V source through two rppd resistors of about 20 kΩ. A floating source of 2 × 25 Ω carries 10 mV tones at the centre and ±50 MHz, ramped on over 30 ns. The bench saves only the four RF nodes, and `measure.tones core` reads rej50_db from single-bin DFTs of rfa − rfb over whole 100 ns periods.
 
 ## Results
 
-The core's row asks for rej50 of at least 35 dB at every corner. The runs so far, all `signoff sim signoff/npath_core.toml core400` on 2026-12-21 (commits 2d42669 and b985372, which differ only in documents):
+The core's row asks for rej50 of at least 35 dB at every corner. All runs below are `signoff sim signoff/npath_core.toml core400 --corner NAME` at commit cc6c524 on 2026-12-21, with the re-levelled npath_bank and the gm_nauta scaled to a quarter of its main fingers. The centre is the bank difference at 400 MHz re the available input.
 
-| Netlist | gm_nauta | Corner | rej50 | Centre re available input | Analysis time |
-|---|---|---|---|---|---|
-| own extraction | first circuit | tt | 15.2 dB | −10.2 dB | 141 s |
-| signoff's extraction, finger by finger | first circuit | tt | 15.1 dB | −10.1 dB | 1,103 s |
-| schematic | first circuit | tt | 11.4 dB | −13.6 dB | |
-| own extraction | quarter-scaled | tt | 36.0 dB | −2.9 dB | 171 s |
-| own extraction | quarter-scaled | slow_cold | 52.8 dB | −1.5 dB | 172 s |
-| own extraction | quarter-scaled | fast_hot | 25.9 dB | −5.4 dB | 162 s |
+| Netlist | Corner | rej50 | Centre | Analysis time |
+|---|---|---|---|---|
+| extracted layout | tt | 36.2 dB | −2.8 dB | 158 s |
+| extracted layout | slow_cold | 52.7 dB | −1.5 dB | 155 s |
+| extracted layout | fast_hot | 26.0 dB | −5.4 dB | 151 s |
+| schematic (`--schematic`) | tt | 35.8 dB | −3.0 dB | 153 s |
 
-The first-circuit gm_nauta is far too strong for the re-levelled bank, so the core misses by 20 dB with it (see the design note on the core's gm level). The two extractions agree within 0.1 dB. With the quarter-scaled gm_nauta the core meets its row at tt and slow_cold but not at fast_hot, where the bench holds vddgm at 0.8 V. In the IP the regulator lowers the rail at fast_hot to keep g·R_th constant (regulator.rail_v of the first circuit was 0.616 V at fast_hot, 0.754 V at tt and 0.875 V at slow_cold, schematic, CI run of commit 9a41ad6), and a copy of core400 with vddgm at 0.616 V gave 37.1 dB at fast_hot (own extraction, quarter-scaled gm_nauta). The bench's fixed rail therefore needs the corner's regulated value before the row can be met at fast_hot. Every figure here is from the extracted layout except the schematic line, and no mismatch was run on the core.
+The core meets its row at tt and slow_cold and misses it at fast_hot, where the testbench holds vddgm at 0.8 V. In the IP the regulator lowers the rail at fast_hot to keep g·R_th constant (rail_v of 0.752 V at tt, 0.868 V at slow_cold and 0.619 V at fast_hot, regulator testbench at commit 8115a34, schematic). A copy of core400 with vddgm at 0.619 V gave 37.0 dB with the centre at −0.6 dB at fast_hot (extracted layout, commit cc6c524). The fixed 0.8 V rail of the testbench, not the layout, is therefore what misses at fast_hot. The extracted layout and the schematic agree within 0.4 dB at tt. No mismatch was run on the core, and the crossings were not run.
+
+With the first-circuit gm_nauta the core missed by 20 dB (see the design note on the core's gm level).
