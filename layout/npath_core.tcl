@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
 file mkdir $out
 
-# C_d of one I or Q pair: fixed units per orientation and trim bits
+# C_d of one I or Q pair: fixed units per orientation, trim bits and their switches (w, ng)
 set fixed_units 12
 set trim_bits {1 2 4}
 set trim_sizes {{4 2} {8 2} {16 4}}

@@ -4,6 +4,15 @@ npath_core is the drawn core of the filter: both switch banks (A and B) with the
 
 ![npath_core layout](../layout.png)
 
+| Port | Direction | Description |
+|---|---|---|
+| rf_p, rf_n | in | port side of the four isolation resistors |
+| rfa_p, rfa_n, rfb_p, rfb_n | out | RF nodes of banks A and B, to gm_out |
+| ph1 to ph4 | in | switch gates of both banks |
+| cd_trim0 to cd_trim2 | in | static C_d trim code |
+| vddgm | supply | gm_nauta rail |
+| vss | supply | gm_nauta ground, switch bodies and substrate |
+
 ## Floorplan
 
 The core is 600 µm wide and 838 µm high. From the bottom up:
