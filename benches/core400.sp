@@ -1,7 +1,16 @@
 core400 drawn core alone at a 400 MHz centre, nominal trim code
 
-* supplies and trim code 011
-vgm vddgm 0 0.8
+.include ../build/xschem/bias_cgm.spice
+.include ../build/xschem/rail_reg.spice
+
+* transconductor rail and common mode from the IP's own bias, on the schematic
+vsup vdd 0 {vdd}
+ven en_bias 0 {vdd}
+iib 0 ibias 10u
+xcgm en_bias icgm vdd 0 bias_cgm
+xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
+
+* trim code 011
 vtrim0 cd_trim0 0 {vdd}
 vtrim1 cd_trim1 0 {vdd}
 vtrim2 cd_trim2 0 0
@@ -17,7 +26,6 @@ rph3 s3 ph3 20
 rph4 s4 ph4 20
 
 * port common mode through 20 kohm of rppd
-vcm vcm 0 0.33
 xrcp rf_p vcm 0 rppd w=1e-6 l=76e-6 m=1 b=0
 xrcn rf_n vcm 0 rppd w=1e-6 l=76e-6 m=1 b=0
 
@@ -33,7 +41,7 @@ xdut rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim
 set wr_singlescale
 set wr_vecnames
 save v(rfa_p) v(rfa_n) v(rfb_p) v(rfb_n)
-tran 10p 500n
+tran 10p 800n
 rusage time
 let rfa = v(rfa_p) - v(rfa_n)
 let rfb = v(rfb_p) - v(rfb_n)

@@ -1,6 +1,7 @@
 filter400 whole filter at a 400 MHz centre, and bank A alone
 .include parts.spice
 .include ../spice/pocnpath.spice
+.include ../spice/npath_core_wires.spice
 .include single_bank.spice
 
 * supplies, bias and enables

@@ -1,7 +1,6 @@
 noise estimate with the switches held in phase 1
 .include parts.spice
 .include ../spice/npath_core.spice
-.include ../spice/npath_core_wires.spice
 
 * supplies, bias and the phases held
 vip vdd 0 {vdd}
@@ -21,7 +20,6 @@ rsn s_n rf_n 25
 
 * core, output stage, bias and port common mode as in pocnpath
 xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 trim0 trim1 trim2 vddgm 0 npath_core
-xwires ph1 ph2 ph3 ph4 rfa_p rfa_n rfb_p rfb_n vddgm 0 npath_core_wires
 xout rfa_p rfa_n rfb_p rfb_n out_p out_n nbias vdd 0 gm_out
 xcgm en_bias icgm vdd 0 bias_cgm
 xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg

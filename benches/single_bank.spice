@@ -1,7 +1,8 @@
 * Single-bank reference
 
 * Bank A with its shift off, through the same output stage, with bias and phases of its own.
-* The deck includes pocnpath.spice first, which brings lo_gen and the core wiring.
+* The deck includes pocnpath.spice first, which brings lo_gen, and the wire estimate of a schematic bank.
+* The reference bank stays a schematic, because the drawn core holds both banks on one port.
 * Its two gm_nauta cells stay powered with their inputs at vcm, so the capacitors see the same
 * loads and common mode as in the filter while no current crosses between I and Q.
 .subckt single_bank rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo cd_trim0 cd_trim1 cd_trim2 vdd vss

@@ -1,7 +1,6 @@
 * pocnpath
 .include lo_gen.spice
 .include npath_core.spice
-.include npath_core_wires.spice
 
 .subckt pocnpath rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo cd_trim0 cd_trim1 cd_trim2 vdd vss
 
@@ -10,9 +9,6 @@ xlo clk_p clk_n en_lo ph1 ph2 ph3 ph4 vdd vss lo_gen
 
 * banks, trim and shift transconductors
 xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm vss npath_core
-
-* estimated core wiring, until the core is drawn
-xwires ph1 ph2 ph3 ph4 rfa_p rfa_n rfb_p rfb_n vddgm vss npath_core_wires
 
 * subtracting output stage
 xout rfa_p rfa_n rfb_p rfb_n out_p out_n nbias vdd vss gm_out
