@@ -30,4 +30,16 @@ The sign-off corners are from `signoff sim signoff/pocnpath.toml gm_nauta --corn
 
 vcm exceeds 0.38 V at ss with bcs passives, −20 °C and 1.26 V (0.385 V). The switch overdrive is larger there than at slow_cold, because the supply is 0.12 V higher. vddgm falls under the budgeted 0.7 V at every ff corner at 85 °C (0.580 to 0.619 V), at ff with wcs passives, −20 °C and 1.14 V (0.699 V) and at tt at 85 °C (0.686 V), while rail_floor (0.55 V) holds. A pmos with one eighth of the W/L in the cells and the replica (0.8 µm long and half as wide) raised vddgm to 0.714 to 0.988 V at every corner and crossing, but g fell by 27% and the ratio of the highest to the lowest δ grew from 1.124 to 1.156, wider than the 1.6 to 1.8 window allows (trial with the earlier 3 µm multiplier and 70 µm replica). The cells therefore keep the 0.2 µm pmos, and vddgm misses its budget at hot fast corners.
 
-The filter benches were not run at the crossings.
+The filter benches were not run at the crossings. At tt they were run once on the cells of commit 8115a34 (schematic, 2026-12-21), each from the deck that `signoff sim` writes, run by hand with ngspice because the loaded machine ran past the bench's 20-minute limit, and measured with the bench's own `measure.tones` command:
+
+| Figure | filter400 | filter1g |
+|---|---|---|
+| rej50_db | 39.2 | 39.2 |
+| dev5_db | 0.29 | 0.45 |
+| asym5_db | 0.18 | 0.40 |
+| drop10_db | 10.5 | 10.4 |
+| gain_db | 2.6 | 3.5 |
+| improvement_db | 28.5 | |
+| power_mw | | 10.4 |
+
+ngspice reported 36.5 and 27.5 minutes of analysis time for the two decks, against 17.9 and 10.6 minutes in the CI run of the first circuit, while about fifteen other simulations shared the eight cores.
