@@ -50,24 +50,17 @@ set c_d = "$&c_d"
 
 * Find the held resonance of bank A
 ac lin 600 1e6 10e6
-let bank_a = abs(v(rfa_p) - v(rfa_n))
-let index = 0
-let best = 0
-while index < length(bank_a)
-  if bank_a[index] ge best
-    let best = bank_a[index]
-    let f_held = frequency[index]
-  end
-  let index = index + 1
-end
-
+let response = abs(v(rfa_p) - v(rfa_n))
+.endc
+.include resonance.spice
+.control
 * Compare with the design equation
 let shift = $g / (4 * pi * $c_d)
 let g_ms = 1e3 * $g
 let c_d_pf = 1e12 * $c_d
 let shift_mhz = 1e-6 * shift
-let held_mhz = 1e-6 * f_held
-let shift_error_pct = 100 * abs(f_held / shift - 1)
+let held_mhz = 1e-6 * resonance_hz
+let shift_error_pct = 100 * abs(resonance_hz / shift - 1)
 echo "g_ms = $&g_ms"
 echo "c_d_pf = $&c_d_pf"
 echo "shift_mhz = $&shift_mhz"

@@ -29,39 +29,41 @@ xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 .control
 * Find the held resonance of bank A, which sits at its shift
 ac lin 400 0.5e6 20e6
-let bank_a = abs(v(rfa_p) - v(rfa_n))
-let index = 0
-let best = 0
-while index < length(bank_a)
-  if bank_a[index] ge best
-    let best = bank_a[index]
-    let f_at = frequency[index]
-  end
-  let index = index + 1
-end
-let f_end = f_at * 1.0001
-set f_start = "$&f_at"
+let response = abs(v(rfa_p) - v(rfa_n))
+.endc
+.include resonance.spice
+.control
+* Take the shape factor from the I pair's held band-pass, whose Q is g R_th = delta / 2
+let held_i = abs(v(xcore.ai_p) - v(xcore.ai_n))
+meas ac held_peak max held_i
+let half_power = held_peak / sqrt(2)
+meas ac f_low when held_i = $&half_power rise = 1
+meas ac f_high when held_i = $&half_power fall = last
+let delta = 2 * sqrt(f_low * f_high) / (f_high - f_low)
+set delta = "$&delta"
+let f_end = $resonance_hz * 1.0001
 set f_stop = "$&f_end"
-echo "held resonance of bank A at $f_start Hz"
+echo "held resonance of bank A at $resonance_hz Hz, delta = $delta"
 
 * Refer each bank's noise to the source at that frequency
-noise v(rfa_p, rfa_n) vsource lin 2 $f_start $f_stop
+noise v(rfa_p, rfa_n) vsource lin 2 $resonance_hz $f_stop
 setplot noise1
 let s_a = inoise_spectrum[0] ^ 2
 set s_a = "$&s_a"
-noise v(rfb_p, rfb_n) vsource lin 2 $f_start $f_stop
+noise v(rfb_p, rfb_n) vsource lin 2 $resonance_hz $f_stop
 setplot noise3
 let s_b = inoise_spectrum[0] ^ 2
 set s_b = "$&s_b"
 
 * Combine the excess noise of both banks through the averaged gain ratio of the
-* difference, (1 + delta^2) / (4 delta^2) at the design shape delta = 1.7.
-let s_source = 4 * 1.380649e-23 * 300.15 * 50
-let ratio = (1 + 1.7 ^ 2) / (4 * 1.7 ^ 2)
+* difference, (1 + delta^2) / (4 delta^2), with the source at its own temperature
+let s_source = 4 * 1.380649e-23 * (@rsp[temp] + 273.15) * 50
+let ratio = (1 + $delta ^ 2) / (4 * $delta ^ 2)
 let s_input = s_source + (($s_a - s_source) + ($s_b - s_source)) * ratio
 let nf_db = 10 * log10(s_input / s_source)
 let bank_nf_db = 10 * log10($s_a / s_source)
 echo "note: nf_db is an estimate from .noise with the switches held in phase 1, folding ignored"
+echo "delta = $delta"
 echo "bank_nf_db = $&bank_nf_db"
 echo "nf_db = $&nf_db"
 .endc
