@@ -7,10 +7,12 @@ import sys
 
 import numpy as np
 
-from .waveform import WaveformError, load, mean, phasor
+from .waveform import WaveformError, load, mean, phasor, tapered_phasor
 
-SETTLE_TOLERANCE = 0.05
+SETTLE_TOLERANCE = 0.02
 SETTLE_FLOOR_DB = -60.0
+CHECK_SHIFT = 0.25
+RF_PORT_OHM = 50.0
 FILTER_OFFSETS = (0, 5e6, -5e6, 10e6, -10e6, 50e6, -50e6)
 
 
@@ -24,13 +26,17 @@ def gains(time, output, centre, offsets, emf, start, length):
 
 
 def check_settled(earlier, later, what):
-    """Raise if a tone moved between two consecutive grid periods by more than the tolerance."""
+    """Raise if the size of a tone moved between the check window and the measured one by more than the tolerance.
+
+    Sizes are compared, not phasors, because every figure is a ratio of sizes: the far bins of
+    the filter keep turning slowly in phase by a few % long after their size has settled.
+    """
     floor = abs(later[0]) * 10 ** (SETTLE_FLOOR_DB / 20)
     for offset in later:
-        change = abs(later[offset] - earlier[offset])
-        if change > SETTLE_TOLERANCE * max(abs(later[offset]), floor):
-            raise WaveformError(f"{what}: the tone at {offset / 1e6:+g} MHz moved by {change / max(abs(later[offset]), floor):.1%} "
-                                f"between the last two grid periods, so the filter has not settled")
+        change = abs(abs(later[offset]) - abs(earlier[offset])) / max(abs(later[offset]), floor)
+        if change > SETTLE_TOLERANCE:
+            raise WaveformError(f"{what}: the tone at {offset / 1e6:+g} MHz changed in size by {change:.1%} "
+                                f"between windows {CHECK_SHIFT:g} grid period apart, so the filter has not settled")
 
 
 def response(gain):
@@ -49,12 +55,17 @@ def response(gain):
 
 
 def settled_gains(time, output, centre, grid, offsets, emf, what):
+    """Gains over the last grid period, checked against a window that starts a quarter period earlier.
+
+    A steady grid tone has the same phasor over any whole grid period, so a change between
+    the two overlapping windows is a transient that has not died away.
+    """
     period = 1 / grid
-    end = time[-1]
-    earlier = gains(time, output, centre, offsets, emf, end - 2 * period, period)
-    later = gains(time, output, centre, offsets, emf, end - period, period)
+    start = time[-1] - period
+    earlier = gains(time, output, centre, offsets, emf, start - CHECK_SHIFT * period, period)
+    later = gains(time, output, centre, offsets, emf, start, period)
     check_settled(earlier, later, what)
-    return later, end - period
+    return later, start
 
 
 def filter_figures(path, centre, grid, emf, reference=False, power=False, lnta=False, banks=False):
@@ -85,19 +96,58 @@ def filter_figures(path, centre, grid, emf, reference=False, power=False, lnta=F
     return figures
 
 
-def mismatch_figures(path, centre, grid, emf, centre_start):
-    """Rejection with the centre tone's f_lo feedthrough taken out.
+def tone_start(time, drive, emf):
+    """First moment at which a tone's drive leaves zero."""
+    moving = np.flatnonzero(np.abs(drive) > 1e-6 * emf)
+    if len(moving) == 0:
+        raise WaveformError("the centre tone never starts")
+    if moving[0] == 0:
+        raise WaveformError("the centre tone is on from the start, so there is no window for the feedthrough")
+    return float(time[moving[0] - 1])
 
-    The feedthrough is read over the grid period before the centre tone starts, then
-    subtracted from the centre bin once everything has settled.
+
+def port_dbm(amplitude, resistance=RF_PORT_OHM):
+    """Power of a peak differential port voltage into the source resistance, in dBm."""
+    return 10 * math.log10(abs(amplitude) ** 2 / (2 * resistance) / 1e-3) if amplitude else -math.inf
+
+
+def mismatch_figures(path, centre, grid, emf):
+    """Rejection with the f_lo feedthrough taken out, and the LO leakage at the RF port.
+
+    The centre tone starts after the others, at the moment its drive leaves zero. The output and
+    the port are read at f_lo over the grid period before that; the output phasor is subtracted
+    from the centre bin once everything has settled. The far tones are read with a Hann window,
+    because their bins are 5 grid bins from the centre tone's dying start transient.
     """
-    offsets = (0, 50e6, -50e6)
-    time, columns = load(path, ["out"])
+    time, columns = load(path, ["out", "drive", "rf"])
+    output = columns["out"]
     period = 1 / grid
-    before = phasor(time, columns["out"], centre, centre_start - period, period) / (emf / 2)
-    gain, _ = settled_gains(time, columns["out"], centre, grid, offsets, emf, "mismatch")
+    start = tone_start(time, columns["drive"], emf)
+
+    # feedthrough and port leakage before the centre tone
+    before = phasor(time, output, centre, start - period, period) / (emf / 2)
+    earlier = phasor(time, output, centre, start - 1.5 * period, period) / (emf / 2)
+    leakage = phasor(time, columns["rf"], centre, start - period, period)
+
+    # settled centre and far tones
+    final = time[-1] - period
+    gain = {0: phasor(time, output, centre, final, period) / (emf / 2)}
+    check = {0: phasor(time, output, centre, final - CHECK_SHIFT * period, period) / (emf / 2)}
+    for offset in (50e6, -50e6):
+        gain[offset] = tapered_phasor(time, output, centre + offset, final, period) / (emf / 2)
+        check[offset] = tapered_phasor(time, output, centre + offset, final - CHECK_SHIFT * period, period) / (emf / 2)
+    check_settled(check, gain, "mismatch")
     gain[0] -= before
-    return {"rej50_db": response(gain)["rej50_db"], "feedthrough_db": db(before) - db(gain[0])}
+
+    # Compare the feedthrough with a window half a period earlier, because it rings slowly out of
+    # the operating point and a quarter period can fall on a turning point.
+    drift = abs(before - earlier) / abs(gain[0])
+    if drift > SETTLE_TOLERANCE:
+        raise WaveformError(f"feedthrough: the f_lo output moved by {drift:.1%} of the centre response between windows "
+                            f"half a grid period apart, so it had not settled before the centre tone")
+
+    return {"rej50_db": response(gain)["rej50_db"], "feedthrough_db": db(before) - db(gain[0]),
+            "lo_leakage_dbm": port_dbm(leakage)}
 
 
 def iip3_figures(path, centre, spacing, emf, small_emf, resistance=50.0):
@@ -135,7 +185,6 @@ def main(argv=None):
     parser.add_argument("--power", action="store_true")
     parser.add_argument("--lnta", action="store_true")
     parser.add_argument("--banks", action="store_true", help="filter: also the RF nodes rfa and rfb")
-    parser.add_argument("--centre-start", type=float)
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     print(f"measuring {args.kind} from {path}", file=sys.stderr)
@@ -143,9 +192,7 @@ def main(argv=None):
         if args.kind == "filter":
             figures = filter_figures(path, args.centre, args.grid, args.emf, args.reference, args.power, args.lnta, args.banks)
         elif args.kind == "mismatch":
-            if args.centre_start is None:
-                parser.error("mismatch needs --centre-start")
-            figures = mismatch_figures(path, args.centre, args.grid, args.emf, args.centre_start)
+            figures = mismatch_figures(path, args.centre, args.grid, args.emf)
         else:
             if args.small_emf is None:
                 parser.error("iip3 needs --small-emf")

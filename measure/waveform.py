@@ -63,5 +63,21 @@ def phasor(time, samples, frequency, start, length):
     return (1 if frequency == 0 else 2) * complex(np.mean(values * turn))
 
 
+def tapered_phasor(time, samples, frequency, start, length):
+    """Complex amplitude of one tone by a Hann-weighted DFT over [start, start + length).
+
+    Use it where a decaying component near another bin must not leak in. Tones one grid bin
+    away leak in at half their amplitude, so the bins next to the measured one must be empty.
+    """
+    periods = frequency * length
+    if abs(periods - round(periods)) > 1e-6:
+        raise WaveformError(f"{frequency:.6g} Hz does not fit a whole number of periods in {length:.6g} s")
+    chosen = window(time, start, length)
+    moments, values = time[chosen], samples[chosen]
+    weight = 0.5 * (1 - np.cos(2 * math.pi * (moments - start) / length))
+    turn = np.exp(-2j * math.pi * frequency * moments)
+    return 2 * complex(np.sum(values * weight * turn) / np.sum(weight))
+
+
 def mean(time, samples, start, length):
     return float(np.mean(samples[window(time, start, length)]))

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import tones
-from measure.waveform import WaveformError, load, phasor
+from measure.waveform import WaveformError, load, phasor, tapered_phasor
 
 CASES = Path(__file__).parent / "cases"
 GENERATED = CASES / "generated"
@@ -111,21 +111,65 @@ def test_bank_nodes():
 
 def test_unsettled_run_fails():
     time = grid_time()
-    output = multitone(LEVELS, time) * (1 + np.exp(-time / 150e-9))
+    output = multitone(LEVELS, time) * (1 + np.exp(-time / 100e-9))
     with pytest.raises(WaveformError, match="not settled"):
         tones.filter_figures(write("unsettled.dat", time, {"out": output}), CENTRE, GRID, EMF)
 
 
-def test_mismatch_removes_feedthrough_before_the_centre_tone():
+def mismatch_case(start, feedthrough_drift=0.0, leakage=2e-3):
     grid = 10e6
     time = np.arange(int(round(6 / grid / STEP)) + 1) * STEP
-    start = 3 / grid
-    feedthrough = 0.2 * EMF / 2 * np.cos(2 * math.pi * CENTRE * time + 1.1)
-    centre = EMF / 2 * 10 ** (-1 / 20) * np.cos(2 * math.pi * CENTRE * time) * (time >= start)
+    on = time > start
+    drive = EMF * np.sin(2 * math.pi * CENTRE * time + 0.5) * on
+    # the centre tone's start transient, near the centre bin and dying away
+    transient = 0.3 * EMF / 2 * np.cos(2 * math.pi * (CENTRE + 4.4e6) * time) * np.exp(-(time - start) / 40e-9) * on
+    feedthrough = 0.2 * EMF / 2 * (1 + feedthrough_drift * np.minimum(time, start) / start) * np.cos(2 * math.pi * CENTRE * time + 1.1)
+    centre = EMF / 2 * 10 ** (-1 / 20) * np.cos(2 * math.pi * CENTRE * time) * on
     far = sum(EMF / 2 * 10 ** (level / 20) * np.cos(2 * math.pi * (CENTRE + offset) * time) for offset, level in ((50e6, -40.0), (-50e6, -42.0)))
-    path = write("mismatch.dat", time, {"out": feedthrough + centre + far})
-    figures = tones.mismatch_figures(path, CENTRE, grid, EMF, start)
-    assert figures["rej50_db"] == pytest.approx(39.0, abs=0.01)
+    port = leakage * np.cos(2 * math.pi * CENTRE * time - 0.4) + 0.05 * np.cos(2 * math.pi * (CENTRE + 50e6) * time)
+    return time, grid, {"out": feedthrough + centre + far + transient, "rf": port, "drive": drive}
+
+
+def test_mismatch_removes_feedthrough_before_the_centre_tone():
+    time, grid, columns = mismatch_case(start=2 / 10e6 + 0.3e-9)
+    figures = tones.mismatch_figures(write("mismatch.dat", time, columns), CENTRE, grid, EMF)
+    print(figures)
+    assert figures["rej50_db"] == pytest.approx(39.0, abs=0.02)
+    assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.2) + 1.0, abs=0.02)
+
+
+def test_port_leakage_in_dbm():
+    time, grid, columns = mismatch_case(start=2e-7, leakage=2e-3)
+    figures = tones.mismatch_figures(write("leakage.dat", time, columns), CENTRE, grid, EMF)
+    # 2 mV peak across 50 ohm is 40 nW
+    assert figures["lo_leakage_dbm"] == pytest.approx(10 * math.log10(40e-9 / 1e-3), abs=0.01)
+    assert figures["lo_leakage_dbm"] == pytest.approx(-43.98, abs=0.01)
+
+
+def test_drifting_feedthrough_fails():
+    time, grid, columns = mismatch_case(start=2e-7, feedthrough_drift=3.0)
+    with pytest.raises(WaveformError, match="feedthrough.*not settled"):
+        tones.mismatch_figures(write("drifting.dat", time, columns), CENTRE, grid, EMF)
+
+
+def test_centre_tone_on_from_the_start_fails():
+    time, grid, columns = mismatch_case(start=-1.0)
+    with pytest.raises(WaveformError, match="on from the start"):
+        tones.mismatch_figures(write("early.dat", time, columns), CENTRE, grid, EMF)
+
+
+def test_hann_phasor_keeps_the_tone_and_drops_a_dying_neighbour():
+    grid = 10e6
+    time = np.arange(int(round(2 / grid / STEP)) + 1) * STEP
+    far = 1e-2 * np.cos(2 * math.pi * (CENTRE + 50e6) * time + 0.7)
+    dying = np.cos(2 * math.pi * (CENTRE + 4.4e6) * time) * np.exp(-time / 60e-9)
+    expected = 1e-2 * np.exp(0.7j)
+    assert tapered_phasor(time, far, CENTRE + 50e6, 1 / grid, 1 / grid) == pytest.approx(expected, abs=1e-8)
+    plain = phasor(time, far + dying, CENTRE + 50e6, 1 / grid, 1 / grid)
+    tapered = tapered_phasor(time, far + dying, CENTRE + 50e6, 1 / grid, 1 / grid)
+    print(f"error of the far tone: {abs(plain / expected - 1):.1%} plain, {abs(tapered / expected - 1):.1%} tapered")
+    assert abs(tapered / expected - 1) < 0.05
+    assert abs(plain - expected) > 10 * abs(tapered - expected)
 
 
 def test_iip3_known_answer():
