@@ -9,26 +9,32 @@ iib 0 ibias 10u
 ven_bias en_bias 0 {vdd}
 ven_lo en_lo 0 {vdd}
 
-* centre and +-50 MHz on a 10 MHz grid; the centre tone starts at 250 ns, after the feedthrough window
-vtc s0 s1 dc 0 sin(0 10m 400e6 250n 0 0)
-vtp s1 s2 dc 0 sin(0 10m 450e6)
-vtm s2 s3 dc 0 sin(0 10m 350e6)
+* centre and +-50 MHz on a 10 MHz grid, each ramped on over 20 ns
+* The centre tone starts at 200 ns, after the window that reads the f_lo feedthrough and the
+* port's LO leakage. The measurement finds that start in the drive it saves.
+bfar s0 s1 v = 10e-3 * (sin(2 * pi * 450e6 * time) + sin(2 * pi * 350e6 * time)) * onset(time / 20e-9)
+bcentre s1 s2 v = 10e-3 * sin(2 * pi * 400e6 * time) * onset((time - 200e-9) / 20e-9)
 rsp s0 rf_p 25
-rsn s3 rf_n 25
+rsn s2 rf_n 25
 
 * clock, filter and next stage
 xclock clk_p clk_n 0 clock frequency=800e6 high={vdd}
 xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo vdd 0 pocnpath
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 
+* Loosen the step control to save CPU, within 0.1 dB of the project's settings
+.option reltol=2e-3 trtol=10
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n)
-tran 10p 750n
+save v(out_p) v(out_n) v(rf_p) v(rf_n) v(s1) v(s2)
+tran 10p 540n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
-linearize out
-wrdata tones.dat out
+let rf = v(rf_p) - v(rf_n)
+let drive = v(s1) - v(s2)
+linearize out rf drive
+wrdata tones.dat out rf drive
 .endc
 .end

@@ -1,6 +1,9 @@
 * Bench parts
 .include lnta.spice
 
+* raised-cosine onset of a tone, 0 before x = 0 and 1 after x = 1
+.func onset(x) {0.5 * (1 - cos(pi * min(max(x, 0), 1)))}
+
 * floating differential source, 2 x 25 ohm, tones on a 5 MHz grid
 .subckt tones_grid5 p n centre=400e6 emf=10e-3
 vt0 s0 s1 dc 0 sin(0 {emf} {centre})
