@@ -29,7 +29,7 @@ xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(rf_p) v(rf_n) v(s1) v(s2)
-tran 10p 540n 0 25p
+tran 10p 560n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let rf = v(rf_p) - v(rf_n)
