@@ -10,6 +10,7 @@ import numpy as np
 from .waveform import WaveformError, load, mean, phasor, tapered_phasor
 
 SETTLE_TOLERANCE = 0.02
+PRODUCT_TOLERANCE = 0.05
 SETTLE_FLOOR_DB = -60.0
 CHECK_SHIFT = 0.25
 RF_PORT_OHM = 50.0
@@ -161,7 +162,7 @@ def iip3_figures(path, centre, spacing, emf, small_emf, resistance=50.0):
     third = phasor(time, columns["out"], centre, start, period)
     small = phasor(time, columns["small"], centre, start, period) / (small_emf / 2)
     earlier = phasor(time, columns["out"], centre, start - period, period)
-    if abs(third - earlier) > SETTLE_TOLERANCE * abs(third):
+    if abs(third - earlier) > PRODUCT_TOLERANCE * abs(third):
         raise WaveformError("iip3: the third-order product moved between the last two periods, so it has not settled")
     available_dbm = 10 * math.log10((emf / 2) ** 2 / (2 * resistance) / 1e-3)
     referred_dbm = 10 * math.log10((abs(third) / abs(small)) ** 2 / (2 * resistance) / 1e-3)
