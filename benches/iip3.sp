@@ -29,8 +29,8 @@ xclock2 clk2_p clk2_n 0 clock frequency=800e6 high={vdd}
 xsmall sm_p sm_n clk2_p clk2_n smo_p smo_n ibias2 en_bias en_lo vdd 0 pocnpath
 xload2 smo_p smo_n smlnta_p smlnta_n smtrip vdd_lnta 0 lnta_pair
 
-* Loosen the step control to save CPU, within 0.1 dB of the project's settings
-.option reltol=2e-3 trtol=10
+* Loosen the step control to save CPU. reltol stays at the project's value, which the third-order product needs.
+.option trtol=10
 
 .control
 set wr_singlescale
