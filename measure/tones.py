@@ -116,8 +116,8 @@ def mismatch_figures(path, centre, grid, emf):
     """Rejection with the f_lo feedthrough taken out, and the LO leakage at the RF port.
 
     The centre tone starts after the others, at the moment its drive leaves zero. The output and
-    the port are read at f_lo over the grid period before that; the output phasor is subtracted
-    from the centre bin once everything has settled. The far tones are read with a Hann window,
+    the port are read at f_lo over the grid period before that, and the output phasor is
+    subtracted from the centre bin once everything has settled. The far tones are read with a Hann window,
     because their bins are 5 grid bins from the centre tone's dying start transient.
     """
     time, columns = load(path, ["out", "drive", "rf"])
