@@ -21,13 +21,13 @@ The machine was shared, so CPU seconds scatter by about 10% and the iteration co
 
 The window still covers the last whole grid period. The check window is no longer the grid period before it but one that starts a quarter period earlier, and the check compares the size of each tone, because the far bins of the filter keep turning in phase by 5 to 8% between such windows long after their size has settled (filter400 at tt). A tone whose size moves by more than 2% stops the measurement. That limit corresponds to about 0.17 dB, and a transient with a 60 ns decay trips it while it still biases the window by more than about 1.5%.
 
-On the waveforms of the 800 ns runs at tt, every filter400 and filter1g figure was within 0.05 dB of its final value for windows ending at 500 ns or later, and the largest size change in the check was 1.0% at 500 ns, 1.5% at 520 ns and 0.7% at 540 ns. Both decks now end at 540 ns. The tones still start together at 0 ns. An averaged model of the two banks (f_p = 2.6 MHz, δ = 1.7) settled no sooner with the tones ramped on over 20 to 80 ns, because the in-band tones ring with the filter's own poles whatever their start.
+On the waveforms of the 800 ns runs at tt, every filter400 and filter1g figure was within 0.05 dB of its final value for windows ending at 500 ns or later, and the largest size change in the check was 1.1% at 500 ns, 1.8% at 520 ns and 0.7% at 540 ns. Both decks now end at 540 ns. The tones still start together at 0 ns. An averaged model of the two banks (f_p = 2.6 MHz, δ = 1.7) settled no sooner with the tones ramped on over 20 to 80 ns, because the in-band tones ring with the filter's own poles whatever their start.
 
 In mismatch400 the far tones are ramped on over 20 ns, so they do not ring in the centre bin while the feedthrough is read, and they are read with a Hann window, because their bins lie 5 bins from the centre tone's start transient (on the 800 ns run the Hann reading of the far tones was within 0.01 dB of the plain one once settled). The centre tone starts at 200 ns and the run ends 360 ns later. See the note on the mismatch feedthrough window for why it can't start sooner.
 
 ## Result
 
-All runs at tt on the schematic of the first circuit, with signoff sim, CPU from the ngspice log (Total analysis time) on a shared eight-core machine that ran about 1.3 to 2.1 times slower than the CI run of commit 9a41ad6. The before runs use the decks of commit 4c49c92, the after runs those of this change.
+All runs at tt on the schematic of the first circuit, with signoff sim, CPU from the ngspice log (Total analysis time) on a shared eight-core machine that ran about 1.3 to 2.1 times slower than the CI run of commit 9a41ad6. The before runs use the decks of commit 4c49c92. The after runs use the decks of commits 530cfd8 (filter400, filter1g), 0903e7f and 3838e85 (mismatch400 at 540 and 560 ns) and 94431e4 (iip3 at reltol 2e-3).
 
 | Bench | Before | After | Ratio | Budget (CI CPU) | After, scaled to CI |
 |---|---|---|---|---|---|
