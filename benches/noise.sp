@@ -33,7 +33,7 @@ let response = abs(v(rfa_p) - v(rfa_n))
 .endc
 .include resonance.spice
 .control
-* Take the shape factor from the I pair's held band-pass, whose Q is g R_th = delta / 2
+* Take the shape factor from the I pair's held band-pass, whose Q is g R = delta / 2
 let held_i = abs(v(xcore.ai_p) - v(xcore.ai_n))
 meas ac held_peak max held_i
 let half_power = held_peak / sqrt(2)
