@@ -16,11 +16,14 @@ xclock clk_p clk_n 0 clock frequency=800e6 high={vdd}
 xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo trim0 trim1 trim2 vdd 0 pocnpath
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 
+* Looser step control than the project's, for CPU, as in filter400
+.option reltol=2e-3 trtol=10
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(lnta_p) v(lnta_n) v(trip)
-tran 10p 800n
+tran 10p 540n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let lnta_p = v(lnta_p)
