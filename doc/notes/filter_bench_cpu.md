@@ -67,3 +67,7 @@ mismatch400 first ended at 540 ns, where seed 2 moved by more than 0.1 dB, so th
 The IIP3 product is itself still moving at 500 ns: in the before run oob_iip3_dbm read 22.31, 22.30, 22.19, 22.07 and 21.99 dBm for windows ending at 420 to 500 ns, so a 0.1 dB comparison of that figure is only as good as the run it is made on.
 
 Of the +0.092 dB in improvement_db, the shorter run accounts for +0.015 dB (the 800 ns waveform read at 540 ns) and the looser step control for the rest, through the single-bank reference (ref_rej50_db 10.986 before, 10.917 after).
+
+## Slow corner
+
+filter400 was run once at slow_cold with the 540 ns deck (commit 530cfd8, signoff sim, 644 s). The settling check passed. Against the CI run of commit 9a41ad6 at slow_cold (800 ns), rej50_db read 43.55 against 43.7 dB, improvement_db 36.99 against 37.0 dB, drop10_db 15.15 against 15.1 dB and asym5_db 0.031 against 0.029 dB, but dev5_db 1.87 against 2.05 dB and gain_db 0.69 against 0.77 dB. The slower poles at slow_cold leave the passband figures about 0.2 dB short of settled at 540 ns, within the check's 2%. filter1g, mismatch400 and iip3 were not run at slow_cold or fast_hot, and filter400 was not run at fast_hot.
