@@ -29,14 +29,11 @@ xclock2 clk2_p clk2_n 0 clock frequency=800e6 high={vdd}
 xsmall sm_p sm_n clk2_p clk2_n smo_p smo_n ibias2 en_bias en_lo vdd 0 pocnpath
 xload2 smo_p smo_n smlnta_p smlnta_n smtrip vdd_lnta 0 lnta_pair
 
-* Loosen the step control to save CPU. reltol stays at the project's value, which the third-order product needs.
-.option trtol=10
-
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(smo_p) v(smo_n)
-tran 10p 500n 0 25p
+tran 10p 500n
 rusage time
 let out = v(out_p) - v(out_n)
 let small = v(smo_p) - v(smo_n)
