@@ -15,7 +15,7 @@ A 400 MHz run spends about 91% of its CPU in model evaluation (matrix load), at 
 | TMAX 25 ps, reltol 2e-3 | 6,403 | 27,495 | 69.7 s |
 | TMAX 25 ps, reltol 2e-3, trtol 10 | 5,607 | 23,709 | 53.3 s |
 
-The machine was shared, so CPU seconds scatter by about 10% and the iteration count is the steadier measure. The last line is used in filter400, filter1g and mismatch400 (`.option reltol=2e-3 trtol=10` in the deck, `tran 10p T 0 25p`). iip3 keeps the project's reltol of 1e-3 with trtol 10 and TMAX 25 ps, because its third-order product moved by 4% (0.16 dB of oob_iip3_dbm) at reltol 2e-3. The block benches keep the project's settings.
+The machine was shared, so CPU seconds scatter by about 10% and the iteration count is the steadier measure. The last line is used in filter400, filter1g and mismatch400 (`.option reltol=2e-3 trtol=10` in the deck, `tran 10p T 0 25p`). iip3 keeps its own step control and its 500 ns, because its third-order product moved by 4% at reltol 2e-3 with trtol 10 (+0.16 dB of oob_iip3_dbm) and by 12% at reltol 1e-3 with trtol 10 (−0.49 dB), both with TMAX 25 ps. It stays at about 10 CPU-minutes in CI, over its budget of 8. The block benches keep the project's settings.
 
 ## Settling
 
@@ -27,7 +27,7 @@ In mismatch400 the far tones are ramped on over 20 ns, so they do not ring in th
 
 ## Result
 
-All runs at tt on the schematic of the first circuit, with signoff sim, CPU from the ngspice log (Total analysis time) on a shared eight-core machine that ran about 1.3 to 2.1 times slower than the CI run of commit 9a41ad6. The before runs use the decks of commit 4c49c92. The after runs use the decks of commits 530cfd8 (filter400, filter1g), 0903e7f and 3838e85 (mismatch400 at 540 and 560 ns) and 94431e4 (iip3 at reltol 2e-3).
+All runs at tt on the schematic of the first circuit, with signoff sim, CPU from the ngspice log (Total analysis time) on a shared eight-core machine that ran about 1.3 to 2.1 times slower than the CI run of commit 9a41ad6. The before runs use the decks of commit 4c49c92. The after runs use the decks of commits 530cfd8 (filter400, filter1g), 0903e7f and 3838e85 (mismatch400 at 540 and 560 ns) and 94431e4 and 1350418 (the two iip3 trials, both since reverted).
 
 | Bench | Before | After | Ratio | Budget (CI CPU) | After, scaled to CI |
 |---|---|---|---|---|---|
@@ -36,7 +36,8 @@ All runs at tt on the schematic of the first circuit, with signoff sim, CPU from
 | mismatch400, seed 1 | 621 s (750 ns) | 360 s (540 ns) | 0.58 | 4.5 min | 5.1 min |
 | mismatch400, seed 2 | 634 s (750 ns) | 325 s (540 ns) | 0.51 | 4.5 min | 4.5 min |
 | mismatch400, seed 2 | 634 s (750 ns) | 339 s (560 ns) | 0.53 | 4.5 min | 4.7 min |
-| iip3, reltol 2e-3 | 1222 s (500 ns) | 693 s (500 ns) | 0.57 | 8 min | 5.7 min |
+| iip3, reltol 2e-3, trtol 10 (not kept) | 1222 s (500 ns) | 693 s (500 ns) | 0.57 | 8 min | 5.7 min |
+| iip3, trtol 10 (not kept) | 1222 s (500 ns) | 918 s (500 ns) | 0.75 | 8 min | 7.6 min |
 
 The before run of filter400 was stopped by signoff's 20-minute time-out and was rerun as the same deck in plain ngspice. The last column is the ratio times the CI figure (17.9, 10.6, 8.8 and 10.1 CPU-minutes), so filter400 is still about 10% over its budget.
 
@@ -56,8 +57,10 @@ The before run of filter400 was stopped by signoff's 20-minute time-out and was 
 | filter1g rej50_db | 40.051 | 40.039 | −0.012 dB |
 | filter1g power_mw | 15.464 | 15.504 | +0.26% |
 | filter1g lnta_offset_v | −12.8 µV | −19.9 µV | |
-| iip3 oob_iip3_dbm, reltol 2e-3 | 21.986 | 22.150 | +0.164 dB |
-| iip3 centre_gain_db, reltol 2e-3 | 0.173 | 0.154 | −0.019 dB |
+| iip3 oob_iip3_dbm, reltol 2e-3, trtol 10 | 21.986 | 22.150 | +0.164 dB |
+| iip3 centre_gain_db, reltol 2e-3, trtol 10 | 0.173 | 0.154 | −0.019 dB |
+| iip3 oob_iip3_dbm, trtol 10 | 21.986 | 21.497 | −0.489 dB |
+| iip3 centre_gain_db, trtol 10 | 0.173 | 0.172 | −0.000 dB |
 | mismatch400 rej50_db, seed 1, 540 ns | 40.355 | 40.294 | −0.061 dB |
 | mismatch400 rej50_db, seed 2, 540 ns | 39.925 | 39.809 | −0.116 dB |
 | mismatch400 rej50_db, seed 2, 560 ns | 39.925 | 39.857 | −0.067 dB |
