@@ -22,7 +22,7 @@ At tt, schematic with estimated wire loads, 20 fixed seeds (1 to 20), 400 MHz ce
 | power average over the 20 seeds | −64.7 dBm |
 | no mismatch | −106.7 dBm |
 
-The offsets still ring out of the operating point at 200 ns. Read half a grid period earlier (50 to 150 ns), the level differs by −1.2 to +1.8 dB, so each sample is good to about 2 dB and the statistics to about 1 dB.
+The offsets still ring out of the operating point at 200 ns. Read half a grid period earlier (50 to 150 ns), the level differs by −1.2 to +1.8 dB, so each sample is good to about 2 dB and the statistics to about 1 dB. Seed 12, which moved most, was run to 400 ns without the centre tone: its leakage read −75.3 dBm for the window ending at 200 ns and settled at −76.8 to −77.0 dBm from 300 ns on.
 
 | Seed | lo_leakage_dbm | Level 50 ns earlier | Output at f_lo |
 |---|---|---|---|
