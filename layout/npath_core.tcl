@@ -356,7 +356,7 @@ set centre [expr {$core_width / 2.0}]
 # vertical plan, from the bottom
 set gm_y 0.0
 set rsil_y 2.0
-set track_top [expr {$rsil_y + $iso_length + 3.0 + 8 * 3.5 + 1.0}]
+set track_top [expr {$rsil_y + $iso_length + 3.0 + 9 * 3.5 + 1.0}]
 set switch_y [expr {$track_top + 6.0}]
 set bus_bottom [expr {$switch_y + 14.0}]
 set bus_order {ai_p bi_p ai_n bi_n aq_p bq_p aq_n bq_n}
@@ -535,7 +535,7 @@ set row_left [expr {$centre - ([llength $switches] - 1) * $switch_pitch / 2.0}]
 set track_left [expr {$row_left - 40.0}]
 set track_right [expr {$row_left + [llength $switches] * $switch_pitch + 34.0}]
 set lowest_rf [low_track_y [expr {[llength $rf_order] - 1}]]
-set lowest_phase [low_track_y [expr {[llength $rf_order] + [llength $phase_order] - 1}]]
+set lowest_phase [low_track_y [expr {[llength $rf_order] + [llength $phase_order]}]]
 set index 0
 foreach switch $switches {
     lassign $switch bank side phase
@@ -562,7 +562,7 @@ foreach switch $switches {
     rect via3 [expr {$x + 0.3}] [expr {[low_track_y $k] - 0.8}] [expr {$x + 1.1}] [expr {[low_track_y $k] + 0.8}]
 
     # gate down on metal2, every riser to the lowest phase track
-    set k [expr {[llength $rf_order] + [lsearch $phase_order $phase]}]
+    set k [expr {[llength $rf_order] + 1 + [lsearch $phase_order $phase]}]
     set gx [dict get $m gate_x]
     rect metal2 [expr {$gx - 0.6}] [expr {$lowest_phase - 1.0}] [expr {$gx + 0.1}] [expr {[dict get $m gate_y] + 0.1}]
     stack [expr {$gx - 0.25}] [low_track_y $k] 2 4 0.4
@@ -572,12 +572,21 @@ ptap [expr {$row_left - 3.0}] [expr {$switch_y + 5.0}] [expr {$track_right - 34.
 
 # RF and phase tracks, all of one length
 set k 0
-foreach net [concat $rf_order $phase_order] {
+foreach net [concat $rf_order shield $phase_order] {
     set y [low_track_y $k]
     wire 4 $track_left [expr {$y - 1.0}] $track_right [expr {$y + 1.0}]
-    port_label $net 4 [expr {$track_right - 2.0}] [expr {$y - 1.0}] $track_right [expr {$y + 1.0}]
+    if {$net ne "shield"} {
+        port_label $net 4 [expr {$track_right - 2.0}] [expr {$y - 1.0}] $track_right [expr {$y + 1.0}]
+    }
     incr k
 }
+
+# Ground the track between the RF and phase groups at its left end. Without it the
+# last RF track takes several fF from the first phase track alone, which puts an
+# f_lo feedthrough into the bank difference.
+set shield_y [low_track_y [llength $rf_order]]
+ptap [expr {$track_left + 0.5}] [expr {$shield_y - 0.8}] [expr {$track_left + 2.1}] [expr {$shield_y + 0.8}]
+stack [expr {$track_left + 1.3}] $shield_y 1 4 0.4
 
 # ---------------------------------------------------------------- R_iso
 
