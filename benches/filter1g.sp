@@ -23,7 +23,7 @@ xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(vdd) i(vip) v(lnta_p) v(lnta_n) v(trip)
-tran 10p 540n 0 25p
+tran 10p 640n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let power = -v(vdd) * i(vip)

@@ -32,7 +32,7 @@ xload_ref rout_p rout_n rlnta_p rlnta_n rtrip vdd_lnta 0 lnta_pair
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(rout_p) v(rout_n) v(lnta_p) v(lnta_n) v(trip) v(xdut.rfa_p) v(xdut.rfa_n) v(xdut.rfb_p) v(xdut.rfb_n)
-tran 10p 540n 0 25p
+tran 10p 640n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let ref = v(rout_p) - v(rout_n)

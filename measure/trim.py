@@ -57,10 +57,14 @@ def resolve_includes(text, folder):
     return re.sub(r"(?im)^(\.include\s+)(\S+)", absolute, text)
 
 
-def signoff_deck(template, header, netlist, code=None):
-    """A bench deck with the run's models and cells, optionally at another trim code."""
+def signoff_deck(template, header, netlist, code=None, stop=None):
+    """A bench deck with the run's models and cells, optionally at another trim code and stop time."""
     lines = template.read_text().splitlines()
     body = "\n".join(lines[1:])
+    if stop is not None:
+        body, count = re.subn(r"(?m)^(tran\s+\S+\s+)\S+", lambda match: f"{match.group(1)}{stop}", body)
+        if count != 1:
+            raise TrimError(f"{template} must hold exactly one tran line")
     if code is not None:
         if body.count(TRIM_LINE) != 1:
             raise TrimError(f"{template} must hold exactly one line '{TRIM_LINE}'")
@@ -83,6 +87,7 @@ def run_ngspice(deck, folder, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Choose the C_d trim code at 27 C and 1.2 V, then run a filter bench with it")
     parser.add_argument("--deck", required=True, help="filter bench deck holding the trim_code line")
+    parser.add_argument("--stop", help="another stop time for the filter deck's transient, such as 740n")
     parser.add_argument("measure", nargs=argparse.REMAINDER, help="arguments of measure.tones after --")
     args = parser.parse_args(argv)
     try:
@@ -103,7 +108,7 @@ def main(argv=None):
         print(f"nominal_pole_mhz = {poles[NOMINAL_CODE] / 1e6:.4f}")
 
         # Run the filter at the corner with that code
-        run_ngspice(signoff_deck(Path(args.deck).resolve(), header, netlist, code), folder, "filter")
+        run_ngspice(signoff_deck(Path(args.deck).resolve(), header, netlist, code, args.stop), folder, "filter")
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -66,3 +66,17 @@ def test_deck_without_trim_line_fails(tmp_path):
     plain.write_text("plain deck\n.end\n")
     with pytest.raises(trim.TrimError):
         trim.signoff_deck(plain, "/h.lib", "/n.spice", code=2)
+
+
+def test_deck_takes_a_longer_run():
+    print("the filter deck can run longer than its own stop time")
+    deck = trim.signoff_deck(BENCHES / "filter1g.sp", "/h.lib", "/n.spice", code=3, stop="740n")
+    assert "\ntran 10p 740n 0 25p\n" in deck
+
+
+def test_deck_without_tran_fails(tmp_path):
+    print("a deck with no transient can't be lengthened")
+    plain = tmp_path / "plain.sp"
+    plain.write_text(f"plain deck\n{trim.TRIM_LINE}\n.end\n")
+    with pytest.raises(trim.TrimError):
+        trim.signoff_deck(plain, "/h.lib", "/n.spice", code=2, stop="700n")

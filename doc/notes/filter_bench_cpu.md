@@ -74,3 +74,7 @@ Of the +0.092 dB in improvement_db, the shorter run accounts for +0.015 dB (the 
 ## Slow corner
 
 filter400 was run once at slow_cold with the 540 ns deck (commit 530cfd8, signoff sim, 644 s). The settling check passed. Against the CI run of commit 9a41ad6 at slow_cold (800 ns), rej50_db read 43.55 against 43.7 dB, improvement_db 36.99 against 37.0 dB, drop10_db 15.15 against 15.1 dB and asym5_db 0.031 against 0.029 dB, but dev5_db 1.87 against 2.05 dB and gain_db 0.69 against 0.77 dB. The slower poles at slow_cold leave the passband figures about 0.2 dB short of settled at 540 ns, within the check's 2%. filter1g, mismatch400 and iip3 were not run at slow_cold or fast_hot, and filter400 was not run at fast_hot.
+
+## On the drawn core
+
+On the extracted core the trimmed crossing run at ss with wcs passives, 85 °C and 1.14 V still moved its +50 MHz tone by 3.0% at 540 ns (filter1g deck through the trim bench, 2026-12-21), and the first circuit's slow_cold passband figures already read 0.2 dB short of settled there. filter400 and filter1g therefore end at 640 ns, and the trimmed crossing runs at 740 ns, which costs about 18% and 37% more CPU than the 540 ns decks.
