@@ -12,4 +12,4 @@ Every input is AC-coupled onto separate NMOS and PMOS gates through cap_cmim, bi
 | nbias | in | gate of the 10 µA reference diode in rail_reg |
 | vdd, vss | supply | |
 
-In the CI run of commit 9a41ad6 on 2026-12-20 (`signoff run signoff/pocnpath.toml`, schematic) the gm_out testbench gives a difference gain into the LNTA of 2.9 dB at 400 MHz at tt (0.46 dB at fast_hot), 2.85 mW at tt, and a floor leak of −50.4 dB at mean plus three sigma of 20 mismatch samples.
+On the gm_out testbench (`signoff sim signoff/pocnpath.toml gm_out` at each corner, schematic, 2026-12-21) the difference gain into the LNTA at 400 MHz is 2.96 dB at tt, 6.75 dB at slow_cold and 0.49 dB at fast_hot, gm_out draws 2.85 mW at tt, and its floor leak is −50.7 dB at mean plus three sigma of 20 mismatch samples at tt.

@@ -15,12 +15,12 @@ npath_core is the drawn core of the filter: both switch banks (A and B) with the
 
 ## Floorplan
 
-The core is 600 µm wide and 838 µm high. From the bottom up:
+The core is 600 µm wide and 842 µm high. From the bottom up:
 
 | Band | Contents |
 |---|---|
 | Isolation resistors and gm_nauta | four rsil R_iso (2 µm by 76 µm) at the centre, gma_iq and gma_qi on the left, gmb_qi and gmb_iq on the right |
-| RF and phase tracks | eight Metal4 tracks of one length: rfa_p, rfb_p, rfa_n, rfb_n, then ph1 to ph4 |
+| RF and phase tracks | nine Metal4 tracks of one length: rfa_p, rfb_p, rfa_n, rfb_n, a grounded shield, then ph1 to ph4 |
 | Bank switches | sixteen sg13_lv_nmos switches (16 µm, 0.13 µm, 4 fingers) in one row at a 7 µm pitch |
 | Baseband bus | eight Metal4 tracks, 3 µm wide: ai_p, bi_p, ai_n, bi_n, aq_p, bq_p, aq_n, bq_n |
 | C_d array | 8 columns of 19 cap_cmim units (30 µm by 30 µm), each with a channel of Metal3 tracks |
@@ -40,12 +40,12 @@ The four gm_nauta cells are mirror images about the centre line, bank A on the l
 
 | Item | Value |
 |---|---|
-| Core outline | 600 µm × 838 µm, 502,970 µm² |
+| Core outline | 600 µm × 842 µm, 505,070 µm² |
 | cap_cmim units | 152 (38 per I or Q pair) |
 | MIM area | 136,800 µm² |
 | Trim switches | 24 |
 
-The MIM area is the same at every trim code, because the trim units are switched in and out, not removed. It is 78% of the kit's MIM.gR limit of 174,800 µm² per chip, and with gm_out's coupling capacitors (about 8,000 µm²) the IP stays under its MIM budget of 160,000 µm². The outline and the MIM area come from the layout script and signoff's area figure at commit cc6c524 (2026-12-21).
+The MIM area is the same at every trim code, because the trim units are switched in and out, not removed. It is 78% of the kit's MIM.gR limit of 174,800 µm² per chip, and with gm_out's coupling capacitors (about 8,000 µm²) the IP stays under its MIM budget of 160,000 µm². The outline and the MIM area come from the layout script and signoff's area figure after the shield track was added (`signoff run signoff/npath_core.toml --only drc,lvs`, 2026-12-21).
 
 The extracted wiring capacitance (the project's extraction at commit cc6c524, summed per net, 2026-12-21) is 53.9 fF on rfa_p, 52.5 fF on rfb_p, 57.1 fF on rfa_n and 55.7 fF on rfb_n, and 38.7 to 40.3 fF on each phase. The baseband p nodes carry 0.99 pF (ai_p), 1.03 pF (bi_p, aq_p) and 1.02 pF (bq_p), and the n nodes 1.13 to 1.14 pF. Bank A and bank B differ by at most 41 fF on a baseband node, 0.1% of C_d. The p and n nodes differ by about 0.11 pF in both banks alike, so that part cancels in the bank difference.
 
