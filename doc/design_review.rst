@@ -82,8 +82,9 @@ estimated wire loads, and every network figure is from the averaged model in the
      - The CPU time of the benches overran the CI budget.
      - serious
      - Budget by devices, simulated time and clock edges, with caps per run.
-     - The CPU table in the README: filter400 about 18 CPU-minutes a corner, filter1g about 11,
-       a mismatch sample about 8.5, against 8, 8 and 4.5.
+     - The CPU table in the README, from the CI run of commit e8b5774 on 2026-12-21: filter400
+       about 10 CPU-minutes a corner, filter1g about 9, a mismatch sample 6.4 and iip3 17.4,
+       against 8, 8, 4.5 and 8, and 205 CPU-minutes in all against 200.
      - open, over budget
    * - DR-9
      - With the switches held, the two banks are alike and a .noise of their difference reads

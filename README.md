@@ -18,30 +18,30 @@ A plain 4-path filter can't reject beyond the divider of its switch resistance a
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because the core is not drawn yet. The limits are the specification's, and the pocnpath datasheet has the project's own block rows as well. Rows with one figure run at tt alone, as the specification gives them.
+Every figure below is from the schematic with estimated wire loads, because the drawn core is not part of this tree yet. The limits are the specification's, and the pocnpath datasheet has the project's own block rows as well. Rows with one figure run at tt alone, as the specification gives them.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | main_typical | ≥ 35 | dB | 39.9 |  |  |
-| rejection_400 | ≥ 35 | dB | 39.9 | 43.7 | 37.1 |
-| improvement_400 | ≥ 15 | dB | 28.9 | 37 | 24.1 |
+| rejection_400 | ≥ 35 | dB | 39.9 | 43.6 | 37.1 |
+| improvement_400 | ≥ 15 | dB | 29 | 37 | 24.2 |
 | rejection_mismatch | ≥ 28 | dB | 38.8 (3sigma) |  |  |
-| passband_400 | ≤ 3 | dB | 0.503 | 2.05 | 0.316 |
-| passband_1g | ≤ 3 | dB | 0.337 | 1.82 | 0.446 |
+| passband_400 | ≤ 3 | dB | 0.505 | 1.87 | 0.314 |
+| passband_1g | ≤ 3 | dB | 0.367 | 1.52 | 0.435 |
 | edge_400 | ≥ 3 | dB | 11.3 | 15.1 | 8.34 |
-| edge_1g | ≥ 3 | dB | 11.4 | 15.4 | 8.3 |
-| symmetry_400 | ≤ 1.5 | dB | 0.0302 | 0.0292 | 0.0475 |
-| symmetry_1g | ≤ 1.5 | dB | 0.0892 | 0.00461 | 0.126 |
-| loss_400 | ≥ -10 | dB | 0.176 | 0.768 | -1.64 |
-| loss_1g | ≥ -10 | dB | 1.02 | 1.2 | -1.49 |
+| edge_1g | ≥ 3 | dB | 11.4 | 15.5 | 8.29 |
+| symmetry_400 | ≤ 1.5 | dB | 0.0269 | 0.0313 | 0.0547 |
+| symmetry_1g | ≤ 1.5 | dB | 0.0909 | 0.00504 | 0.142 |
+| loss_400 | ≥ -10 | dB | 0.171 | 0.694 | -1.66 |
+| loss_1g | ≥ -10 | dB | 1.06 | 0.834 | -1.48 |
 | power_1g | ≤ 20 | mW | 15.5 |  |  |
 | rail_stability | ≥ 45 | deg | 77.1 | 78.2 | 77.8 |
 | rail_headroom | ≤ 1.04 | V | 0.754 | 0.875 | 0.616 |
 | bias_startup | ≤ 5 | % | 9.48e-06 | 2.01e-08 | 0.00128 |
 | iip3_oob (stretch) | ≥ 15 | dBm | 22 |  |  |
-| noise_figure (stretch) | ≤ 10 | dB | 10.6 |  |  |
+| noise_figure (stretch) | ≤ 10 | dB | 10.2 |  |  |
 
-The figures come from the CI run of commit 9a41ad6 on 2026-12-20 (`signoff run signoff/pocnpath.toml` in a clean clone, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt (mean 39.9 dB, sigma 0.34 dB). noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its stretch limit. The model_agreement and control-logic rows have no figure yet, because the real-number model and pocnpath_ctrl are not built, and stand in signoff/pending.
+The figures come from the CI run of commit e8b5774 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME, `signoff run signoff/pocnpath.toml`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its stretch limit. The model_agreement and control-logic rows have no figure yet, because the real-number model and pocnpath_ctrl are not built, and stand in signoff/pending.
 
 ## Ports
 
@@ -80,13 +80,15 @@ You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, xschem, 
 
 ## CPU time
 
-| Bench | CPU at tt | Budget |
-|---|---|---|
-| filter400 (filter and single-bank reference) | 17.9 min | 8 min |
-| filter1g | 10.6 min | 8 min |
-| mismatch400, one sample | 8.8 min | 4.5 min |
-| iip3 (two filters) | 10.1 min | 8 min |
-| startup | about 10 s | 2 min |
-| every other bench | a few seconds | 2 min |
+Every run that `signoff run signoff/pocnpath.toml` makes, with ngspice's own analysis time in the CI run of commit e8b5774 on 2026-12-21 (eight cores, every core busy for most of the run):
 
-The times are ngspice's own analysis time at tt in the CI run of commit 9a41ad6, except the last two lines, which are timed block runs. The CI run took 274 CPU-minutes of simulation and 36 minutes on eight cores, against a budget of 200 CPU-minutes and 35 minutes. Most of it is model evaluation around the phase edges, about 115 time points a nanosecond at a 400 MHz centre. The overrun stands in signoff/pending.
+| Run | Runs | CPU each | CPU in all | Budget each |
+|---|---|---|---|---|
+| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 10.1, 9.9, 10.9 min | 30.9 min | 8 min |
+| filter1g, tt, slow_cold, fast_hot | 3 | 10.1, 8.4, 9.2 min | 27.7 min | 8 min |
+| mismatch400, 20 samples at tt | 20 | 6.4 min on average | 129.0 min | 4.5 min |
+| iip3 (two filters), tt | 1 | 17.4 min | 17.4 min | 8 min |
+| block testbenches (lo_gen, lo_toggle, switch, gm_out, gm_nauta, startup, regulator at three corners, 20 samples each of gm_out and gm_nauta, noise, bank_shift) and the three reruns of the start-up fault | 66 | seconds | not timed | 2 min |
+| all | | | 205.0 min and the untimed block runs | 200 min |
+
+The block testbenches print no analysis time. They are operating points, DC sweeps, AC sweeps and short transients, each of which took a few seconds of wall time in the same run. The CI run took 2,229 s (37 minutes) of wall time on eight cores, including the build and the tests. At tt filter400 took 10.1 CPU-minutes against 17.9 in the CI run of commit 9a41ad6, a mismatch sample 6.4 against 8.8 and filter1g 10.1 against 10.6. Alone on a shared machine the same decks took about half the CPU of the 800 ns decks (design note on the filter bench CPU time), so much of the difference here is the load of a machine with every core busy. The sum still misses the 200 CPU-minute budget and the 30 minutes on eight cores, mostly through the 20 mismatch samples and iip3. The overrun stands in signoff/pending.

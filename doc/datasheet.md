@@ -44,23 +44,23 @@ The values are from the block benches at tt in the CI run of commit 9a41ad6, on 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | main_typical | ≥ 35 | dB | 39.9 |  |  |
-| rejection_400 | ≥ 35 | dB | 39.9 | 43.7 | 37.1 |
-| improvement_400 | ≥ 15 | dB | 28.9 | 37 | 24.1 |
+| rejection_400 | ≥ 35 | dB | 39.9 | 43.6 | 37.1 |
+| improvement_400 | ≥ 15 | dB | 29 | 37 | 24.2 |
 | rejection_mismatch | ≥ 28 | dB | 38.8 (3sigma) |  |  |
-| passband_400 | ≤ 3 | dB | 0.503 | 2.05 | 0.316 |
-| passband_1g | ≤ 3 | dB | 0.337 | 1.82 | 0.446 |
+| passband_400 | ≤ 3 | dB | 0.505 | 1.87 | 0.314 |
+| passband_1g | ≤ 3 | dB | 0.367 | 1.52 | 0.435 |
 | edge_400 | ≥ 3 | dB | 11.3 | 15.1 | 8.34 |
-| edge_1g | ≥ 3 | dB | 11.4 | 15.4 | 8.3 |
-| symmetry_400 | ≤ 1.5 | dB | 0.0302 | 0.0292 | 0.0475 |
-| symmetry_1g | ≤ 1.5 | dB | 0.0892 | 0.00461 | 0.126 |
-| loss_400 | ≥ -10 | dB | 0.176 | 0.768 | -1.64 |
-| loss_1g | ≥ -10 | dB | 1.02 | 1.2 | -1.49 |
+| edge_1g | ≥ 3 | dB | 11.4 | 15.5 | 8.29 |
+| symmetry_400 | ≤ 1.5 | dB | 0.0269 | 0.0313 | 0.0547 |
+| symmetry_1g | ≤ 1.5 | dB | 0.0909 | 0.00504 | 0.142 |
+| loss_400 | ≥ -10 | dB | 0.171 | 0.694 | -1.66 |
+| loss_1g | ≥ -10 | dB | 1.06 | 0.834 | -1.48 |
 | power_1g | ≤ 20 | mW | 15.5 |  |  |
 | rail_stability | ≥ 45 | deg | 77.1 | 78.2 | 77.8 |
 | rail_headroom | ≤ 1.04 | V | 0.754 | 0.875 | 0.616 |
 | bias_startup | ≤ 5 | % | 9.48e-06 | 2.01e-08 | 0.00128 |
 | iip3_oob (stretch) | ≥ 15 | dBm | 22 |  |  |
-| noise_figure (stretch) | ≤ 10 | dB | 10.6 |  |  |
+| noise_figure (stretch) | ≤ 10 | dB | 10.2 |  |  |
 | gm_nauta_g | ≥ 8 and ≤ 10.5 | mS | 9.07 | 8.33 | 9.54 |
 | gm_nauta_output | ≥ 0 | uS | 96.3 | 43.4 | 164 |
 | gm_nauta_offset | ≤ 2 | mV | 0.708 (sigma) |  |  |
@@ -77,10 +77,10 @@ The values are from the block benches at tt in the CI run of commit 9a41ad6, on 
 | gm_out_gain | ≥ 0 | dB | 2.91 | 6.64 | 0.458 |
 | gm_out_gain_1g | ≥ 0 | dB | 4.31 | 8.26 | 0.981 |
 | gm_out_floor_leak | ≤ -50 | dB | -50.4 (3sigma) |  |  |
-| lnta_bias | ≥ -0.1 and ≤ 0.1 | V | -1.16e-05 | 1.13e-06 | -1.67e-05 |
+| lnta_bias | ≥ -0.1 and ≤ 0.1 | V | -2.91e-06 | -2.92e-06 | 0.000107 |
 | shift_equation | ≤ 10 | % | 0.32 |  |  |
 
-All figures are from the CI run of commit 9a41ad6 on 2026-12-20 (`signoff run signoff/pocnpath.toml`), on the schematic with estimated wire loads. Rows below noise_figure are the project's own block rows. Rows with one column run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The figures of the model and of the control logic do not exist yet.
+All figures are from the CI run of commit e8b5774 on 2026-12-21 (`signoff run signoff/pocnpath.toml` in a clean clone), on the schematic with estimated wire loads. Rows below noise_figure are the project's own block rows. Rows with one column run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The figures of the model and of the control logic do not exist yet.
 
 ![Response at the typical corner](response.png)
 
