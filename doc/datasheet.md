@@ -86,6 +86,19 @@ All figures are from the CI run of commit e8b5774 on 2026-12-21 (`signoff run si
 
 The points are the seven grid tones of filter400 and filter1g at tt in the same CI run, on the schematic. The lines are the averaged model of two shifted banks fitted to those points with δ and f_p free (δ 1.61 and f_p 2.64 MHz at 400 MHz, δ 1.68 and f_p 2.53 MHz at 1.0 GHz, 0.06 dB rms error), which shows the shape between the tones. They are a model curve, not a simulation. The plot is made by scripts/plot_response.py from the tones.dat files of those runs.
 
+## LO leakage
+
+Offsets on the baseband capacitors (the input offsets of the gm_nauta cells and the unequal charge injection of the switches) are commutated by the switches into a tone at f_lo on each bank's RF node. It reaches the RF port through R_iso, and the output through gm_out, where it falls in the centre tone's bin. mismatch400 reads both at f_lo before its centre tone starts, subtracts the output part from the centre tone, and prints the port part as power into the 50 Ω source (lo_leakage_dbm). Without mismatch the leakage is negligible, so it comes from mismatch alone (design note on the LO leakage at the RF port).
+
+| LO leakage at the RF port, 400 MHz centre | Value |
+|---|---|
+| mean of 20 fixed-seed samples at tt | −66.3 dBm |
+| sigma | 4.4 dB |
+| mean + 3 sigma | −53.0 dBm |
+| worst sample | −57.4 dBm |
+
+The output at f_lo lay between −27.3 and −8.7 dB below the centre tone's response over the same samples. The figures are from the 20 mismatch400 samples of the CI run of commit e8b5774 on 2026-12-21, on the schematic. Each sample is good to about 2 dB, because the offsets still ring out of the operating point in the window.
+
 ## Verification status
 
-The core is not drawn yet, so every figure is from the schematic with estimated wire loads on the phase wires, the RF nodes and vddgm. No extracted run exists, the real-number model and the control logic are not built, and the crossings of process against passives and temperature have not been run. Each of these stands in signoff/pending, with every row not met yet.
+The core is not drawn yet, so every figure is from the schematic with estimated wire loads on the phase wires, the RF nodes and vddgm. No extracted run exists, and the real-number model and the control logic are not built. At the crossings of process against passives and temperature the filter misses dev5 (6.15 dB at ss with wcs passives, 85 °C and 1.14 V) and rej50 (32.9 dB at ff with bcs passives, −20 °C and 1.26 V), and this tree has no bandwidth trim to mend them. The C_d of this tree needs about 450,000 µm² of MIM, more than the kit's MIM.gR allows a chip, so the core can't be drawn clean at this impedance level. Each of these stands in signoff/pending, with every row not met yet.
