@@ -7,8 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pocnpath.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists test filters signoff clean
+.PHONY: all deps netlists layout test filters signoff clean
 
 all: netlists
 
@@ -23,10 +25,28 @@ build/deps.stamp: requirements.txt
 netlists: $(NETLISTS)
 
 # Netlist each leaf cell as a subcircuit
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# Draw the core and write its flat schematic for LVS
+layout: build/layout/npath_core.gds build/layout/npath_core_extracted.spice build/npath_core.spice
+
+build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta.spice
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/npath_core.tcl > npath_core.log 2>&1 || (cat npath_core.log; exit 1)
+	@grep -E '^(npath_core|route) ' $(@D)/npath_core.log > $(@D)/npath_core.txt
+	@cat $(@D)/npath_core.txt
+	@test -s $@
+
+# Capacitance-only extraction with the fingers merged, for the benches
+build/layout/npath_core_extracted.spice: build/layout/npath_core.gds layout/extract.tcl
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || (cat extract.log; exit 1)
+	@test -s $@
+
+build/npath_core.spice: build/xschem/npath_bank.spice build/xschem/gm_nauta.spice spice/npath_core.spice
+	grep -hv '^\.include' $^ > $@
 
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
@@ -35,8 +55,8 @@ test: deps netlists
 filters: deps netlists
 	signoff sim $(CONFIG) filter400 filter1g --corner tt
 
-signoff: deps netlists
-	signoff run $(CONFIG)
+signoff: deps netlists layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build spec tests/cases/generated

@@ -1,10 +1,12 @@
 bank_shift held resonance of bank A against g/(4 pi C_d)
+.include parts.spice
 .include ../spice/npath_core.spice
 
 * supplies and bias shared by every part of the bench
 vip vdd 0 {vdd}
 iib 0 ibias 10u
 ven_bias en_bias 0 {vdd}
+xtrim trim0 trim1 trim2 vdd 0 trim_code
 xcgm en_bias icgm vdd 0 bias_cgm
 xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
 
@@ -18,7 +20,7 @@ rsp s_p rf_p 25
 rsn s_n rf_n 25
 xrcm_p rf_p vcm 0 rppd w=0.5e-6 l=38.65e-6 m=1 b=0
 xrcm_n rf_n vcm 0 rppd w=0.5e-6 l=38.65e-6 m=1 b=0
-xbank rf_p rf_n rfa_p rfa_n ai_p ai_n aq_p aq_n ph1 ph2 ph3 ph4 0 npath_bank
+xbank rf_p rf_n rfa_p rfa_n ai_p ai_n aq_p aq_n ph1 ph2 ph3 ph4 trim0 trim1 trim2 0 npath_bank
 xgm_iq ai_p ai_n aq_p aq_n vddgm 0 gm_nauta
 xgm_qi aq_p aq_n ai_n ai_p vddgm 0 gm_nauta
 
@@ -31,7 +33,7 @@ vout_p gout_p ocm dc 0
 vout_n gout_n ocm dc 0
 
 * a separate bank for C_d, its RF side grounded and switches off
-xcap 0 0 c_rf_p c_rf_n c_p 0 c_q_p c_q_n 0 0 0 0 0 npath_bank
+xcap 0 0 c_rf_p c_rf_n c_p 0 c_q_p c_q_n 0 0 0 0 trim0 trim1 trim2 0 npath_bank
 vcap c_drive 0 dc 0 ac 1
 ecap c_p c_drive vcm 0 1
 

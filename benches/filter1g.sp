@@ -8,11 +8,12 @@ vlnta vdd_lnta 0 {vdd}
 iib 0 ibias 10u
 ven_bias en_bias 0 {vdd}
 ven_lo en_lo 0 {vdd}
+xtrim trim0 trim1 trim2 vdd 0 trim_code
 
 * source, clock, filter and next stage
 xsource rf_p rf_n tones_grid5 centre=1e9 emf=10e-3
 xclock clk_p clk_n 0 clock frequency=2e9 high={vdd}
-xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo vdd 0 pocnpath
+xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo trim0 trim1 trim2 vdd 0 pocnpath
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 
 * Loosen the step control to save CPU, within 0.1 dB of the project's settings
@@ -22,7 +23,7 @@ xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(vdd) i(vip) v(lnta_p) v(lnta_n) v(trip)
-tran 10p 540n 0 25p
+tran 10p 640n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let power = -v(vdd) * i(vip)

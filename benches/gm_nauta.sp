@@ -24,8 +24,15 @@ xload1 vcm vcm out1 out1 vddgm 0 gm_nauta
 xload2 vcm vcm out2 out2 vddgm 0 gm_nauta
 xload3 vcm vcm out3 out3 vddgm 0 gm_nauta
 
+* Replicate one side of the bank for R_th, R_iso and a switch that is on
+* Both ends sit on the buffered vcm, so the sweep does not disturb the rail.
+vrth rth_a ocm dc 0
+xriso rth_a rth_b 0 rsil w=2u l=76u m=1 b=0
+xswitch rth_b vdd rth_c 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+vrth_meter rth_c ocm dc 0
+
 .control
-save vcm vddgm inp ocp ocm i(voutp) i(voutn)
+save vcm vddgm inp ocp ocm rth_a i(voutp) i(voutn) i(vrth_meter)
 
 * Find the operating point
 op
@@ -51,11 +58,22 @@ let iload = -(i(voutp) - i(voutn)) / 2
 let gout_us = 1e6 * (iload[10] - iload[0]) / (vo[10] - vo[0])
 echo "output sweep done"
 
+* Sweep the replica side for R_th
+dc vrth -5m 5m 1m
+let irth = i(vrth_meter)
+let r_chain = (v(rth_a)[10] - v(rth_a)[0]) / (irth[10] - irth[0])
+* Add the port share, 25 Ohm against the other bank's branch
+let r_th_ohm = r_chain + 23
+let delta = 2 * dc1.g_ms * 1e-3 * r_th_ohm
+echo "replica sweep done"
+
 * Print the figures
 echo "g_ms = $&dc1.g_ms"
-echo "gout_us = $&gout_us"
+echo "gout_us = $&dc2.gout_us"
 echo "vcm_v = $&op1.vcm_op"
 echo "vddgm_v = $&op1.vddgm_op"
 echo "offset_mv = $&dc1.offset_mv"
+echo "r_th_ohm = $&r_th_ohm"
+echo "delta = $&delta"
 .endc
 .end

@@ -9,6 +9,7 @@ iib1 0 ibias1 10u
 iib2 0 ibias2 10u
 ven_bias en_bias 0 {vdd}
 ven_lo en_lo 0 {vdd}
+xtrim trim0 trim1 trim2 vdd 0 trim_code
 
 * two strong tones, -10 dBm available each, whose third-order product falls on the centre
 vt1 s0 s1 dc 0 sin(0 0.2 450e6)
@@ -23,10 +24,10 @@ run u1 sm_n 25
 
 * clocks, filters and next stages
 xclock clk_p clk_n 0 clock frequency=800e6 high={vdd}
-xdut rf_p rf_n clk_p clk_n out_p out_n ibias1 en_bias en_lo vdd 0 pocnpath
+xdut rf_p rf_n clk_p clk_n out_p out_n ibias1 en_bias en_lo trim0 trim1 trim2 vdd 0 pocnpath
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 xclock2 clk2_p clk2_n 0 clock frequency=800e6 high={vdd}
-xsmall sm_p sm_n clk2_p clk2_n smo_p smo_n ibias2 en_bias en_lo vdd 0 pocnpath
+xsmall sm_p sm_n clk2_p clk2_n smo_p smo_n ibias2 en_bias en_lo trim0 trim1 trim2 vdd 0 pocnpath
 xload2 smo_p smo_n smlnta_p smlnta_n smtrip vdd_lnta 0 lnta_pair
 
 .control

@@ -18,31 +18,31 @@ xdut clk_p clk_n en_lo ph1 ph2 ph3 ph4 vdd 0 lo_gen
 
 * Load each phase with 4 switch gates and its wire
 vcm vcm 0 {vcm}
-xs1a vcm ph1 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs1b vcm ph1 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs1c vcm ph1 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs1d vcm ph1 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
+xs1a vcm ph1 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs1b vcm ph1 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs1c vcm ph1 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs1d vcm ph1 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 cw1 ph1 0 100f
-xs2a vcm ph2 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs2b vcm ph2 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs2c vcm ph2 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs2d vcm ph2 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
+xs2a vcm ph2 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs2b vcm ph2 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs2c vcm ph2 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs2d vcm ph2 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 cw2 ph2 0 100f
-xs3a vcm ph3 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs3b vcm ph3 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs3c vcm ph3 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs3d vcm ph3 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
+xs3a vcm ph3 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs3b vcm ph3 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs3c vcm ph3 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs3d vcm ph3 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 cw3 ph3 0 100f
-xs4a vcm ph4 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs4b vcm ph4 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs4c vcm ph4 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
-xs4d vcm ph4 vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
+xs4a vcm ph4 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs4b vcm ph4 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs4c vcm ph4 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xs4d vcm ph4 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 cw4 ph4 0 100f
 
 * Bias one switch alone at vcm to read its threshold
 vgth gth 0 0.9
 vdth dth 0 {vcm+0.05}
-xvth dth gth vcm 0 sg13_lv_nmos w=48u l=0.13u ng=16
+xvth dth gth vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 
 .control
 save ph1 ph2 ph3 ph4 vdd vcm vsup#branch

@@ -8,6 +8,7 @@ vlnta vdd_lnta 0 {vdd}
 iib 0 ibias 10u
 ven_bias en_bias 0 {vdd}
 ven_lo en_lo 0 {vdd}
+xtrim trim0 trim1 trim2 vdd 0 trim_code
 
 * centre and +-50 MHz on a 10 MHz grid, each ramped on over 20 ns
 * The centre tone starts at 300 ns, after the window that reads the f_lo feedthrough and the
@@ -19,7 +20,7 @@ rsn s2 rf_n 25
 
 * clock, filter and next stage
 xclock clk_p clk_n 0 clock frequency=800e6 high={vdd}
-xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo vdd 0 pocnpath
+xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo trim0 trim1 trim2 vdd 0 pocnpath
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 
 * Loosen the step control to save CPU, within 0.1 dB of the project's settings

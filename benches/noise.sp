@@ -7,6 +7,7 @@ vip vdd 0 {vdd}
 vlnta vdd_lnta 0 {vdd}
 iib 0 ibias 10u
 ven_bias en_bias 0 {vdd}
+xtrim trim0 trim1 trim2 vdd 0 trim_code
 vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 vph3 ph3 0 0
@@ -18,7 +19,7 @@ rsp s_p rf_p 25
 rsn s_n rf_n 25
 
 * core, output stage, bias and port common mode as in pocnpath
-xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 vddgm 0 npath_core
+xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 trim0 trim1 trim2 vddgm 0 npath_core
 xout rfa_p rfa_n rfb_p rfb_n out_p out_n nbias vdd 0 gm_out
 xcgm en_bias icgm vdd 0 bias_cgm
 xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg

@@ -31,3 +31,10 @@ xp in_p out_p vdd_lnta vss lnta
 xn in_n out_n vdd_lnta vss lnta
 xtrip trip_in trip vdd_lnta vss lnta
 .ends
+
+* static C_d trim code as logic levels, the nominal code 3 unless told
+.subckt trim_code cd_trim0 cd_trim1 cd_trim2 vdd vss code=3
+e0 cd_trim0 vss vdd vss {code - 2*floor(code/2)}
+e1 cd_trim1 vss vdd vss {floor(code/2) - 2*floor(code/4)}
+e2 cd_trim2 vss vdd vss {floor(code/4)}
+.ends

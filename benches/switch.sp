@@ -1,7 +1,7 @@
 * Bank switch testbench
 
 .param vcm=0.33
-.param w_sw=64u l_sw=0.13u ng_sw=16
+.param w_sw=16u l_sw=0.13u ng_sw=4
 
 * put 1 mV across a closed switch at vcm
 vgr gr 0 {vdd}
@@ -29,10 +29,10 @@ op
 let r_sw_ohm = -1m/i(vdr)
 let vdd_v = v(gr)
 
-* sweep the gate to 100 nA x W/L, which is 49.23 uA
+* sweep the gate to 100 nA x W/L, which is 12.31 uA
 dc vgt 0.3 1.2 1m
 let id_t = -i(vdt)
-meas dc vg_th find v(gt) when id_t=49.23u
+meas dc vg_th find v(gt) when id_t=12.31u
 let vth_v = vg_th - 0.33
 let overdrive_v = op1.vdd_v - 0.33 - vth_v
 

@@ -169,6 +169,14 @@ def iip3_figures(path, centre, spacing, emf, small_emf, resistance=50.0):
     return {"oob_iip3_dbm": available_dbm + (available_dbm - referred_dbm) / 2, "centre_gain_db": db(small)}
 
 
+def core_figures(path, centre, grid, emf):
+    """Rejection of the bank difference rfa - rfb of the core alone."""
+    offsets = (0, 50e6, -50e6)
+    time, columns = load(path, ["rfa", "rfb"])
+    gain, _ = settled_gains(time, columns["rfa"] - columns["rfb"], centre, grid, offsets, emf, "rfa - rfb")
+    return {"rej50_db": response(gain)["rej50_db"], "centre_db": db(gain[0])}
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -176,7 +184,7 @@ def report(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a pocnpath multitone bench")
-    parser.add_argument("kind", choices=("filter", "mismatch", "iip3"))
+    parser.add_argument("kind", choices=("filter", "mismatch", "iip3", "core"))
     parser.add_argument("--file", default="tones.dat", help="wrdata file, relative to $SIGNOFF_DIR")
     parser.add_argument("--centre", type=float, required=True)
     parser.add_argument("--grid", type=float, required=True)
@@ -192,6 +200,8 @@ def main(argv=None):
     try:
         if args.kind == "filter":
             figures = filter_figures(path, args.centre, args.grid, args.emf, args.reference, args.power, args.lnta, args.banks)
+        elif args.kind == "core":
+            figures = core_figures(path, args.centre, args.grid, args.emf)
         elif args.kind == "mismatch":
             figures = mismatch_figures(path, args.centre, args.grid, args.emf)
         else:

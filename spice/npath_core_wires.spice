@@ -1,4 +1,4 @@
-* npath_core wire estimate
+* Wire estimate of a schematic bank
 .subckt npath_core_wires ph1 ph2 ph3 ph4 rfa_p rfa_n rfb_p rfb_n vddgm vss
 
 * phase wires across both banks

@@ -2,13 +2,13 @@
 .include lo_gen.spice
 .include npath_core.spice
 
-.subckt pocnpath rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo vdd vss
+.subckt pocnpath rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo cd_trim0 cd_trim1 cd_trim2 vdd vss
 
 * phases for both banks
 xlo clk_p clk_n en_lo ph1 ph2 ph3 ph4 vdd vss lo_gen
 
-* banks and shift transconductors
-xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 vddgm vss npath_core
+* banks, trim and shift transconductors
+xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm vss npath_core
 
 * subtracting output stage
 xout rfa_p rfa_n rfb_p rfb_n out_p out_n nbias vdd vss gm_out

@@ -202,3 +202,22 @@ def test_command_line_fails_on_a_bad_file(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     assert tones.main(["filter", "--file", "garbled.dat", "--centre", "4e8", "--grid", "5e6", "--emf", "0.01"]) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+def test_core_difference():
+    grid = 10e6
+    time = np.arange(int(round(3 / grid / STEP)) + 1) * STEP
+    floor = multitone({0: -20.0, 50e6: -12.0, -50e6: -13.0}, time, {0: 1.0})
+    level = {0: -3.0, 50e6: -45.0, -50e6: -41.0}
+    path = write("core.dat", time, {"rfa": floor + multitone(level, time), "rfb": floor})
+    figures = tones.core_figures(path, CENTRE, grid, EMF)
+    print(figures)
+    assert figures["rej50_db"] == pytest.approx(38.0, abs=0.01)
+    assert figures["centre_db"] == pytest.approx(-3.0, abs=0.01)
+    swapped = write("core_swapped.dat", time, {"rfa": floor, "rfb": floor + multitone(level, time)})
+    assert tones.core_figures(swapped, CENTRE, grid, EMF)["rej50_db"] == pytest.approx(38.0, abs=0.01)
+
+
+def test_core_needs_both_banks():
+    with pytest.raises(WaveformError, match="no column"):
+        tones.core_figures(CASES / "garbled.dat", CENTRE, 10e6, EMF)

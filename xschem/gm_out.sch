@@ -69,25 +69,25 @@ C {lab_pin.sym} -80 -150 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} -80 -180 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} -80 -120 0 1 {name=l32 lab=tn1}
 T {as MN1a} -30 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=DP1a l=0.13u w=25.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=DP1a l=0.13u w=27.72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l33 lab=gp1a}
 C {lab_pin.sym} 220 -300 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 220 -330 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 220 -270 0 1 {name=l36 lab=xp}
-T {0.9 x MP, D=S, Miller cancellation} 270 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=DN1a l=0.16u w=21.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.99 x MP, D=S, Miller cancellation} 270 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=DN1a l=0.16u w=23.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -150 0 0 {name=l37 lab=gn1a}
 C {lab_pin.sym} 220 -150 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 220 -180 0 1 {name=l39 lab=xp}
 C {lab_pin.sym} 220 -120 0 1 {name=l40 lab=xp}
-T {0.9 x MN, D=S, Miller cancellation} 270 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=DP1b l=0.13u w=25.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.99 x MN, D=S, Miller cancellation} 270 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=DP1b l=0.13u w=27.72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -300 0 0 {name=l41 lab=gp1b}
 C {lab_pin.sym} 520 -300 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 520 -330 0 1 {name=l43 lab=xn}
 C {lab_pin.sym} 520 -270 0 1 {name=l44 lab=xn}
 T {as DP1a} 570 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=DN1b l=0.16u w=21.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=DN1b l=0.16u w=23.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -150 0 0 {name=l45 lab=gn1b}
 C {lab_pin.sym} 520 -150 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 520 -180 0 1 {name=l47 lab=xn}
@@ -167,25 +167,25 @@ C {lab_pin.sym} 1220 -150 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1220 -180 0 1 {name=l91 lab=xn}
 C {lab_pin.sym} 1220 -120 0 1 {name=l92 lab=tn2}
 T {as MN1a} 1270 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=DP2a l=0.13u w=25.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=DP2a l=0.13u w=27.72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -300 0 0 {name=l93 lab=gp2a}
 C {lab_pin.sym} 1520 -300 0 1 {name=l94 lab=vdd}
 C {lab_pin.sym} 1520 -330 0 1 {name=l95 lab=xn}
 C {lab_pin.sym} 1520 -270 0 1 {name=l96 lab=xn}
 T {as DP1a} 1570 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=DN2a l=0.16u w=21.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=DN2a l=0.16u w=23.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -150 0 0 {name=l97 lab=gn2a}
 C {lab_pin.sym} 1520 -150 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1520 -180 0 1 {name=l99 lab=xn}
 C {lab_pin.sym} 1520 -120 0 1 {name=l100 lab=xn}
 T {as DN1a} 1570 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=DP2b l=0.13u w=25.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=DP2b l=0.13u w=27.72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -300 0 0 {name=l101 lab=gp2b}
 C {lab_pin.sym} 1820 -300 0 1 {name=l102 lab=vdd}
 C {lab_pin.sym} 1820 -330 0 1 {name=l103 lab=xp}
 C {lab_pin.sym} 1820 -270 0 1 {name=l104 lab=xp}
 T {as DP1a} 1870 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=DN2b l=0.16u w=21.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=DN2b l=0.16u w=23.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -150 0 0 {name=l105 lab=gn2b}
 C {lab_pin.sym} 1820 -150 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1820 -180 0 1 {name=l107 lab=xp}
@@ -238,14 +238,18 @@ C {lab_pin.sym} 420 400 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 420 370 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 420 430 0 1 {name=l136 lab=pb}
 T {unit of MPT} 470 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 550 400 0 0 {name=CPB model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 550 370 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 550 430 0 1 {name=l138 lab=pb}
-T {3.8 pF, holds pb against tail Cgd} 580 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 550 550 0 0 {name=CNB model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 550 520 0 1 {name=l139 lab=nbias}
-C {lab_pin.sym} 550 580 0 1 {name=l140 lab=vss}
-T {3.8 pF, holds nbias against tail Cgd} 580 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 400 0 0 {name=CPB l=8u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 400 0 0 {name=l1001 lab=pb}
+C {lab_pin.sym} 570 370 0 1 {name=l1002 lab=vdd}
+C {lab_pin.sym} 570 430 0 1 {name=l1003 lab=vdd}
+C {lab_pin.sym} 570 400 0 1 {name=l1004 lab=vdd}
+T {about 4 pF of MOS gate, holds pb against tail Cgd} 620 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 550 0 0 {name=CNB l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 550 0 0 {name=l1005 lab=nbias}
+C {lab_pin.sym} 570 520 0 1 {name=l1006 lab=vss}
+C {lab_pin.sym} 570 580 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 570 550 0 1 {name=l1008 lab=vss}
+T {about 4 pF of MOS gate, holds nbias against tail Cgd} 620 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MR2 l=0.25u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 400 0 0 {name=l141 lab=pb}
 C {lab_pin.sym} 820 400 0 1 {name=l142 lab=vdd}
@@ -262,10 +266,12 @@ C {sg13g2_pr/rppd.sym} 820 700 0 0 {name=RSN w=1e-6 l=32e-6 model=rppd body=vss 
 C {lab_pin.sym} 820 670 0 1 {name=l149 lab=sbn}
 C {lab_pin.sym} 820 730 0 1 {name=l150 lab=vss}
 T {8.3 kOhm, puts tn near 0.25 V} 850 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 950 400 0 0 {name=CBN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 950 370 0 1 {name=l151 lab=vbn}
-C {lab_pin.sym} 950 430 0 1 {name=l152 lab=vss}
-T {0.6 pF, quiet gate bias} 980 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 400 0 0 {name=CBN l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 930 400 0 0 {name=l1009 lab=vbn}
+C {lab_pin.sym} 970 370 0 1 {name=l1010 lab=vss}
+C {lab_pin.sym} 970 430 0 1 {name=l1011 lab=vss}
+C {lab_pin.sym} 970 400 0 1 {name=l1012 lab=vss}
+T {about 0.8 pF of MOS gate, quiet gate bias} 1020 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MRP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 0 {name=l153 lab=vbp}
 C {lab_pin.sym} 1220 400 0 1 {name=l154 lab=sbp}
@@ -282,7 +288,9 @@ C {sg13g2_pr/rppd.sym} 1220 250 0 0 {name=RSP w=1e-6 l=40e-6 model=rppd body=vss
 C {lab_pin.sym} 1220 220 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 1220 280 0 1 {name=l162 lab=sbp}
 T {10.4 kOhm, gives the PMOS tail 0.26 V} 1250 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 400 0 0 {name=CBP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1350 370 0 1 {name=l163 lab=vbp}
-C {lab_pin.sym} 1350 430 0 1 {name=l164 lab=vss}
-T {0.6 pF, quiet gate bias} 1380 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 400 0 0 {name=CBP l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 400 0 0 {name=l1013 lab=vbp}
+C {lab_pin.sym} 1370 370 0 1 {name=l1014 lab=vss}
+C {lab_pin.sym} 1370 430 0 1 {name=l1015 lab=vss}
+C {lab_pin.sym} 1370 400 0 1 {name=l1016 lab=vss}
+T {about 0.8 pF of MOS gate, quiet gate bias} 1420 360 0 0 0.2 0.2 {}

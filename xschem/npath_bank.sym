@@ -44,6 +44,15 @@ T {ph3} -75 -46 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=ph4 dir=in}
 L 4 -100 -20 -80 -20 {}
 T {ph4} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=cd_trim0 dir=in}
+L 4 -100 0 -80 0 {}
+T {cd_trim0} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=cd_trim1 dir=in}
+L 4 -100 20 -80 20 {}
+T {cd_trim1} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=cd_trim2 dir=in}
+L 4 -100 40 -80 40 {}
+T {cd_trim2} -75 34 0 0 0.2 0.2 {}
 B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
 L 4 80 80 100 80 {}
 T {vss} 75 74 0 1 0.2 0.2 {}

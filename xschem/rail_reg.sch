@@ -17,108 +17,116 @@ T {Bias current input} -40 -100 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rnb w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=nbias}
-T {20 kOhm, with Cnb keeps clock pickup on the ibias route off the mirror gates} 60 -20 0 0 0.2 0.2 {}
+T {20 kOhm, with Mcnb keeps clock pickup on the ibias route off the mirror gates} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=Mnbias l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 0 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 580 -30 0 1 {name=l4 lab=nbias}
 C {lab_pin.sym} 580 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l6 lab=vss}
 T {mirror master for every ibias copy} 650 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=Cnb model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 0 {name=l7 lab=nbias}
-C {lab_pin.sym} 1120 30 0 0 {name=l8 lab=vss}
-T {1.35 pF, pole near 6 MHz} 1180 -20 0 0 0.2 0.2 {}
-T {Replica feed} -40 120 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=Mnfi l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 220 0 0 {name=l9 lab=icgm}
-C {lab_pin.sym} 20 190 0 1 {name=l10 lab=icgm}
-C {lab_pin.sym} 20 250 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 20 220 0 1 {name=l12 lab=vss}
-T {takes icgm from the bias} 90 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 220 0 0 {name=Mnfo l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 220 0 0 {name=l13 lab=icgm}
-C {lab_pin.sym} 580 190 0 1 {name=l14 lab=fp}
-C {lab_pin.sym} 580 250 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 580 220 0 1 {name=l16 lab=vss}
-T {1:1 copy} 650 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 220 0 0 {name=Mpfd l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 220 0 0 {name=l17 lab=fp}
-C {lab_pin.sym} 1140 190 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 1140 250 0 1 {name=l19 lab=fp}
-C {lab_pin.sym} 1140 220 0 1 {name=l20 lab=vdd}
-T {pmos mirror master} 1210 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 220 0 0 {name=Mpfo l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 220 0 0 {name=l21 lab=fp}
-C {lab_pin.sym} 1700 190 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 1700 250 0 1 {name=l23 lab=vrep}
-C {lab_pin.sym} 1700 220 0 1 {name=l24 lab=vdd}
-T {copies icgm into the replica supply} 1770 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=Crep model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 410 0 0 {name=l25 lab=vrep}
-C {lab_pin.sym} 0 470 0 0 {name=l26 lab=vss}
-T {replica supply, filters the mirror noise} 60 420 0 0 0.2 0.2 {}
-T {Replica inverter} -40 560 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mprep l=0.2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 660 0 0 {name=l27 lab=vcm}
-C {lab_pin.sym} 20 630 0 1 {name=l28 lab=vrep}
-C {lab_pin.sym} 20 690 0 1 {name=l29 lab=vcm}
-C {lab_pin.sym} 20 660 0 1 {name=l30 lab=vrep}
-T {2 fingers of the transconductor inverter} 90 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 660 0 0 {name=Mnrep l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 660 0 0 {name=l31 lab=vcm}
-C {lab_pin.sym} 580 630 0 1 {name=l32 lab=vcm}
-C {lab_pin.sym} 580 690 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 580 660 0 1 {name=l34 lab=vss}
-T {self-biased at its trip point, gives vcm} 650 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 660 0 0 {name=Cvcm model=cap_cmim w=30u l=30u m=2 spiceprefix=X}
-C {lab_pin.sym} 1120 630 0 0 {name=l35 lab=vcm}
-C {lab_pin.sym} 1120 690 0 0 {name=l36 lab=vss}
-T {2.7 pF vcm decoupling} 1180 640 0 0 0.2 0.2 {}
-T {Error amplifier} -40 780 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=Mntail l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 880 0 0 {name=l37 lab=nbias}
-C {lab_pin.sym} 20 850 0 1 {name=l38 lab=tail}
-C {lab_pin.sym} 20 910 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 20 880 0 1 {name=l40 lab=vss}
-T {copy of ibias, 10 uA tail} 90 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 880 0 0 {name=Mnfb l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 880 0 0 {name=l41 lab=vsense}
-C {lab_pin.sym} 580 850 0 1 {name=l42 lab=ead}
-C {lab_pin.sym} 580 910 0 1 {name=l43 lab=tail}
-C {lab_pin.sym} 580 880 0 1 {name=l44 lab=vss}
-T {senses vddgm, W/L 0.5 keeps the tail above 0.2 V} 650 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 880 0 0 {name=Mnref l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 880 0 0 {name=l45 lab=vrep}
-C {lab_pin.sym} 1140 850 0 1 {name=l46 lab=pg}
-C {lab_pin.sym} 1140 910 0 1 {name=l47 lab=tail}
-C {lab_pin.sym} 1140 880 0 1 {name=l48 lab=vss}
-T {replica supply as reference, long for matching} 1210 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 880 0 0 {name=Mpld l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 880 0 0 {name=l49 lab=ead}
-C {lab_pin.sym} 1700 850 0 1 {name=l50 lab=vdd}
-C {lab_pin.sym} 1700 910 0 1 {name=l51 lab=ead}
-C {lab_pin.sym} 1700 880 0 1 {name=l52 lab=vdd}
-T {mirror load} 1770 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mplo l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1100 0 0 {name=l53 lab=ead}
-C {lab_pin.sym} 20 1070 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 20 1130 0 1 {name=l55 lab=pg}
-C {lab_pin.sym} 20 1100 0 1 {name=l56 lab=vdd}
-T {mirror load, output at the pass gate} 90 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1100 0 0 {name=Mpen l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1100 0 0 {name=l57 lab=en_bias}
-C {lab_pin.sym} 580 1070 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 580 1130 0 1 {name=l59 lab=pg}
-C {lab_pin.sym} 580 1100 0 1 {name=l60 lab=vdd}
-T {shuts the pass device when disabled} 650 1080 0 0 0.2 0.2 {}
-T {Pass device and decoupling} -40 1220 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Mpass l=0.13u w=960u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1320 0 0 {name=l61 lab=pg}
-C {lab_pin.sym} 20 1290 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} 20 1350 0 1 {name=l63 lab=vddgm}
-C {lab_pin.sym} 20 1320 0 1 {name=l64 lab=vdd}
-T {4.1 mA at Vsg 0.6 V, 0.27 V drop at slow_cold} 90 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 1320 0 0 {name=Cgm model=cap_cmim w=70u l=70u m=4 spiceprefix=X}
-C {lab_pin.sym} 560 1290 0 0 {name=l65 lab=vddgm}
-C {lab_pin.sym} 560 1350 0 0 {name=l66 lab=vss}
-T {29 pF, vddgm pole far above the 5 MHz crossover} 620 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=Mcnb l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 0 0 0 {name=l7 lab=nbias}
+C {lab_pin.sym} 1140 -30 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 1140 30 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 1140 0 0 1 {name=l10 lab=vss}
+T {MOS capacitor, 1.1 pF, pole near 7 MHz with Rnb} 1210 -20 0 0 0.2 0.2 {}
+T {Replica feed} -40 240 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mnfi l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 340 0 0 {name=l11 lab=icgm}
+C {lab_pin.sym} 20 310 0 1 {name=l12 lab=icgm}
+C {lab_pin.sym} 20 370 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 20 340 0 1 {name=l14 lab=vss}
+T {takes icgm from the bias} 90 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 340 0 0 {name=Mnfo l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 340 0 0 {name=l15 lab=icgm}
+C {lab_pin.sym} 580 310 0 1 {name=l16 lab=fp}
+C {lab_pin.sym} 580 370 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 580 340 0 1 {name=l18 lab=vss}
+T {1:1 copy} 650 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 340 0 0 {name=Mpfd l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 340 0 0 {name=l19 lab=fp}
+C {lab_pin.sym} 1140 310 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 1140 370 0 1 {name=l21 lab=fp}
+C {lab_pin.sym} 1140 340 0 1 {name=l22 lab=vdd}
+T {pmos mirror master} 1210 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 340 0 0 {name=Mpfo l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 340 0 0 {name=l23 lab=fp}
+C {lab_pin.sym} 1700 310 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 1700 370 0 1 {name=l25 lab=vrep}
+C {lab_pin.sym} 1700 340 0 1 {name=l26 lab=vdd}
+T {copies icgm into the replica supply} 1770 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=Mcrep l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 560 0 0 {name=l27 lab=vrep}
+C {lab_pin.sym} 20 530 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 20 590 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 20 560 0 1 {name=l30 lab=vss}
+T {MOS capacitor, 1.2 pF on the replica supply, filters the mirror noise} 90 540 0 0 0.2 0.2 {}
+T {Replica inverter} -40 800 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mprep l=0.2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=l31 lab=vcm}
+C {lab_pin.sym} 20 870 0 1 {name=l32 lab=vrep}
+C {lab_pin.sym} 20 930 0 1 {name=l33 lab=vcm}
+C {lab_pin.sym} 20 900 0 1 {name=l34 lab=vrep}
+T {2 fingers of the transconductor inverter, half a main inverter} 90 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 900 0 0 {name=Mnrep l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 900 0 0 {name=l35 lab=vcm}
+C {lab_pin.sym} 580 870 0 1 {name=l36 lab=vcm}
+C {lab_pin.sym} 580 930 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 580 900 0 1 {name=l38 lab=vss}
+T {self-biased at its trip point, gives vcm} 650 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 900 0 0 {name=Mcvcm l=20u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 900 0 0 {name=l39 lab=vcm}
+C {lab_pin.sym} 1140 870 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 1140 930 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1140 900 0 1 {name=l42 lab=vss}
+T {MOS capacitor, 4 pF of vcm decoupling, long channel so it stays inverted at vcm} 1210 880 0 0 0.2 0.2 {}
+T {Error amplifier} -40 1140 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=Mntail l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1240 0 0 {name=l43 lab=nbias}
+C {lab_pin.sym} 20 1210 0 1 {name=l44 lab=tail}
+C {lab_pin.sym} 20 1270 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 20 1240 0 1 {name=l46 lab=vss}
+T {copy of ibias, 10 uA tail} 90 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1240 0 0 {name=Mnfb l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1240 0 0 {name=l47 lab=vsense}
+C {lab_pin.sym} 580 1210 0 1 {name=l48 lab=ead}
+C {lab_pin.sym} 580 1270 0 1 {name=l49 lab=tail}
+C {lab_pin.sym} 580 1240 0 1 {name=l50 lab=vss}
+T {senses vddgm, W/L 0.5 keeps the tail above 0.2 V} 650 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1240 0 0 {name=Mnref l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1240 0 0 {name=l51 lab=vrep}
+C {lab_pin.sym} 1140 1210 0 1 {name=l52 lab=pg}
+C {lab_pin.sym} 1140 1270 0 1 {name=l53 lab=tail}
+C {lab_pin.sym} 1140 1240 0 1 {name=l54 lab=vss}
+T {replica supply as reference, long for matching} 1210 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1240 0 0 {name=Mpld l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 1240 0 0 {name=l55 lab=ead}
+C {lab_pin.sym} 1700 1210 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 1700 1270 0 1 {name=l57 lab=ead}
+C {lab_pin.sym} 1700 1240 0 1 {name=l58 lab=vdd}
+T {mirror load} 1770 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=Mplo l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1460 0 0 {name=l59 lab=ead}
+C {lab_pin.sym} 20 1430 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 20 1490 0 1 {name=l61 lab=pg}
+C {lab_pin.sym} 20 1460 0 1 {name=l62 lab=vdd}
+T {mirror load, output at the pass gate} 90 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1460 0 0 {name=Mpen l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1460 0 0 {name=l63 lab=en_bias}
+C {lab_pin.sym} 580 1430 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 580 1490 0 1 {name=l65 lab=pg}
+C {lab_pin.sym} 580 1460 0 1 {name=l66 lab=vdd}
+T {shuts the pass device when disabled} 650 1440 0 0 0.2 0.2 {}
+T {Pass device and decoupling} -40 1700 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=Mpass l=0.13u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l67 lab=pg}
+C {lab_pin.sym} 20 1770 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 20 1830 0 1 {name=l69 lab=vddgm}
+C {lab_pin.sym} 20 1800 0 1 {name=l70 lab=vdd}
+T {1.1 mA for the four cells at tt, a third of the first pass device} 90 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1800 0 0 {name=Mcgm l=10u w=40u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1800 0 0 {name=l71 lab=vddgm}
+C {lab_pin.sym} 580 1770 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 580 1830 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 580 1800 0 1 {name=l74 lab=vss}
+T {MOS capacitor, 9.6 pF, keeps the vddgm pole well above the 15 MHz crossover} 650 1780 0 0 0.2 0.2 {}

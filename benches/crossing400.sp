@@ -1,0 +1,35 @@
+crossing400 whole filter at a 400 MHz centre, alone
+.include parts.spice
+.include ../spice/pocnpath.spice
+
+* supplies, bias and enables
+vip vdd 0 {vdd}
+vlnta vdd_lnta 0 {vdd}
+iib 0 ibias 10u
+ven_bias en_bias 0 {vdd}
+ven_lo en_lo 0 {vdd}
+xtrim trim0 trim1 trim2 vdd 0 trim_code
+
+* source, clock, filter and next stage
+xsource rf_p rf_n tones_grid5 centre=400e6 emf=10e-3
+xclock clk_p clk_n 0 clock frequency=800e6 high={vdd}
+xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo trim0 trim1 trim2 vdd 0 pocnpath
+xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
+
+* Looser step control than the project's, for CPU, as in filter400
+.option reltol=2e-3 trtol=10
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out_p) v(out_n) v(lnta_p) v(lnta_n) v(trip)
+tran 10p 640n 0 25p
+rusage time
+let out = v(out_p) - v(out_n)
+let lnta_p = v(lnta_p)
+let lnta_n = v(lnta_n)
+let trip = v(trip)
+linearize out lnta_p lnta_n trip
+wrdata tones.dat out lnta_p lnta_n trip
+.endc
+.end

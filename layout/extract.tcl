@@ -1,0 +1,21 @@
+# npath_core extraction for simulation
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+crashbackups stop
+drc off
+gds read [file join $root build layout npath_core.gds]
+load npath_core
+select top cell
+expand
+
+# capacitance only, parallel fingers merged into one device each
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice merge aggressive
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o [file join $root build layout npath_core_extracted.spice]
+quit -noprompt

@@ -52,29 +52,33 @@ The figures come from the CI run of commit e8b5774 on 2026-12-21 (`bash .ci/run`
 | out_p, out_n | out | filter output, AC-coupled through 5 pF, for an inverter LNTA input |
 | ibias | in | 10 µA bias current into the pin |
 | en_bias, en_lo | in | bias and phase-generator enables, active high |
+| cd_trim0, cd_trim1, cd_trim2 | in | static C_d trim code cd_trim[2:0], logic levels, nominal code 3 |
 | vdd, vss | supply | 1.14 to 1.26 V, −20 to 85 °C |
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, xschem, Python 3 with pip, and the sign-off command `signoff`, which the project needs and does not contain. Two commands do all the set-up on a fresh machine and run the work:
+You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, xschem, Magic, Netgen, KLayout, Python 3 with pip, and the sign-off command `signoff`, which the project needs and does not contain. These commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
 | `make filters` | installs the Python packages, netlists the schematics and runs the filter benches (filter400 and filter1g) at the typical corner |
-| `make test` | installs the Python packages, netlists the schematics and runs the pytest tests of the measurement and design-equation scripts |
+| `make layout` | draws npath_core with Magic (build/layout/npath_core.gds), extracts its capacitance and writes its flat schematic |
+| `make test` | installs the Python packages, netlists the schematics and runs the pytest tests of the measurement, trim and layout scripts |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
-`make signoff` runs `signoff run signoff/pocnpath.toml`, every bench at every corner with the mismatch samples and the planted faults. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, the list of rows not met yet and of parts not built yet, which CI prints.
+There are three configurations. signoff/pocnpath.toml holds every row of the specification and the project's block rows, on the whole filter with the extracted core. signoff/npath_core.toml signs off the drawn core alone (DRC, LVS, extraction and its rejection row). signoff/crossings.toml runs the corners that the specification's ranges allow but the sign-off corners never reach, with the production trim. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, the list of rows not met yet and of parts not built yet, which CI prints.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (lo_div2, lo_phase, npath_bank, gm_nauta, gm_out, bias_cgm, rail_reg) |
-| spice/ | lo_gen, npath_core and the top level pocnpath, with the wire-load estimates |
-| benches/ | ngspice testbenches, the LNTA load and the bench sources |
-| measure/ | tone measurement, design equations and shape fit (Python, numpy and scipy) |
-| scripts/ | datasheet plot |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| spice/ | lo_gen, npath_core and the top level pocnpath, and the wire estimate of a schematic bank |
+| layout/ | the Magic script that draws npath_core, and its extraction script |
+| benches/ | ngspice testbenches, the LNTA load, the bench sources and the trim search |
+| measure/ | tone measurement, design equations, shape fit, trim search and MIM area (Python, numpy and scipy) |
+| scripts/ | datasheet tables and plots |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, design review, block descriptions and design notes |
 

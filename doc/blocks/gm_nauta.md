@@ -1,6 +1,6 @@
 # gm_nauta
 
-gm_nauta is the Nauta transconductor that shifts the bank centres. It has six inverters on vddgm, all built from one unit finger (nmos 8 µm / 0.5 µm, pmos 16 µm / 0.2 µm). The long nmos puts the trip point near 0.31 V on a 0.75 V rail at tt, and every inverter, the replica in rail_reg and the bias unit device in bias_cgm run at the same current per finger, so they share the trip point and g follows the rsil of the bias.
+gm_nauta is the Nauta transconductor that shifts the bank centres. It has six inverters on vddgm, all built from one unit finger (nmos 8 µm / 0.5 µm, pmos 16 µm / 0.2 µm) except the cross-coupled loads. The long nmos puts the trip point near 0.31 V on a 0.75 V rail at tt. Every inverter, the replica in rail_reg and the multiplier devices in bias_cgm run at the same current per unit of W/L, so they share the trip point and g follows the R_th replica of the bias.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -11,21 +11,27 @@ gm_nauta is the Nauta transconductor that shifts the bank centres. It has six in
 
 | Inverter | Fingers | Role |
 |---|---|---|
-| Mpa/Mna, Mpb/Mnb | 16 | main inverters, inp to outn and inn to outp |
-| Mpdp/Mndp, Mpdn/Mndn | 8 | diode loads, hold the output common mode |
-| Mpxp/Mnxp, Mpxn/Mnxn | 9, fingers 3% narrower | cross-coupled loads, cancel the differential conductance |
+| Mpa/Mna, Mpb/Mnb | 4 | main inverters, inp to outn and inn to outp |
+| Mpdp/Mndp, Mpdn/Mndn | 2 | diode loads, hold the output common mode |
+| Mpxp/Mnxp, Mpxn/Mnxn | 3 narrow fingers, 7.5% more width than the diode loads | cross-coupled loads, cancel most of the differential conductance |
 
-g is the transconductance (gmn + gmp) of one main inverter. A differential input v drives g·v/2 into each output, and the testbench reports gout on the same footing (current into one output over the differential output voltage). The diode and cross-coupled loads together carry about 1.05 times the main current, so the common-mode gain of the cell stays below 1 and the I/Q loop of two cells is stable in common mode.
+g is the transconductance (gmn + gmp) of one main inverter. A differential input v drives g·v/2 into each output, and the testbench reports gout on the same footing (current into one output over the differential output voltage). The cell is sized for g of about 2.3 mS, which gives a shape factor δ = 2·g·R_th of 1.7 at the drawn bank's R_th of about 370 Ω. The bias centres δ on 1.7 over every corner and crossing rather than at tt, so g is 2.25 mS and δ is 1.65 at tt.
+
+The cross-coupled loads are three fingers of 5.73 µm (nmos) and 11.47 µm (pmos). Note that the balance between diode and cross loads depends on the finger width as well as the total width, so you must not redraw them as two wide fingers (see the design note on the cross-coupled load width).
 
 ## Results
 
-The gm_nauta testbench feeds one cell and three loading cells from the real bias_cgm and rail_reg, with the inputs at vcm and the outputs held at vcm through ammeters.
+The gm_nauta testbench feeds one cell and three loading cells from the real bias_cgm and rail_reg, with the inputs at vcm and the outputs held at vcm through ammeters. It also builds one side of a bank in the same deck (rsil 2 µm by 76 µm as in the bank, a switch of 16 µm / 0.13 µm in 4 fingers with its gate at vdd and its channel at vcm, and 23 Ω of port share) and prints R_th and δ = 2·g·R_th.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| g_ms | 9.07 | 8.33 | 9.54 |
-| gout_us | 96 | 43 | 164 |
-| vcm_v | 0.313 | 0.372 | 0.251 |
-| vddgm_v | 0.754 | 0.875 | 0.616 |
+| g_ms | 2.25 | 1.97 | 2.42 |
+| r_th_ohm | 368 | 447 | 353 |
+| delta | 1.655 | 1.761 | 1.709 |
+| gout_us | 27.5 | 13.9 | 42.9 |
+| vcm_v | 0.312 | 0.368 | 0.252 |
+| vddgm_v | 0.752 | 0.868 | 0.619 |
 
-The table and the offset sigma of 0.71 mV over 20 mismatch samples at tt are from the CI run of commit 9a41ad6 on 2026-12-20 (`signoff run signoff/pocnpath.toml`, schematic). A block run of 20 samples on the schematic with the bench's own seeds gave a g sigma of 0.19 mS with gout at 72 µS or more, and a block run at tt gave 4.13 mA for the four cells from vddgm, which is 4.96 mW when you count it at vdd.
+The table is from `signoff sim signoff/pocnpath.toml gm_nauta --corner NAME` at commit 8115a34 on 2026-12-21, on the schematic. The same runs gave an offset sigma of 1.10 mV over 20 mismatch samples at tt, a g sigma of 0.043 mS, a gout of 19.6 µS or more and a δ sigma of 0.034. At slow_cold the smallest gout of the 20 samples was 2.4 µS. The crossings and tt at both temperature ends are in the design note on the crossings of the bias and rail.
+
+In a block run on the schematic at tt (commit 8115a34), the four cells drew 1.02 mA from vddgm, which is 1.22 mW when you count it at vdd.

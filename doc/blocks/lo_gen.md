@@ -45,18 +45,18 @@ A NAND3 of a, b and en drives a three-stage tapered inverter chain onto the phas
 
 ## Verification
 
-The testbench lo_gen runs f_lo = 1 GHz from a supply ramp with en_lo raised at 4 ns, and loads each phase with four switches (sg13_lv_nmos, 48 µm, 0.13 µm, 16 fingers) at vcm = 0.33 V and 100 fF of wire. A switch is taken as on above vcm + Vth, where Vth is read from the operating point of one switch at V_SB = vcm at the same corner. The testbench lo_toggle runs the same circuit from a 2.5 GHz clock and times eight periods of I.
+The testbench lo_gen runs f_lo = 1 GHz from a supply ramp with en_lo raised at 4 ns, and loads each phase with four bank switches (sg13_lv_nmos, 16 µm, 0.13 µm, 4 fingers) at vcm = 0.33 V and 100 fF of wire. A switch is taken as on above vcm + Vth, where Vth is read from the operating point of one switch at V_SB = vcm at the same corner. The testbench lo_toggle runs the same circuit from a 2.5 GHz clock and times eight periods of I.
 
 | Figure | tt | slow_cold | fast_hot | Budget |
 |---|---|---|---|---|
-| on threshold (V) | 0.809 | 0.871 | 0.732 | |
-| edge_ps | 33.8 | 39.6 | 29.5 | ≤ 40 |
-| gap_ps | 15.8 | 28.0 | 12.3 | > 0 |
-| gap_pct | 1.7 | 2.9 | 1.3 | ≤ 5 |
-| power_mw | 6.83 | 5.93 | 7.99 | about 5 at tt |
-| idle_mv | 0.004 | 0.003 | 0.010 | |
+| on threshold (V) | 0.803 | 0.865 | 0.726 | |
+| edge_ps | 27.2 | 32.1 | 23.8 | ≤ 40 |
+| gap_ps | 15.5 | 25.7 | 13.4 | > 0 |
+| gap_pct | 1.66 | 2.72 | 1.42 | ≤ 5 |
+| power_mw | 5.99 | 5.22 | 7.03 | about 5 at tt |
+| idle_mv | 0.004 | 0.003 | 0.011 | |
 | div_ratio at 2.5 GHz | 2.000 | 2.000 | 2.000 | 2.000 |
 
-The figures are from the CI run of commit 9a41ad6 on 2026-12-20 (`signoff run signoff/pocnpath.toml`, schematic), except the on threshold, which the bench prints on its way. In a block run on the schematic at slow_cold the divider still divided a 3.5 GHz clock and failed at 4 GHz.
+The figures are from `signoff sim signoff/pocnpath.toml lo_gen --corner NAME` on the schematic on 2026-12-21, and the divider row from the lo_toggle runs of the crossings table (design note on the crossings). The slowest edge over every crossing is 35.5 ps, at ss with 85 °C and 1.14 V.
 
-Note that power_mw is above the 5 mW estimate. Edges of 40 ps at slow_cold need a taper with a fanout near 2.5, and about 0.75 mW of the total is the divider and the phase cells' inputs. A taper with a 50/125 µm last stage drew 5.9 mW at tt but gave 47 ps edges at slow_cold in block runs on the schematic.
+Note that power_mw is above the 5 mW estimate. The drivers were sized for the first bank's 64 µm switches, and the 16 µm switches of the present bank load them about half as much, so the edges have margin that a smaller taper could turn into power. The drivers were not resized.

@@ -1,6 +1,6 @@
 # rail_reg
 
-rail_reg regulates vddgm so that a replica of the transconductor inverter, held at its own trip point, draws a copy of icgm. The replica (two fingers of the gm_nauta unit) sits on its own supply node vrep, fed by a pmos copy of icgm. The error amplifier compares vrep with vsense and drives the pmos pass device from vdd. vcm is the replica's self-biased input and output, decoupled by 2.7 pF.
+rail_reg regulates vddgm so that a replica of the transconductor inverter, held at its own trip point, draws a copy of icgm. The replica (two fingers of the gm_nauta unit, half a main inverter) sits on its own supply node vrep, fed by a pmos copy of icgm. The error amplifier compares vrep with vsense and drives the pmos pass device from vdd. vcm is the replica's self-biased input and output.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -9,21 +9,34 @@ rail_reg regulates vddgm so that a replica of the transconductor inverter, held 
 | en_bias | in | low turns the pass device off |
 | vsense | in | Kelvin sense of vddgm, tie it to vddgm at the cells |
 | nbias | out | gate of Mnbias, for other blocks to mirror |
-| vddgm | out | transconductor rail, 29 pF of cap_cmim inside |
+| vddgm | out | transconductor rail |
 | vcm | out | replica trip point, common mode of the port and baseband |
 | vdd, vss | supply | supply and ground |
 
 vsense is a port of its own so that the testbench can break the loop for Tian's double injection. At the level above you must connect it to vddgm.
 
-The amplifier is an nmos pair of W/L 0.5 (2 µm / 4 µm) with a pmos mirror load and a 10 µA tail copied from ibias. The narrow pair keeps its tail above 0.2 V and its output side in saturation at slow_cold, where the pass gate must sit near 0.54 V. The pass device is 960 µm / 0.13 µm and needs only 0.27 V of drop at slow_cold. The dominant pole is at the pass gate, and the vddgm pole lies far above the crossover because the four cells load the rail with tens of mS.
+The amplifier is an nmos pair of W/L 0.5 (2 µm / 4 µm) with a pmos mirror load and a 10 µA tail copied from ibias. The pass device is 320 µm / 0.13 µm for the 1.0 mA of the four cells at tt. The dominant pole is at the pass gate. The four cells load the rail with about 10 mS at tt, so Mcgm alone would put the vddgm pole near 170 MHz, far above the crossover (a block run with vddgm forced, schematic).
+
+Every capacitor is a MOS device with source, drain and body tied, so that the IP keeps its MIM for the core and gm_out.
+
+| Capacitor | Device | Value at tt | Node |
+|---|---|---|---|
+| Mcgm | nmos 40 µm / 10 µm, 4 fingers, m = 2 | 9.6 pF | vddgm |
+| Mcvcm | nmos 20 µm / 20 µm | 4.1 pF | vcm |
+| Mcrep | nmos 10 µm / 10 µm | 1.2 pF | vrep |
+| Mcnb | nmos 10 µm / 10 µm | 1.1 pF | nbias, pole near 7 MHz with Rnb |
+
+The values are gate capacitances at the operating point from a block run on the schematic at tt, and they move by less than 2% at slow_cold and fast_hot.
 
 ## Results
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase_margin_deg | 77.1 | 78.2 | 77.8 |
-| ugf_mhz | 5.5 | 5.8 | 4.9 |
-| loop_gain_dc_db | 31.9 | 24.6 | 33.1 |
-| rail_v | 0.754 | 0.875 | 0.616 |
+| phase_margin_deg | 65.7 | 65.9 | 65.4 |
+| ugf_mhz | 15.0 | 16.1 | 13.4 |
+| loop_gain_dc_db | 32.8 | 29.2 | 33.8 |
+| rail_v | 0.752 | 0.868 | 0.619 |
 
-The figures are from the CI run of commit 9a41ad6 on 2026-12-20 (`signoff run signoff/pocnpath.toml`, schematic). In a block run on the schematic at tt, bias and regulator together drew 0.23 mA (0.27 mW), ibias not counted.
+The figures are from `signoff sim signoff/pocnpath.toml regulator --corner NAME` at commit 8115a34 on 2026-12-21, on the schematic. Over the crossings the phase margin stays between 63.7° and 68.0° (see the design note on the crossings of the bias and rail). In a block run on the schematic at tt, the bias, the regulator and the four cells together drew 1.24 mA (1.49 mW), ibias not counted.
+
+Note that vddgm sits under the budgeted 0.7 V at fast_hot (0.619 V) and down to 0.580 V at the ff, wcs, 85 °C, 1.14 V crossing. The rows rail_headroom and rail_floor are met everywhere.

@@ -23,7 +23,7 @@ The window still covers the last whole grid period. The check window is no longe
 
 On the waveforms of the 800 ns runs at tt, every filter400 and filter1g figure was within 0.05 dB of its final value for windows ending at 500 ns or later, and the largest size change in the check was 1.1% at 500 ns, 1.8% at 520 ns and 0.7% at 540 ns. Both decks now end at 540 ns. The tones still start together at 0 ns. An averaged model of the two banks (f_p = 2.6 MHz, δ = 1.7) settled no sooner with the tones ramped on over 20 to 80 ns, because the in-band tones ring with the filter's own poles whatever their start.
 
-In mismatch400 the far tones are ramped on over 20 ns, so they do not ring in the centre bin while the feedthrough is read, and they are read with a Hann window, because their bins lie 5 bins from the centre tone's start transient (on the 800 ns run the Hann reading of the far tones was within 0.01 dB of the plain one once settled). The centre tone starts at 300 ns and the run ends 360 ns later, at 660 ns (design note on the mismatch feedthrough window). See the note on the mismatch feedthrough window for why it can't start sooner.
+In mismatch400 the far tones are ramped on over 20 ns, so they do not ring in the centre bin while the feedthrough is read, and they are read with a Hann window, because their bins lie 5 bins from the centre tone's start transient (on the 800 ns run the Hann reading of the far tones was within 0.01 dB of the plain one once settled). The centre tone starts at 200 ns and the run ends 360 ns later. See the note on the mismatch feedthrough window for why it can't start sooner.
 
 ## Result
 
@@ -74,3 +74,7 @@ Of the +0.092 dB in improvement_db, the shorter run accounts for +0.015 dB (the 
 ## Slow corner
 
 filter400 was run once at slow_cold with the 540 ns deck (commit 530cfd8, signoff sim, 644 s). The settling check passed. Against the CI run of commit 9a41ad6 at slow_cold (800 ns), rej50_db read 43.55 against 43.7 dB, improvement_db 36.99 against 37.0 dB, drop10_db 15.15 against 15.1 dB and asym5_db 0.031 against 0.029 dB, but dev5_db 1.87 against 2.05 dB and gain_db 0.69 against 0.77 dB. The slower poles at slow_cold leave the passband figures about 0.2 dB short of settled at 540 ns, within the check's 2%. filter1g, mismatch400 and iip3 were not run at slow_cold or fast_hot, and filter400 was not run at fast_hot.
+
+## On the drawn core
+
+On the extracted core the trimmed crossing run at ss with wcs passives, 85 °C and 1.14 V still moved its +50 MHz tone by 3.0% at 540 ns (filter1g deck through the trim bench, 2026-12-21), and the first circuit's slow_cold passband figures already read 0.2 dB short of settled there. filter400 and filter1g therefore end at 640 ns, and the trimmed crossing runs at 740 ns, which costs about 18% and 37% more CPU than the 540 ns decks.

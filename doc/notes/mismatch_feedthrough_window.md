@@ -8,4 +8,6 @@ With the far tones ramped on and the centre tone moved to 150 ns, the f_lo outpu
 
 The centre tone starts at 200 ns, so the feedthrough is read over 100 to 200 ns. The measurement compares that window with one half a period earlier and stops when the f_lo output moved by more than 2% of the centre response. The window that ended at 150 ns moved by 2.03% and now fails. In the first bench (abrupt tones, centre start at 250 ns), windows ending at 200 ns moved by 1.23% and 1.58% (seeds 1 and 2), and windows ending at 250 ns by 0.71% and 0.82%.
 
-The centre tone now starts at 300 ns and the run ends at 660 ns. Only seeds 1 and 2 had been checked at 200 ns, where they moved by 1.2 and 1.6% against the 2% limit, and a sample whose offsets ring longer would have been refused in CI. The later start costs about 18% more CPU a sample.
+## On the drawn core
+
+With the extracted core the f_lo output is larger, and in the first CI run on it the window that ended at 200 ns moved by 2.8 to 3.3% of the centre response in four of the first five samples (mismatch400, tt, extracted, 2026-12-21), so the measurement refused them. The centre tone now starts at 300 ns and the run ends 360 ns later, at 660 ns, which adds about 18% to every sample's CPU time.
