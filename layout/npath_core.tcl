@@ -603,6 +603,16 @@ dict for {rf gap} $rsil_x {
     wire 2 [expr {$x - 0.6}] [expr {$rsil_top - 0.1}] [expr {$x + 0.6}] [expr {[low_track_y 0] + 0.3}] $rf riser
     tap $rf feed $x
     stack $x [low_track_y $k] 2 4 0.4
+
+    # Run a grounded metal2 strip on each side of the riser. Without them the riser takes
+    # about 1 fF from the phase riser next to it alone (ph2 on the p side, ph4 on the n side),
+    # which puts an f_lo feedthrough into the bank difference.
+    foreach side {-1 1} {
+        set sx [expr {$x + $side * 1.2}]
+        rect metal2 [expr {$sx - 0.2}] [expr {$lowest_phase - 1.0}] [expr {$sx + 0.2}] [expr {[low_track_y 0] + 0.3}]
+        stack $sx $shield_y 2 4 0.4
+    }
+
     set port [expr {[string match *_p $rf] ? "rf_p" : "rf_n"}]
     set py [dict get $port_y $port]
     rect metal2 [expr {$x - 0.6}] [expr {$py - 0.3}] [expr {$x + 0.6}] [expr {$rsil_bottom + 0.1}]
