@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Draw the core and write its flat schematic for LVS
 layout: build/layout/npath_core.gds build/layout/npath_core_extracted.spice build/npath_core.spice
 
-build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta.spice
+build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/npath_core.tcl > npath_core.log 2>&1 || (cat npath_core.log; exit 1)
 	@grep -E '^(npath_core|route) ' $(@D)/npath_core.log > $(@D)/npath_core.txt
@@ -45,7 +45,7 @@ build/layout/npath_core_extracted.spice: build/layout/npath_core.gds layout/extr
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || (cat extract.log; exit 1)
 	@test -s $@
 
-build/npath_core.spice: build/xschem/npath_bank.spice build/xschem/gm_nauta.spice spice/npath_core.spice
+build/npath_core.spice: build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice spice/npath_core.spice
 	grep -hv '^\.include' $^ > $@
 
 test: deps netlists

@@ -6,6 +6,7 @@ file mkdir $out
 
 # C_d of one I or Q pair: fixed units per orientation, trim bits and their switches (w, ng)
 set fixed_units 12
+set unit_side 29.5
 set trim_bits {1 2 4}
 set trim_sizes {{4 2} {8 2} {16 4}}
 
@@ -191,26 +192,33 @@ proc netlist_sizes {path} {
     return $sizes
 }
 
-set gm_sizes [netlist_sizes [file join $root build xschem gm_nauta.spice]]
+set gm_sizes [dict create]
+foreach variant {up down} {
+    dict set gm_sizes $variant [netlist_sizes [file join $root build xschem gm_nauta_$variant.spice]]
+}
 set bank_sizes [netlist_sizes [file join $root build xschem npath_bank.spice]]
 lassign [dict get $bank_sizes XR1] iso_width iso_length
 
 # ---------------------------------------------------------------- gm_nauta
 
 # one gm_nauta: nmos row, four signal tracks on metal4, pmos row; each
-# signal leaves upwards on metal5 at the x kept in gm_port_x
-proc gm_cell {} {
+# signal leaves upwards on metal5 at the x kept in gm_port_x. Both variants
+# take their rows and tracks from the wider one, so they share one frame.
+proc gm_cell {variant} {
     global gm_inverters gm_sizes gm_port_x gm_track_y gm_width gm_height
-    load gm_cell
+    load gm_$variant
     set n_half 0
     set p_half 0
     foreach inverter $gm_inverters {
         lassign $inverter gate_net drain_net pname nname
-        set pmos [dict get $gm_sizes $pname]
-        set nmos [dict get $gm_sizes $nname]
-        set p_half [expr {max($p_half, [lindex $pmos 0] / [lindex $pmos 2] / 2.0)}]
-        set n_half [expr {max($n_half, [lindex $nmos 0] / [lindex $nmos 2] / 2.0)}]
+        dict for {any sizes} $gm_sizes {
+            set pmos [dict get $sizes $pname]
+            set nmos [dict get $sizes $nname]
+            set p_half [expr {max($p_half, [lindex $pmos 0] / [lindex $pmos 2] / 2.0)}]
+            set n_half [expr {max($n_half, [lindex $nmos 0] / [lindex $nmos 2] / 2.0)}]
+        }
     }
+    set sizes [dict get $gm_sizes $variant]
     set n_y [expr {3.5 + $n_half}]
     set base [expr {$n_y + $n_half + 1.5}]
     set track_y [dict create outn $base outp [expr {$base + 2}] inn [expr {$base + 4}] inp [expr {$base + 6}]]
@@ -222,8 +230,8 @@ proc gm_cell {} {
     set index 0
     foreach inverter $gm_inverters {
         lassign $inverter gate_net drain_net pname nname
-        lassign [dict get $gm_sizes $pname] pw pl pn
-        set nmos [dict get $gm_sizes $nname]
+        lassign [dict get $sizes $pname] pw pl pn
+        set nmos [dict get $sizes $nname]
         lassign $nmos nw nl nn
         set width [expr {max($pn * ($pl + 0.38), $nn * ($nl + 0.38))}]
         set x [expr {$x + $width / 2.0 + 1.0}]
@@ -279,13 +287,13 @@ proc gm_cell {} {
     set gm_width [expr {$lx}]
     set gm_height [expr {$vdd_y + 1.5}]
     paint_vias
-    return gm_cell
+    return gm_$variant
 }
 
 # ---------------------------------------------------------------- core
 
-set gm [gm_cell]
-set cap [device cap_cmim w 30 l 30]
+set gm [dict create a [gm_cell up] b [gm_cell down]]
+set cap [device cap_cmim w $unit_side l $unit_side]
 set rsil [device rsil w $iso_width l $iso_length bar 0 guard 0]
 load npath_core
 
@@ -523,6 +531,7 @@ set switch_pitch 7.0
 set rf_order {rfa_p rfb_p rfa_n rfb_n}
 set phase_order {ph1 ph2 ph3 ph4}
 set track_pitch 3.5
+set rf_track_width 1.0
 proc low_track_y {k} {
     global track_top track_pitch
     return [expr {$track_top - 1.0 - $k * $track_pitch}]
@@ -559,7 +568,7 @@ foreach switch $switches {
     set k [lsearch $rf_order $rf]
     wire 3 [expr {$x + 0.2}] [expr {$lowest_rf - 1.0}] [expr {$x + 1.2}] [lindex [dict get $m drain] 3] $rf drain
     tap $rf far [expr {$x + 0.7}]
-    rect via3 [expr {$x + 0.3}] [expr {[low_track_y $k] - 0.8}] [expr {$x + 1.1}] [expr {[low_track_y $k] + 0.8}]
+    rect via3 [expr {$x + 0.3}] [expr {[low_track_y $k] - 0.3}] [expr {$x + 1.1}] [expr {[low_track_y $k] + 0.3}]
 
     # gate down on metal2, every riser to the lowest phase track
     set k [expr {[llength $rf_order] + 1 + [lsearch $phase_order $phase]}]
@@ -570,13 +579,15 @@ foreach switch $switches {
 }
 ptap [expr {$row_left - 3.0}] [expr {$switch_y + 5.0}] [expr {$track_right - 34.0}] [expr {$switch_y + 6.0}]
 
-# RF and phase tracks, all of one length
+# RF and phase tracks, all of one length. The RF tracks are half as wide, because
+# their capacitance adds to C_rf and with it to the parasitic shift at 1 GHz.
 set k 0
 foreach net [concat $rf_order shield $phase_order] {
     set y [low_track_y $k]
-    wire 4 $track_left [expr {$y - 1.0}] $track_right [expr {$y + 1.0}]
+    set half [expr {$net in $rf_order ? $rf_track_width / 2.0 : 1.0}]
+    wire 4 $track_left [expr {$y - $half}] $track_right [expr {$y + $half}]
     if {$net ne "shield"} {
-        port_label $net 4 [expr {$track_right - 2.0}] [expr {$y - 1.0}] $track_right [expr {$y + 1.0}]
+        port_label $net 4 [expr {$track_right - 2.0}] [expr {$y - $half}] $track_right [expr {$y + $half}]
     }
     incr k
 }
@@ -646,11 +657,12 @@ set gm_origin [dict create \
 
 foreach {name ports} $gm_cells {
     lassign [dict get $gm_origin $name] x flip
+    set cell [dict get $gm [string index $name 2]]
     box values 0 0 0 0
     if {$flip eq "h"} {
-        getcell $gm h child 0 0 parent [um $x] [um $gm_y]
+        getcell $cell h child 0 0 parent [um $x] [um $gm_y]
     } else {
-        getcell $gm child 0 0 parent [um $x] [um $gm_y]
+        getcell $cell child 0 0 parent [um $x] [um $gm_y]
     }
     identify x$name
     dict for {port net} $ports {
@@ -680,7 +692,7 @@ port_label vddgm 3 $left_edge [expr {$vdd_y - 0.75}] [expr {$left_edge + 2.0}] [
 
 # ---------------------------------------------------------------- report
 
-puts "npath_core units $units_drawn mim_um2 [expr {$units_drawn * 900}] trim_switches $switch_count"
+puts "npath_core units $units_drawn mim_um2 [expr {$units_drawn * $unit_side ** 2}] trim_switches $switch_count"
 # worst series path of each route: the longest piece of each kind, and the
 # track from the far end farthest from its nearest feed
 proc path {route width metal} {
@@ -709,7 +721,7 @@ proc path {route width metal} {
     return [list $total $ohms]
 }
 foreach route $rf_order {
-    lassign [path $route 2.0 4] total ohms
+    lassign [path $route $rf_track_width 4] total ohms
     puts [format "route rf %s squares %.2f ohm %.3f" $route $total $ohms]
 }
 foreach route $bus_order {
