@@ -292,7 +292,7 @@ proc gm_cell {variant} {
 
 # ---------------------------------------------------------------- core
 
-set gm [dict create a [gm_cell up] b [gm_cell down]]
+set gm [dict create a [gm_cell down] b [gm_cell up]]
 set cap [device cap_cmim w $unit_side l $unit_side]
 set rsil [device rsil w $iso_width l $iso_length bar 0 guard 0]
 load npath_core

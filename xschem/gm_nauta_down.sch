@@ -11,25 +11,25 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vddgm}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 T {Main inverters} -40 -100 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpa l=0.2u w=61.44u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpa l=0.2u w=58.88u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vddgm}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=outn}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vddgm}
-T {4 fingers, g 4% under the nominal cell so bank B moves down 4% less than bank A moves up} 90 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=Mna l=0.5u w=30.72u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 fingers, g 8% under the nominal cell, for bank A, which moves down} 90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=Mna l=0.5u w=29.44u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 0 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 580 -30 0 1 {name=l6 lab=outn}
 C {lab_pin.sym} 580 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vss}
 T {long nmos sets the trip point near 0.31 V} 650 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=Mpb l=0.2u w=61.44u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=Mpb l=0.2u w=58.88u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 0 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 1140 -30 0 1 {name=l10 lab=vddgm}
 C {lab_pin.sym} 1140 30 0 1 {name=l11 lab=outp}
 C {lab_pin.sym} 1140 0 0 1 {name=l12 lab=vddgm}
-T {4 fingers, g 4% under the nominal cell so bank B moves down 4% less than bank A moves up} 1210 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Mnb l=0.5u w=30.72u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 fingers, g 8% under the nominal cell, for bank A, which moves down} 1210 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Mnb l=0.5u w=29.44u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 0 0 0 {name=l13 lab=inn}
 C {lab_pin.sym} 1700 -30 0 1 {name=l14 lab=outp}
 C {lab_pin.sym} 1700 30 0 1 {name=l15 lab=vss}
