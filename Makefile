@@ -40,9 +40,11 @@ build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice
 	@cat $(@D)/npath_core.txt
 	@test -s $@
 
-# Capacitance-only extraction with the fingers merged, for the benches
-build/layout/npath_core_extracted.spice: build/layout/npath_core.gds layout/extract.tcl
+# Capacitance-only extraction with the fingers merged, for the benches. Magic gives a
+# merged device its node's whole diffusion, which the multiplier would count again.
+build/layout/npath_core_extracted.spice: build/layout/npath_core.gds layout/extract.tcl layout/junctions.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || (cat extract.log; exit 1)
+	$(PYTHON) layout/junctions.py $@ || (rm -f $@; exit 1)
 	@test -s $@
 
 build/npath_core.spice: build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice spice/npath_core.spice
