@@ -6,7 +6,7 @@ file mkdir $out
 
 # C_d of one I or Q pair: fixed units per orientation, trim bits and their switches (w, ng)
 set fixed_units 12
-set unit_side 29.5
+set unit_side 29.2
 set trim_bits {1 2 4}
 set trim_sizes {{4 2} {8 2} {16 4}}
 

@@ -14,7 +14,7 @@ NOMINAL_CODE = 3
 # Held-phase pole of one bank at the nominal code, tt with typical passives,
 # 27 C and 1.2 V (benches/trim_search.sp on the schematic). The search picks
 # the code that brings a part's own pole nearest to it.
-TARGET_POLE_HZ = 5.378e6
+TARGET_POLE_HZ = 5.488e6
 
 TRIM_LINE = "xtrim trim0 trim1 trim2 vdd 0 trim_code"
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
