@@ -509,6 +509,10 @@ set jog_top [expr {$jog_base + 6 * $jog_pitch}]
 foreach net $bus_order {
     set y [bus_y $net]
     wire 4 0 [expr {$y - $bus_width / 2}] $core_width [expr {$y + $bus_width / 2}]
+
+    # name the net for the extraction, without making it a port
+    box values [um 1.0] [um [snap [expr {$y - $bus_width / 2}]]] [um 3.0] [um [snap [expr {$y + $bus_width / 2}]]]
+    label $net c metal4
 }
 for {set c 0} {$c < [llength $columns]} {incr c} {
     foreach track $column_at($c) {
