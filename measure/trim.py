@@ -87,7 +87,7 @@ def run_ngspice(deck, folder, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Choose the C_d trim code at 27 C and 1.2 V, then run a filter bench with it")
     parser.add_argument("--deck", required=True, help="filter bench deck holding the trim_code line")
-    parser.add_argument("--stop", help="another stop time for the filter deck's transient, such as 740n")
+    parser.add_argument("--stop", help="another stop time for the filter deck's transient, such as 620n")
     parser.add_argument("measure", nargs=argparse.REMAINDER, help="arguments of measure.tones after --")
     args = parser.parse_args(argv)
     try:

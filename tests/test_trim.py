@@ -68,10 +68,11 @@ def test_deck_without_trim_line_fails(tmp_path):
         trim.signoff_deck(plain, "/h.lib", "/n.spice", code=2)
 
 
-def test_deck_takes_a_longer_run():
-    print("the filter deck can run longer than its own stop time")
-    deck = trim.signoff_deck(BENCHES / "filter1g.sp", "/h.lib", "/n.spice", code=3, stop="740n")
-    assert "\ntran 10p 740n 0 25p\n" in deck
+def test_deck_takes_another_stop_time():
+    print("the filter deck can stop at another time than its own")
+    deck = trim.signoff_deck(BENCHES / "filter1g.sp", "/h.lib", "/n.spice", code=3, stop="620n")
+    assert "\ntran 10p 620n 0 25p\n" in deck
+    assert "640n" not in deck
 
 
 def test_deck_without_tran_fails(tmp_path):
