@@ -37,11 +37,14 @@ rsn t_n rf_n 25
 
 xdut rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm 0 npath_core
 
+* Loosen the step control to save CPU, as in the filter benches
+.option reltol=2e-3 trtol=10
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rfa_p) v(rfa_n) v(rfb_p) v(rfb_n)
-tran 10p 800n
+tran 10p 640n 0 25p
 rusage time
 let rfa = v(rfa_p) - v(rfa_n)
 let rfb = v(rfb_p) - v(rfb_n)
