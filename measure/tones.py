@@ -164,6 +164,9 @@ def iip3_figures(path, centre, spacing, emf, small_emf, resistance=50.0):
     earlier = phasor(time, columns["out"], centre, start - period, period)
     if abs(third - earlier) > PRODUCT_TOLERANCE * abs(third):
         raise WaveformError("iip3: the third-order product moved between the last two periods, so it has not settled")
+    small_earlier = phasor(time, columns["small"], centre, start - period, period) / (small_emf / 2)
+    if abs(abs(small) - abs(small_earlier)) > SETTLE_TOLERANCE * abs(small):
+        raise WaveformError("iip3: the centre gain changed in size between the last two periods, so it has not settled")
     available_dbm = 10 * math.log10((emf / 2) ** 2 / (2 * resistance) / 1e-3)
     referred_dbm = 10 * math.log10((abs(third) / abs(small)) ** 2 / (2 * resistance) / 1e-3)
     return {"oob_iip3_dbm": available_dbm + (available_dbm - referred_dbm) / 2, "centre_gain_db": db(small)}

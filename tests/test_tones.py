@@ -185,6 +185,30 @@ def test_iip3_known_answer():
     assert figures["oob_iip3_dbm"] == pytest.approx(available + (available - referred) / 2, abs=0.01)
 
 
+def iip3_case(third_decay=None, small_decay=None):
+    spacing, third, gain_db = 50e6, 1e-4, -1.0
+    time = np.arange(int(round(4 / spacing / STEP)) + 1) * STEP
+    product = third * np.cos(2 * math.pi * CENTRE * time)
+    small = EMF / 2 * 10 ** (gain_db / 20) * np.cos(2 * math.pi * CENTRE * time)
+    if third_decay:
+        product *= 1 + np.exp(-time / third_decay)
+    if small_decay:
+        small *= 1 + np.exp(-time / small_decay)
+    return time, {"out": product, "small": small}
+
+
+def test_iip3_moving_product_fails():
+    time, columns = iip3_case(third_decay=30e-9)
+    with pytest.raises(WaveformError, match="product moved"):
+        tones.iip3_figures(write("iip3_product.dat", time, columns), CENTRE, 50e6, 0.2, EMF)
+
+
+def test_iip3_moving_centre_gain_fails():
+    time, columns = iip3_case(small_decay=30e-9)
+    with pytest.raises(WaveformError, match="centre gain changed"):
+        tones.iip3_figures(write("iip3_small.dat", time, columns), CENTRE, 50e6, 0.2, EMF)
+
+
 def test_missing_file_fails():
     with pytest.raises(WaveformError, match="can't read"):
         load(GENERATED / "absent.dat", ["out"])
