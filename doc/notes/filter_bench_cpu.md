@@ -1,80 +1,88 @@
-# Filter bench CPU time, second pass
+# Filter bench CPU time
 
-The long benches overran their CPU budgets, and filter400 (17.9 CPU-minutes in CI) hit its 20-minute time-out on a loaded machine. Three changes bring the CPU down: shorter runs, looser step control in the long decks only, and a settling check that needs less simulated time.
+The whole-filter testbenches simulate every transistor of the IP around the extracted core for several hundred nanoseconds, so they take nearly all of CI's simulation time. filter400, filter1g, iip3 and each trim row have a budget of 8 CPU-minutes, a mismatch400 sample 4.5 and core400 4, each measured alone at tt (the trim rows at their own corner).
+
+Every CPU figure below is ngspice's own analysis time (Total analysis time in the run's log) on the extracted npath_core of commit dc462bb, the tree with the shielded R_iso risers. The machine had every core busy during all of these runs (load average 7 to 9 on eight cores), so the figures are CPU with every core busy and overstate the CPU of a run alone. Runs on the same machine scattered by about 20% in CPU per Newton iteration. When you compare two settings, compare the iteration and time-point counts that `rusage all` prints, and check every figure of the bench against the project's settings before you keep one.
 
 ## Where the time goes
 
-A 400 MHz run spends about 91% of its CPU in model evaluation (matrix load), at 3.8 Newton iterations per time point. With `tran 10p`, the default maximum step is 10 ps, which sets 100 of the 115 time points per nanosecond at a 400 MHz centre. The first 100 ns of mismatch400 (seed 1, tt, schematic) were run with each setting alone:
+About 88% of a run is model evaluation (matrix load) of the PSP transistors, at 3.7 to 4 Newton iterations per time point. The time points are set by the circuit's own edges and by the truncation error, not by TMAX. On the first 80 ns of filter400 at tt, TMAX 50 ps in place of 25 ps removed 12% of the points and 8% of the iterations, and on filter1g it removed none. KLU in place of Sparse 1.3, and abstol 1e-10 with vntol 1e-5, each changed the iteration count by less than 2% (filter1g, first 80 ns).
 
-| Step control | Time points | Newton iterations | CPU |
-|---|---|---|---|
-| reltol 1e-3, TMAX = TSTEP (10 ps) | 11,525 | 43,313 | 78.8 s |
-| TMAX 25 ps | 7,768 | 37,493 | 70.5 s |
-| TMAX 40 ps | 7,209 | 34,483 | 72.4 s |
-| TMAX 25 ps, trtol 10 | 6,925 | 32,849 | 61.8 s |
-| TMAX 25 ps, reltol 2e-3 | 6,403 | 27,495 | 69.7 s |
-| TMAX 25 ps, reltol 2e-3, trtol 10 | 5,607 | 23,709 | 53.3 s |
+Most of the simulated time is settling, and the slow corner sets it:
+- The in-band tones ring with the filter's own poles after they start. filter400 at slow_cold settles only at about 620 ns. Read over a window ending at 540 ns, its dev5_db is 0.14 dB low while the settling check still passes, so filter400 and filter1g keep their 640 ns.
+- The centre tone of mismatch400 needs 300 ns or more before its window. With the centre tone at 250 ns, the f_lo output before it would have moved by 1.3 to 1.8% of the centre response between windows half a period apart (seeds 1 to 3), too close to the 2% limit for 20 samples, so mismatch400 keeps its 300 ns start and 660 ns end.
+- The far tones of core400 drift slowly at slow_cold. With the looser step control they settle after 660 ns (check 1.1% at 660 ns and 0.2 to 0.8% from 680 to 800 ns, rej50_db within 0.01 dB from 680 ns on), so core400 ends at 720 ns. The 720 ns deck gave 43.92 dB at slow_cold and 37.11 dB at fast_hot, both settled.
 
-The machine was shared, so CPU seconds scatter by about 10% and the iteration count is the steadier measure. The last line is used in filter400, filter1g and mismatch400 (`.option reltol=2e-3 trtol=10` in the deck, `tran 10p T 0 25p`). iip3 keeps its own step control and its 500 ns, because its third-order product moved by 4% at reltol 2e-3 with trtol 10 (+0.16 dB of oob_iip3_dbm) and by 12% at reltol 1e-3 with trtol 10 (−0.49 dB), both with TMAX 25 ps. It stays at about 10 CPU-minutes in CI, over its budget of 8. The block benches keep the project's settings.
+## Changes
 
-## Settling
+| Bench | Change | Why it holds |
+|---|---|---|
+| trim400, trim1g | the filter run after the trim search ends at 620 ns instead of 740 ns | at all four crossing corners, every figure of the 740 ns waveforms read at 620 ns was within 0.03 dB, with at most 0.7% in the settling check |
+| core400 | 720 ns instead of 800 ns, and the filter benches' step control (reltol 2e-3, trtol 10, TMAX 25 ps) | rej50_db within 0.02 dB at tt, settled at slow_cold (above) |
+| iip3 | strong tones ramped on over 40 ns, TMAX 25 ps, 420 ns instead of 500 ns | the abrupt start rang in the passband on the product's own bin, so the product still moved by 5 to 8% a period at 440 to 480 ns; ramped, it moves by 0.4% at 420 ns |
 
-The window still covers the last whole grid period. The check window is no longer the grid period before it but one that starts a quarter period earlier, and the check compares the size of each tone, because the far bins of the filter keep turning in phase by 5 to 8% between such windows long after their size has settled (filter400 at tt). A tone whose size moves by more than 2% stops the measurement. That limit corresponds to about 0.17 dB, and a transient with a 60 ns decay trips it while it still biases the window by more than about 1.5%.
+The iip3 measurement also stops now when the centre gain of the small-signal filter changes by more than 2% between its last two periods, as it already did for the product. The trim search is an AC run of eight held banks that takes a few seconds, so it was left alone.
 
-On the waveforms of the 800 ns runs at tt, every filter400 and filter1g figure was within 0.05 dB of its final value for windows ending at 500 ns or later, and the largest size change in the check was 1.1% at 500 ns, 1.8% at 520 ns and 0.7% at 540 ns. Both decks now end at 540 ns. The tones still start together at 0 ns. An averaged model of the two banks (f_p = 2.6 MHz, δ = 1.7) settled no sooner with the tones ramped on over 20 to 80 ns, because the in-band tones ring with the filter's own poles whatever their start.
+## CPU time
 
-In mismatch400 the far tones are ramped on over 20 ns, so they do not ring in the centre bin while the feedthrough is read, and they are read with a Hann window, because their bins lie 5 bins from the centre tone's start transient (on the 800 ns run the Hann reading of the far tones was within 0.01 dB of the plain one once settled). The centre tone starts at 200 ns and the run ends 360 ns later. See the note on the mismatch feedthrough window for why it can't start sooner.
+| Bench | Corner | Before | After | Budget |
+|---|---|---|---|---|
+| filter400 (filter and single-bank reference) | tt | 925 s (15.4 min) | unchanged | 8 min |
+| filter1g | tt | 684 s (11.4 min) | unchanged | 8 min |
+| mismatch400, seeds 1, 2, 3 | tt | 526, 423, 529 s (8.8, 7.0, 8.8 min) | unchanged | 4.5 min |
+| iip3 | tt | 1,758 s (29.3 min) | 1,178 s (19.6 min) | 8 min |
+| trim400 (search and filter) | ss_wcs_hot | 545 s (9.1 min) | 410 s (6.8 min) | 8 min |
+| trim1g (search and filter) | ss_wcs_hot | 757 s (12.6 min) | 612 s (10.2 min) | 8 min |
+| core400 | tt | 301 s (5.0 min) | 207 s (3.4 min) | 4 min |
 
-## Result
+The trim rows' CPU is the filter run's, because the search adds a few seconds. Every run is `signoff sim` of one bench at one corner with the extracted core. The before runs are of commit dc462bb: filter400 ran together with its slow_cold and fast_hot runs (slow_cold took 947 s), and the trim rows together with their other crossing corners. The after runs are of commits e270d9b (trim rows), 728e38a (core400) and cfd0b3a (iip3).
 
-All runs at tt on the schematic of the first circuit, with signoff sim, CPU from the ngspice log (Total analysis time) on a shared eight-core machine that ran about 1.3 to 2.1 times slower than the CI run of commit 9a41ad6. The before runs use the decks of commit 4c49c92. The after runs use the decks of commits 530cfd8 (filter400, filter1g), 0903e7f and 3838e85 (mismatch400 at 540 and 560 ns) and 94431e4 and 1350418 (the two iip3 trials, both since reverted).
+On this loaded machine filter400, filter1g and mismatch400 still overrun their budgets by 1.4 to 2 times, and iip3 and trim1g overrun theirs too. The rest of each run is settling and edges, which the bench can't remove without moving a figure.
 
-| Bench | Before | After | Ratio | Budget (CI CPU) | After, scaled to CI |
-|---|---|---|---|---|---|
-| filter400 | 1610 s (800 ns) | 791 s (540 ns) | 0.49 | 8 min | 8.8 min |
-| filter1g | 1349 s (800 ns) | 588 s (540 ns) | 0.44 | 8 min | 4.6 min |
-| mismatch400, seed 1 | 621 s (750 ns) | 360 s (540 ns) | 0.58 | 4.5 min | 5.1 min |
-| mismatch400, seed 2 | 634 s (750 ns) | 325 s (540 ns) | 0.51 | 4.5 min | 4.5 min |
-| mismatch400, seed 2 | 634 s (750 ns) | 339 s (560 ns) | 0.53 | 4.5 min | 4.7 min |
-| iip3, reltol 2e-3, trtol 10 (not kept) | 1222 s (500 ns) | 693 s (500 ns) | 0.57 | 8 min | 5.7 min |
-| iip3, trtol 10 (not kept) | 1222 s (500 ns) | 918 s (500 ns) | 0.75 | 8 min | 7.6 min |
-
-The before run of filter400 was stopped by signoff's 20-minute time-out and was rerun as the same deck in plain ngspice. The last column is the ratio times the CI figure (17.9, 10.6, 8.8 and 10.1 CPU-minutes), so filter400 is still about 10% over its budget.
+## Figures
 
 | Figure | Before | After | Change |
 |---|---|---|---|
-| filter400 gain_db | 0.1761 | 0.1715 | −0.005 dB |
-| filter400 dev5_db | 0.5032 | 0.5055 | +0.002 dB |
-| filter400 asym5_db | 0.0302 | 0.0269 | −0.003 dB |
-| filter400 drop10_db | 11.269 | 11.313 | +0.044 dB |
-| filter400 rej50_db | 39.878 | 39.900 | +0.023 dB |
-| filter400 improvement_db | 28.891 | 28.984 | +0.092 dB |
-| filter400 lnta_offset_v | −11.6 µV | −2.9 µV | |
-| filter1g gain_db | 1.021 | 1.065 | +0.043 dB |
-| filter1g dev5_db | 0.337 | 0.367 | +0.029 dB |
-| filter1g asym5_db | 0.0892 | 0.0909 | +0.002 dB |
-| filter1g drop10_db | 11.369 | 11.393 | +0.024 dB |
-| filter1g rej50_db | 40.051 | 40.039 | −0.012 dB |
-| filter1g power_mw | 15.464 | 15.504 | +0.26% |
-| filter1g lnta_offset_v | −12.8 µV | −19.9 µV | |
-| iip3 oob_iip3_dbm, reltol 2e-3, trtol 10 | 21.986 | 22.150 | +0.164 dB |
-| iip3 centre_gain_db, reltol 2e-3, trtol 10 | 0.173 | 0.154 | −0.019 dB |
-| iip3 oob_iip3_dbm, trtol 10 | 21.986 | 21.497 | −0.489 dB |
-| iip3 centre_gain_db, trtol 10 | 0.173 | 0.172 | −0.000 dB |
-| mismatch400 rej50_db, seed 1, 540 ns | 40.355 | 40.294 | −0.061 dB |
-| mismatch400 rej50_db, seed 2, 540 ns | 39.925 | 39.809 | −0.116 dB |
-| mismatch400 rej50_db, seed 2, 560 ns | 39.925 | 39.857 | −0.067 dB |
+| iip3 oob_iip3_dbm | 21.682 | 21.640 | −0.042 dB |
+| iip3 centre_gain_db | 2.530 | 2.555 | +0.024 dB |
+| trim400 code | 0 | 0 | |
+| trim400 gain_db | 2.435 | 2.444 | +0.009 dB |
+| trim400 dev5_db | 2.381 | 2.382 | +0.001 dB |
+| trim400 asym5_db | 0.744 | 0.744 | 0.000 dB |
+| trim400 drop10_db | 13.494 | 13.491 | −0.003 dB |
+| trim400 rej50_db | 42.017 | 42.004 | −0.013 dB |
+| trim1g code | 0 | 0 | |
+| trim1g gain_db | 3.070 | 3.074 | +0.004 dB |
+| trim1g dev5_db | 2.993 | 2.994 | +0.000 dB |
+| trim1g asym5_db | 1.636 | 1.636 | +0.000 dB |
+| trim1g drop10_db | 12.884 | 12.880 | −0.004 dB |
+| trim1g rej50_db | 41.543 | 41.520 | −0.023 dB |
+| trim1g power_mw | 8.907 | 8.907 | 0.0% |
+| core400 rej50_db | 40.107 | 40.092 | −0.016 dB |
 
-mismatch400 first ended at 540 ns, where seed 2 moved by more than 0.1 dB, so the deck now ends at 560 ns. The 560 ns run of seed 2 was the signoff deck of that seed run in plain ngspice with only the stop time changed. Seed 1 was not rerun at 560 ns.
+The figures of the unchanged benches at tt (commit dc462bb) are, for reference: filter400 rej50_db 39.469, improvement_db 28.785, gain_db 2.532, dev5_db 0.805, drop10_db 10.767, asym5_db 0.439, lnta_offset_v −15 µV; filter1g rej50_db 39.133, gain_db 3.225, dev5_db 1.338, drop10_db 10.251, asym5_db 1.012, power_mw 10.13, lnta_offset_v −83 µV; mismatch400 rej50_db 39.797, 39.151 and 39.682 dB and feedthrough_db −17.98, −10.79 and −29.78 dB for seeds 1, 2 and 3.
 
-The IIP3 product is itself still moving at 500 ns: in the before run oob_iip3_dbm read 22.31, 22.30, 22.19, 22.07 and 21.99 dBm for windows ending at 420 to 500 ns, so a 0.1 dB comparison of that figure is only as good as the run it is made on.
+## Trials not kept
 
-Of the +0.092 dB in improvement_db, the shorter run accounts for +0.015 dB (the 800 ns waveform read at 540 ns) and the looser step control for the rest, through the single-bank reference (ref_rej50_db 10.986 before, 10.917 after).
+| Trial | Result |
+|---|---|
+| filter400 with trtol 20 (tt, plain ngspice of the signoff deck) | 852 s, and 13% fewer iterations than trtol 10 over the first 80 ns, but improvement_db moved by +0.125 dB through ref_rej50_db (−0.097 dB) |
+| filter400 with trapezoidal integration (tt, plain ngspice) | every figure within 0.012 dB of the gear run and 122,906 iterations against 132,614 for gear even at trtol 20, but 925 s on the loaded machine; not run at slow_cold or fast_hot, where gear was chosen against timestep failures |
+| filter1g with trapezoidal integration (tt, first 80 ns) | 21% fewer iterations; not run in full |
+| iip3 with reltol 2e-3 and trtol 10 besides the ramp (tt, 420 ns, plain ngspice) | 653 s, but oob_iip3_dbm 21.433 dBm, 0.25 dB below the 500 ns run, because the product rose by 4% |
 
-## Slow corner
+## Time-outs
 
-filter400 was run once at slow_cold with the 540 ns deck (commit 530cfd8, signoff sim, 644 s). The settling check passed. Against the CI run of commit 9a41ad6 at slow_cold (800 ns), rej50_db read 43.55 against 43.7 dB, improvement_db 36.99 against 37.0 dB, drop10_db 15.15 against 15.1 dB and asym5_db 0.031 against 0.029 dB, but dev5_db 1.87 against 2.05 dB and gain_db 0.69 against 0.77 dB. The slower poles at slow_cold leave the passband figures about 0.2 dB short of settled at 540 ns, within the check's 2%. filter1g, mismatch400 and iip3 were not run at slow_cold or fast_hot, and filter400 was not run at fast_hot.
+A run's time-out is `minutes` times the configuration's patience of 2. If you lengthen a deck or change its step control, measure it again and keep its `minutes` at twice its CPU. Every bench's `minutes` is at least twice its CPU in the table above, which was measured with every core busy, so each time-out is at least four times that CPU and at least twice the wall time of the run on a loaded machine.
 
-## On the drawn core
+| Bench | Configuration | minutes | Time-out | CPU it covers |
+|---|---|---|---|---|
+| filter400 | pocnpath | 32 | 64 min | 947 s at slow_cold |
+| filter1g | pocnpath | 26 | 52 min | 684 s at tt, about 730 s at ff_wcs_hot (the trim1g run of the same deck) |
+| mismatch400 | pocnpath | 18 | 36 min | 529 s a sample |
+| iip3 | pocnpath | 40 | 80 min | 1,178 s at tt |
+| trim400 | crossings | 16 | 32 min | 410 s at ss_wcs_hot, about 480 s at ff_bcs_cold |
+| trim1g | crossings | 24 | 48 min | 612 s at ss_wcs_hot, about 700 s at ff_wcs_hot |
+| core400 | npath_core | 10 | 20 min | 207 s at tt |
 
-On the extracted core the trimmed crossing run at ss with wcs passives, 85 °C and 1.14 V still moved its +50 MHz tone by 3.0% at 540 ns (filter1g deck through the trim bench, 2026-12-21), and the first circuit's slow_cold passband figures already read 0.2 dB short of settled there. filter400 and filter1g therefore end at 640 ns, and the trimmed crossing runs at 740 ns, which costs about 18% and 37% more CPU than the 540 ns decks.
+The figures marked about are the 740 ns runs at those corners scaled to 620 or 640 ns.
