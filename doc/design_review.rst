@@ -3,11 +3,15 @@ Design review
 
 The plan of pocnpath was reviewed before design work by reviewers who had no part in it and
 who read only the specification and the plan. They worked concrete cases by hand and in small
-numpy models of the plan's own equations. A second reading of the plan later added the cases
-R2-1 to R2-3. Each case that held is listed below with the fix that went into the plan, the test
-or run that covers it, and its status in this tree. Every figure in the table is from the CI run of
-commit 9a41ad6 on 2026-12-20 (``signoff run signoff/pocnpath.toml``), on the schematic with
-estimated wire loads, and every network figure is from the averaged model in the tests.
+numpy models of the plan's own equations. Later readings added the cases R2-1 to R2-3, the
+review of the bandwidth trim and the CPU plan (DR-11 to DR-16) and the review of the MIM area
+(DR-17 to DR-21). Each case that held is listed below with the fix that went into the plan, the
+test or run that covers it, and its status in this tree.
+
+The figures are from ``signoff sim`` runs on the extracted core at commit f381f51 on 2026-12-21
+(filter400, filter1g and trim1g at their corners, core400, the block testbenches at the three
+sign-off corners and at the crossings), unless a line names another run. Block testbenches run on
+the schematic of their cell. The figures of the final CI run are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -20,108 +24,200 @@ estimated wire loads, and every network figure is from the averaged model in the
      - Covered by
      - Status
    * - DR-1
-     - The shift was written with the wrong transconductance definition, which halves δ and
-       puts dev5 near 8 dB at both centres.
+     - The shift was written with the wrong transconductance definition, which halves δ and puts
+       dev5 near 8 dB at both centres.
      - blocking
-     - One definition, g per main inverter, so Δ = g/(4π·C_d) and δ = 2·g·R_th, with g about 9 mS.
+     - One definition, g per main inverter, so Δ = g/(4π·C_d) and δ = 2·g·R_th.
      - ``tests/test_equations.py`` (shift against the I/Q gyrator eigenvalues, pole against a
-       time-stepped bank); bench ``bank_shift`` at tt, row ``shift_equation``: held resonance
-       4.31 MHz against g/(4π·C_d) = 4.29 MHz from its own gm_nauta and C_d.
+       time-stepped bank); bench ``bank_shift``, row ``shift_equation``: held resonance 4.68 MHz
+       against g/(4π·C_d) = 4.66 MHz at tt, within 1% at every corner and crossing.
      - closed on the schematic
    * - DR-2
-     - Both banks share the port, so each sees the other bank's branch. With R_iso = 20 Ω the
+     - Both banks share the port, so each sees the other bank's branch. With a small R_iso the
        centre difference drops by about 5 dB and the floor is barely below it.
      - serious
-     - Shared Thevenin source in the equations, R_iso about 50 Ω of rsil, gm_out gain of +3 dB.
+     - Shared Thevenin source in the equations, R_iso most of R_th, gm_out gain of about +3 dB.
      - ``tests/test_equations.py`` (coupled network of the port and both banks); filter400 at tt
-       with the RF nodes saved: centre difference −2.7 dB and floor −8.3 dB re the available
-       input, against −2.4 dB (−0.6 dB less the 1.8 dB harmonic loss) and −9.3 dB from the
-       network.
-     - closed on the schematic
+       with the RF nodes saved: centre difference −0.3 dB and floor −7.2 dB re the available
+       input, against +0.2 dB and −9.2 dB from the network less the 1.8 dB harmonic loss. The
+       network leaves out C_rf and the switch edges.
+     - closed on the extracted core
    * - DR-3
      - Separate inverters for A and B in gm_out pass each bank's floor through their gain
        mismatch, and mean − 3σ of the rejection falls to 22 to 26 dB.
      - serious
      - gm_out senses A against B on each side in tailed pairs.
-     - mismatch400 (20 seeds); gm_out bench with 20 samples, row ``gm_out_floor_leak``: mean + 3σ
-       −50.4 dB.
-     - closed on the schematic
+     - mismatch400 (20 seeds, row ``rejection_mismatch``); gm_out bench with 20 samples, row
+       ``gm_out_floor_leak`` at tt, and row ``cross_floor_leak`` at the crossings, where it
+       misses by up to 8.1 dB (pending).
+     - closed at tt; open at the crossings
    * - DR-4
      - DC-coupled to the LNTA, gm_out pushes the LNTA output into a rail.
      - serious
      - About 5 pF of cap_cmim per side couples gm_out to the LNTA inside the IP.
      - filter400 prints ``lnta_offset_v``, row ``lnta_bias``: below 0.1 mV at every corner.
-     - closed on the schematic
+     - closed on the extracted core
    * - DR-5
      - With vcm at half the rail, the switch overdrive at slow_cold is near zero and R_sw rises
        to 70 to 140 Ω.
      - blocking
-     - vcm of 0.3 to 0.35 V from skewed inverters, overdrive ≥ 0.2 V at slow_cold, baseband
-       DC-coupled.
-     - bench ``switch`` at every corner (rows ``switch_resistance``, ``switch_overdrive``):
-       R_sw 20.7, 32.2 and 16.8 Ω, overdrive 0.26 V at slow_cold; filter400 and filter1g at
-       slow_cold.
+     - vcm of 0.3 to 0.35 V from skewed inverters, overdrive ≥ 0.2 V at slow_cold, baseband DC-
+       coupled.
+     - bench ``switch`` at every corner (rows ``switch_resistance``, ``switch_overdrive``): R_sw
+       82.7, 128.8 and 67.1 Ω, overdrive 0.26 V at slow_cold; 0.26 V or more at every crossing.
      - closed on the schematic
    * - DR-6
      - The sign-off corners pair wcs with cold and bcs with hot, which hides the rsil and R·C
        spread. Crossings miss dev5 and rej50.
      - blocking
-     - R_iso of rsil and more than half of R_th, design centred in the R·C window, crossings
-       run once before the corners close, trimmed C_d as fallback.
-     - crossings run (slow and cold, fast and hot at 1.14 V, passives against transistors, tt at
-       both temperature ends).
-     - open
+     - δ tracks R_th, a static C_d trim chosen at 27 °C, the design centred in the R·C window,
+       crossings run before the corners close.
+     - the crossings table of the block testbenches (design note on the crossings);
+       signoff/crossings.toml rows ``cross_passband_400``, ``cross_rejection_400``,
+       ``cross_passband_1g``, ``cross_symmetry_1g``, each a trim search followed by the filter
+       at its crossing.
+     - closed on the extracted core
    * - DR-7
-     - C_rf of 400 to 600 fF gives θ up to 0.25 at 1 GHz and up to 1.9 dB of asymmetry.
+     - C_rf gives a parasitic shift θ that grows with f_lo, and up to 1.9 dB of asymmetry at 1
+       GHz.
      - serious
-     - Low vcm for a smaller switch at the same R_sw, C_rf taken from the switch cell, θ ≤ 0.15
-       before the ε offset.
-     - ``switch`` bench (C_rf); filter1g at slow_cold and at the ff, wcs, 85 °C crossing.
-     - open
+     - C_rf budgeted by parts, gm_out's input at most 50 fF, the banks' shifts offset by ε.
+     - ``switch`` bench (58.8 fF of switches on an RF node at tt), gm_out bench (49.1 fF), the
+       extraction (50 to 55 fF of wiring per RF node); bank B's cells 8% stronger than bank A's;
+       rows ``symmetry_400``, ``symmetry_1g`` and ``cross_symmetry_1g``: asym5 at most 0.78 dB
+       at the wcs, 85 °C crossings.
+     - closed on the extracted core
    * - DR-8
      - The CPU time of the benches overran the CI budget.
      - serious
      - Budget by devices, simulated time and clock edges, with caps per run.
-     - The CPU table in the README, from the CI run of commit e8b5774 on 2026-12-21: filter400
-       about 10 CPU-minutes a corner, filter1g about 9, a mismatch sample 6.4 and iip3 17.4,
-       against 8, 8, 4.5 and 8, and 205 CPU-minutes in all against 200.
-     - open, over budget
+     - The CPU table in the README, from the final CI run.
+     - open, over budget (pending ``cpu-budget``)
    * - DR-9
      - With the switches held, the two banks are alike and a .noise of their difference reads
        about zero.
      - minor
      - Each bank's .noise output is referred through the transient gain, and the figure is
        marked as an estimate.
-     - noise bench prints ``nf_db`` of 10.6 dB with its note (stretch row, missed).
+     - noise bench prints ``nf_db`` of 16.0 dB at tt (commit 56728ea) with its note (stretch row, missed).
      - closed as an estimate
    * - DR-10
      - power_mw needs the IP's own supply current, and an LNTA on the same vdd adds 2 to 3 mW.
      - minor
      - The LNTA load has a bench supply of its own.
-     - filter1g prints ``power_mw`` from the IP's vdd source alone: 15.4 mW at tt.
+     - filter1g prints ``power_mw`` from the IP's vdd source alone: 10.1 mW at tt.
+     - closed on the extracted core
+   * - DR-11
+     - A trim chosen at 27 °C corrects R·C but not δ, because g follows 1/rsil while only part
+       of R_th is rsil.
+     - blocking
+     - The constant-gm reference resistor replicates R_th (rsil, an on-switch replica and an
+       rppd part).
+     - gm_nauta bench at every corner and crossing, which prints δ from g and its own R_th:
+       1.620 to 1.767 (rows ``gm_nauta_delta`` and ``cross_delta``).
      - closed on the schematic
+   * - DR-12
+     - An ``at`` key sets only temperature and supply, so no row reaches ff with wcs passives.
+     - serious
+     - Crossed passives get corners of their own in signoff/crossings.toml, each row restricted
+       to its corner.
+     - signoff/crossings.toml in CI, with eight corners.
+     - closed
+   * - DR-13
+     - A searched code moves f_p and with it the slope that turns a residual θ into asymmetry.
+     - serious
+     - The locked rows at the three sign-off corners run at the nominal code; only the crossing
+       rows search.
+     - filter400, filter1g and mismatch400 hold the nominal code (xtrim with code 3);
+       measure/trim.py sets the code only in the crossing runs.
+     - closed
+   * - DR-14
+     - At the plan's caps every run adds up to about 225 CPU-minutes, a per-sample trim search
+       doesn't see the sample's mismatch, and the single-bank reference can't leave filter400.
+     - serious
+     - A table of every run must sum under 200 CPU-minutes; mismatch400 uses the nominal code.
+     - The CPU table in the README, from the final CI run.
+     - open, over budget (pending ``cpu-budget``)
+   * - DR-15
+     - A trimmed transistor run against an untrimmed model C_d puts the model 3 to 4.5 dB off.
+     - serious
+     - The model bench uses the same code in its C_d block run, the model and its transistor
+       run.
+     - The model is not built yet (pending ``model``).
+     - open
+   * - DR-16
+     - At the top code C_d exceeds the capacitor budget.
+     - minor
+     - C_d from about 0.8 to 1.3 of nominal within the MIM budget at the top code.
+     - The layout's MIM area (129,601 µm² with every trim unit drawn) and signoff's area figure;
+       codes 0 and 7 give 0.80 and 1.27 of nominal.
+     - closed
+   * - DR-17
+     - A C_d of 169 pF per pair needs about 450,000 µm² of MIM, over the kit's MIM.gR of 174,800
+       µm² per chip.
+     - blocking
+     - The impedance level rises about 3.5 times: R_th about 370 Ω, C_d 38.6 pF per pair, g
+       about 2.3 mS.
+     - signoff/npath_core.toml's DRC on the drawn core, MIM.gR included: zero errors; the IP's
+       MIM area summed from the netlists (row ``mim_area``): 138,850 µm².
+     - closed on the drawn core
+   * - DR-18
+     - At the new level C_rf by parts gives θ of 0.37 to 0.58 at 1 GHz and asym5 of 1.8 to 2.2
+       dB at the wcs, 85 °C crossings.
+     - serious
+     - R_sw about 80 Ω, gm_out's input at most 50 fF, C_rf by parts, ε offset.
+     - filter1g and trim1g on the extracted core: asym5 0.24 dB at tt and 0.47 and 0.78 dB at
+       the two wcs, 85 °C crossings (row ``cross_symmetry_1g``). The junction areas of the
+       merged extraction were counted four times over until layout/junctions.py (design note on
+       the junction area).
+     - closed on the extracted core
+   * - DR-19
+     - At the top code the core and gm_out's and rail_reg's MIM leave almost nothing of MIM.gR.
+     - serious
+     - The whole IP's MIM at most 160,000 µm², decoupling and bias capacitors in MOS.
+     - row ``mim_area`` (measure/mim.py on the netlists): 138,850 µm² for the whole IP.
+     - closed
+   * - DR-20
+     - Two 370 Ω branches load the source less, so the centre difference rises and the tones'
+       third-order bias on rej50 roughly doubles.
+     - minor
+     - Measure the bias once at the new level, or drop the tones to about 7 mV.
+     - filter400 at tt at 10 mV and 7 mV tones on the re-levelled core: dev5 0.24 and 0.49 dB
+       (the f_lo feedthrough of that layout biased the centre bin); not repeated on the present
+       layout.
+     - open
+   * - DR-21
+     - g of 2.7 mS gives δ = 1.75 and rej50 of 36.5 to 37.3 dB at fast_hot.
+     - minor
+     - g about 2.3 mS for δ near 1.7, the margin stated.
+     - gm_nauta bench (g 2.25 mS, δ 1.65 at tt); filter400 at every corner: rej50 38.5, 38.6 and
+       35.8 dB at tt, slow_cold and fast_hot, 0.8 dB of margin at fast_hot.
+     - closed on the extracted core
    * - R2-1
      - Capacitance-only extraction hides a wire resistance difference between the banks, which
        limits rejection to about 33 dB.
      - serious
-     - The drawn core must give banks A and B equal wire resistance between the RF node and
-       C_d, and that resistance, extracted or computed from the drawn wires, enters the
-       rejection runs.
-     - not built yet, because the core is not drawn; pending as ``wire-resistance``.
+     - Banks A and B get equal wire resistance between the RF node and C_d, and that resistance
+       enters the rejection runs.
+     - ``tests/test_layout_routes.py`` holds A against B within 1% in squares; a scratch
+       filter400 run at slow_cold with lumped route resistances moved dev5 by −0.03 dB and rej50
+       by +0.2 dB. No CI run carries the resistance (pending ``wire-resistance``).
      - open
    * - R2-2
      - Rejection and passband rows fail at allowed passive and temperature crossings, and the
        trimmed C_d has no port or area.
      - serious
-     - Keep both crossings as rows; design in a static C_d trim if they miss.
-     - the crossings run, not made yet; pending as ``crossings`` and ``cd-trim``.
-     - open
+     - Keep both crossings as rows; design in a static C_d trim.
+     - cd_trim0 to cd_trim2 on pocnpath, npath_core and npath_bank; trim search and crossing
+       rows in signoff/crossings.toml.
+     - closed on the extracted core
    * - R2-3
      - The start-up figure can pass with the bias stuck off, or with the rail at 0 V.
      - serious
      - The reference comes from a run forced on and checked against the design value, and
        ``worst_error_pct`` covers the bias current, vddgm and vcm. The rail has a floor row.
-     - bench ``startup``, whose reference is forced on and must lie within 20% of the design
-       current and vddgm; the planted fault ``startup_kick_polarity`` gives 10⁶ %; project row
-       ``rail_floor`` (vddgm at least 0.55 V) on ``regulator.rail_v``.
-     - fixed
+     - bench ``startup``, whose forced-on reference is held to the design current and vddgm at
+       every corner; the planted fault ``startup_kick_polarity``; project row ``rail_floor``. At
+       ss with bcs passives, −20 °C and 1.26 V the testbench did not run through (row
+       ``cross_startup``, pending).
+     - fixed at the sign-off corners

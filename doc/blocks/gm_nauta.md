@@ -17,13 +17,13 @@ gm_nauta is the Nauta transconductor that shifts the bank centres. It has six in
 
 g is the transconductance (gmn + gmp) of one main inverter. A differential input v drives g·v/2 into each output, and the testbench reports gout on the same footing (current into one output over the differential output voltage). The cell is sized for g of about 2.3 mS, which gives a shape factor δ = 2·g·R_th of 1.7 at the drawn bank's R_th of about 370 Ω. The bias centres δ on 1.7 over every corner and crossing rather than at tt, so g is 2.25 mS and δ is 1.65 at tt.
 
+The cross-coupled loads are three fingers of 5.73 µm (nmos) and 11.47 µm (pmos). Note that the balance between diode and cross loads depends on the finger width as well as the total width, so you must not redraw them as two wide fingers (see the design note on the cross-coupled load width).
+
 ## Bank variants
 
 The core uses two variants of the cell, which differ from it only in the main inverters. gm_nauta_up has fingers 8% wider (nmos 8.64 µm, pmos 17.28 µm) and drives bank B, whose centre moves above f_lo. gm_nauta_down has fingers 8% narrower (nmos 7.36 µm, pmos 14.72 µm) and drives bank A, whose centre moves below f_lo. The mean g of the two banks is that of the nominal cell, so δ is unchanged, while bank B moves 8% further than bank A. The composite centre therefore sits above f_lo by a small fraction of f_p, against the capacitance on the RF nodes (C_rf), which moves both banks down by an amount that grows with f_lo. The block testbenches characterise the nominal cell, which stands for the mean of the two.
 
-Without the offset, filter1g at tt read the −5 MHz tone higher than the +5 MHz tone (asym5 about 1 dB, extracted core). The first offset was given the wrong way round, to bank A, and raised asym5 at the wcs, 85 °C crossings from 1.64 and 1.87 dB to 1.73 and 1.94 dB (trim1g, extracted core, commits dc462bb and db4b25c). The signed levels of each bank's RF node in filter400 showed that bank A peaks below the centre, so the stronger cells went to bank B.
-
-The cross-coupled loads are three fingers of 5.73 µm (nmos) and 11.47 µm (pmos). Note that the balance between diode and cross loads depends on the finger width as well as the total width, so you must not redraw them as two wide fingers (see the design note on the cross-coupled load width).
+The first offset, 4% more g on bank A, left asym5 at 1.73 and 1.94 dB at the two wcs, 85 °C crossings (trim1g, extracted core, commit db4b25c). The signed levels of each bank's RF node in filter400 showed that bank A peaks below the centre, so the stronger cells went to bank B and the offset grew to 8%. asym5 there then fell to 0.97 and 1.21 dB (commit 9705cfa), and to 0.47 and 0.78 dB once the junction areas of the extraction were corrected (commit f381f51). At tt asym5 is 0.13 dB at 400 MHz and 0.24 dB at 1 GHz (filter400 and filter1g, commit f381f51), the +5 MHz tone higher at 400 MHz and the −5 MHz tone higher at 1 GHz, so the composite centre crosses f_lo between the two.
 
 ## Results
 

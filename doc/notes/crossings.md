@@ -1,19 +1,19 @@
 # Crossings of the specification's ranges
 
-The sign-off corners pair wcs passives with −20 °C and bcs passives with 85 °C, as the kit's slow and fast corners do, so they never reach a part whose passives and transistors, temperature or supply pull the other way. Each block's shortest testbench was therefore run once at every crossing that the ranges allow, outside CI, on the schematic of commit ea09411 (2026-12-21), through a scratch configuration that holds the block testbenches of signoff/pocnpath.toml and one corner for each crossing (`signoff sim` of each bench at every corner). The gm_out floor leak is the mean plus three sigma of 20 mismatch samples at each crossing.
+The sign-off corners pair wcs passives with −20 °C and bcs passives with 85 °C, as the kit's slow and fast corners do, so they never reach a part whose passives and transistors, temperature or supply pull the other way. Each block's shortest testbench was therefore run once at every crossing that the ranges allow, outside CI, on the schematic of commit ea09411 (2026-12-21, C_d from bank_shift at commit c2f0463 with the units of 29.2 µm), through a scratch configuration that holds the block testbenches of signoff/pocnpath.toml and one corner for each crossing (`signoff sim` of each bench at every corner). The gm_out floor leak is the mean plus three sigma of 20 mismatch samples at each crossing.
 
 | Crossing | R_sw (Ω) | overdrive (V) | δ | vcm (V) | C_d (pF) | gm_out gain (dB) | gm_out input (fF) | floor leak (dB) | edge (ps) | phase margin (°) | start-up error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, wcs, 85 °C, 1.14 V | 124.7 | 0.320 | 1.707 | 0.314 | 43.3 | 3.29 | 33.3 | −41.9 | 35.5 | 65.6 | 3.5e-6 |
-| ff, bcs, −20 °C, 1.26 V | 60.3 | 0.488 | 1.620 | 0.303 | 35.5 | 1.51 | 63.4 | −48.5 | 21.2 | 65.6 | 3.3e-6 |
-| ff, bcs, 85 °C, 1.14 V | 88.4 | 0.436 | 1.672 | 0.247 | 35.5 | 1.10 | 64.3 | −45.7 | 26.8 | 65.5 | 3.6e-4 |
-| ss, bcs, −20 °C, 1.14 V | 128.8 | 0.260 | 1.767 | 0.377 | 35.5 | 6.54 | 14.3 | −51.0 | 32.1 | 68.0 | 6.4e-8 |
-| ss, bcs, 85 °C, 1.14 V | 124.7 | 0.320 | 1.671 | 0.327 | 35.5 | 3.22 | 39.7 | −45.7 | 35.5 | 67.0 | 4.1e-6 |
-| ff, wcs, −20 °C, 1.14 V | 84.9 | 0.368 | 1.655 | 0.288 | 43.3 | 3.25 | 50.2 | −49.7 | 24.3 | 64.8 | 2.5e-6 |
-| ff, wcs, 85 °C, 1.14 V | 88.4 | 0.436 | 1.745 | 0.232 | 43.3 | 1.50 | 61.6 | −45.6 | 26.8 | 63.8 | 3.1e-4 |
-| tt, −20 °C, 1.2 V | 82.7 | 0.373 | 1.637 | 0.335 | 39.4 | 3.77 | 42.2 | −52.1 | 25.9 | 65.5 | 1.8e-7 |
-| tt, 85 °C, 1.2 V | 86.1 | 0.439 | 1.692 | 0.282 | 39.4 | 2.01 | 56.1 | −47.9 | 28.9 | 65.5 | 4.5e-5 |
-| ss, bcs, −20 °C, 1.26 V | 77.9 | 0.380 | 1.640 | 0.385 | 35.5 | 4.32 | 35.0 | −52.3 | 27.0 | 66.3 | did not run |
+| ss, wcs, 85 °C, 1.14 V | 124.7 | 0.320 | 1.707 | 0.314 | 42.4 | 3.29 | 33.3 | −41.9 | 35.5 | 65.6 | 3.5e-6 |
+| ff, bcs, −20 °C, 1.26 V | 60.3 | 0.488 | 1.620 | 0.303 | 34.7 | 1.51 | 63.4 | −48.5 | 21.2 | 65.6 | 3.3e-6 |
+| ff, bcs, 85 °C, 1.14 V | 88.4 | 0.436 | 1.672 | 0.247 | 34.8 | 1.10 | 64.3 | −45.7 | 26.8 | 65.5 | 3.6e-4 |
+| ss, bcs, −20 °C, 1.14 V | 128.8 | 0.260 | 1.767 | 0.377 | 34.7 | 6.54 | 14.3 | −51.0 | 32.1 | 68.0 | 6.4e-8 |
+| ss, bcs, 85 °C, 1.14 V | 124.7 | 0.320 | 1.671 | 0.327 | 34.8 | 3.22 | 39.7 | −45.7 | 35.5 | 67.0 | 4.1e-6 |
+| ff, wcs, −20 °C, 1.14 V | 84.9 | 0.368 | 1.655 | 0.288 | 42.4 | 3.25 | 50.2 | −49.7 | 24.3 | 64.8 | 2.5e-6 |
+| ff, wcs, 85 °C, 1.14 V | 88.4 | 0.436 | 1.745 | 0.232 | 42.4 | 1.50 | 61.6 | −45.6 | 26.8 | 63.8 | 3.1e-4 |
+| tt, −20 °C, 1.2 V | 82.7 | 0.373 | 1.637 | 0.335 | 38.6 | 3.77 | 42.2 | −52.1 | 25.9 | 65.5 | 1.8e-7 |
+| tt, 85 °C, 1.2 V | 86.1 | 0.439 | 1.692 | 0.282 | 38.6 | 2.01 | 56.1 | −47.9 | 28.9 | 65.5 | 4.5e-5 |
+| ss, bcs, −20 °C, 1.26 V | 77.9 | 0.380 | 1.640 | 0.385 | 34.7 | 4.32 | 35.0 | −52.3 | 27.0 | 66.3 | did not run |
 
 The divider halved a 2.5 GHz clock at every crossing, every phase stayed below 0.011 mV while en_lo was low, and the phase gap stayed between 1.2 and 2.7% of the LO period. The shift of one bank matched g/(4π·C_d) within 1% at every crossing (bank_shift).
 

@@ -12,9 +12,10 @@ All runs are `signoff sim signoff/pocnpath.toml filter400 filter1g --corner tt,s
 | dc462bb | shield strips beside the R_iso risers | 3.12 dB | 36.54 dB | not run | not run |
 | db4b25c | units of 29.5 µm, narrower RF tracks, first transconductor offset | 2.83 dB | 36.08 dB | not run | not run |
 | edfef7a | offset turned round and widened to 8%, junction areas per finger | 2.91 dB | 36.17 dB | 2.74 dB | 35.83 dB |
+| f381f51 | units of 29.2 µm | 2.60 dB | 35.83 dB | 2.43 dB | 35.49 dB |
 
 The f_lo feedthrough biased the centre bin (design note on the phase-to-RF coupling), so the first line overstates dev5. The shield strips left slow_cold 0.12 dB over its row. A unit 0.5 µm smaller per side raised f_p by 3.4%. The transconductor offset removed the asymmetry that had made one side of the passband fall faster (design note on gm_nauta's bank variants in the block description). With every figure measured at edfef7a, slow_cold kept 0.09 dB of dev5 margin at 400 MHz and fast_hot 0.83 dB of rej50 margin at 1 GHz.
 
 ## Fix
 
-The units are now 29.2 µm per side, 2% less C_d, which trades about 0.3 dB of rej50 at fast_hot for about 0.3 dB of dev5 at slow_cold. The wire resistance of the drawn routes, which the capacitance-only extraction leaves out, narrows the passband further (design review, R2-1), so the extra dev5 margin is the one that matters.
+The units are now 29.2 µm per side, 2% less C_d, which traded about 0.3 dB of rej50 at fast_hot for about 0.3 dB of dev5 at slow_cold (last line of the table). The smallest margins left are 0.40 dB of dev5 at slow_cold (400 MHz) and 0.51 dB of rej50 at fast_hot (1 GHz). The wire resistance of the drawn routes, which the capacitance-only extraction leaves out, was put into a scratch copy of the slow_cold run as lumped resistors (5 Ω between each switch and its C_d, 4 Ω between each switch and its RF track), and moved dev5 by −0.03 dB and rej50 by +0.2 dB, so it does not eat the margin.
