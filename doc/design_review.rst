@@ -47,9 +47,9 @@ the schematic of their cell. The figures of the final CI run are in the README.
        mismatch, and mean − 3σ of the rejection falls to 22 to 26 dB.
      - serious
      - gm_out senses A against B on each side in tailed pairs.
-     - mismatch400 (20 seeds, row ``rejection_mismatch``); gm_out bench with 20 samples, row
-       ``gm_out_floor_leak`` at tt, and row ``cross_floor_leak`` at the crossings, where it
-       misses by up to 8.1 dB (pending).
+     - mismatch400 (20 seeds, row ``rejection_mismatch``): mean − 3σ 37.3 dB in the CI run of
+       commit c2f0463; gm_out bench with 20 samples, row ``gm_out_floor_leak``: −50.7 dB at tt,
+       and row ``cross_floor_leak`` at the crossings, where it misses by up to 8.1 dB (pending).
      - closed at tt; open at the crossings
    * - DR-4
      - DC-coupled to the LNTA, gm_out pushes the LNTA output into a rail.
@@ -91,7 +91,9 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - The CPU time of the benches overran the CI budget.
      - serious
      - Budget by devices, simulated time and clock edges, with caps per run.
-     - The CPU table in the README, from the final CI run.
+     - The CPU table in the README, from the CI run of commit c2f0463: 332 CPU-minutes in all,
+       with filter400 17, filter1g 13, a mismatch sample 8.2 and iip3 19.5 CPU-minutes against
+       8, 8, 4.5 and 8, and 63 minutes of wall time on eight cores.
      - open, over budget (pending ``cpu-budget``)
    * - DR-9
      - With the switches held, the two banks are alike and a .noise of their difference reads
@@ -136,7 +138,9 @@ the schematic of their cell. The figures of the final CI run are in the README.
        doesn't see the sample's mismatch, and the single-bank reference can't leave filter400.
      - serious
      - A table of every run must sum under 200 CPU-minutes; mismatch400 uses the nominal code.
-     - The CPU table in the README, from the final CI run.
+     - The CPU table in the README, from the CI run of commit c2f0463: 332 CPU-minutes in all,
+       with filter400 17, filter1g 13, a mismatch sample 8.2 and iip3 19.5 CPU-minutes against
+       8, 8, 4.5 and 8, and 63 minutes of wall time on eight cores.
      - open, over budget (pending ``cpu-budget``)
    * - DR-15
      - A trimmed transistor run against an untrimmed model C_d puts the model 3 to 4.5 dB off.
@@ -182,10 +186,10 @@ the schematic of their cell. The figures of the final CI run are in the README.
        third-order bias on rej50 roughly doubles.
      - minor
      - Measure the bias once at the new level, or drop the tones to about 7 mV.
-     - filter400 at tt at 10 mV and 7 mV tones on the re-levelled core: dev5 0.24 and 0.49 dB
-       (the f_lo feedthrough of that layout biased the centre bin); not repeated on the present
-       layout.
-     - open
+     - filter400 at tt with 10 mV tones (CI run of commit c2f0463) and with 7 mV tones (a copy of
+       the deck at the same commit): rej50 38.53 and 38.54 dB, dev5 0.35 and 0.35 dB, so the
+       bias is under 0.01 dB and the tones stay at 10 mV.
+     - closed on the extracted core
    * - DR-21
      - g of 2.7 mS gives δ = 1.75 and rej50 of 36.5 to 37.3 dB at fast_hot.
      - minor

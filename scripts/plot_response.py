@@ -42,7 +42,7 @@ def main():
         model_db = 20 * np.log10(model / np.abs(equations.difference_response([0.0], shape["delta"], shape["pole_hz"]))[0]) + levels[0]
         line, = axis.plot(sweep / 1e6, model_db, label=f"{label}, averaged model fitted (delta {shape['delta']:.2f})")
         axis.plot(np.array(offsets) / 1e6, [levels[offset] for offset in offsets], "o", color=line.get_color(),
-                  label=f"{label}, schematic tones")
+                  label=f"{label}, tones on the extracted core")
 
     axis.set_xlabel("offset from the centre (MHz)")
     axis.set_ylabel("gain over available input (dB)")

@@ -18,30 +18,53 @@ A plain 4-path filter can't reject beyond the divider of its switch resistance a
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because the drawn core is not part of this tree yet. The limits are the specification's, and the pocnpath datasheet has the project's own block rows as well. Rows with one figure run at tt alone, as the specification gives them.
+Every figure below is from the CI run of commit c2f0463 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME, exit 0). Every row of the whole filter runs on npath_core extracted from its drawn layout (capacitance only), with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. The limits are the specification's, and the pocnpath datasheet has the project's own block rows as well. Rows with one figure run at tt alone, as the specification gives them.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| main_typical | ≥ 35 | dB | 39.9 |  |  |
-| rejection_400 | ≥ 35 | dB | 39.9 | 43.6 | 37.1 |
-| improvement_400 | ≥ 15 | dB | 29 | 37 | 24.2 |
-| rejection_mismatch | ≥ 28 | dB | 38.8 (3sigma) |  |  |
-| passband_400 | ≤ 3 | dB | 0.505 | 1.87 | 0.314 |
-| passband_1g | ≤ 3 | dB | 0.367 | 1.52 | 0.435 |
-| edge_400 | ≥ 3 | dB | 11.3 | 15.1 | 8.34 |
-| edge_1g | ≥ 3 | dB | 11.4 | 15.5 | 8.29 |
-| symmetry_400 | ≤ 1.5 | dB | 0.0269 | 0.0313 | 0.0547 |
-| symmetry_1g | ≤ 1.5 | dB | 0.0909 | 0.00504 | 0.142 |
-| loss_400 | ≥ -10 | dB | 0.171 | 0.694 | -1.66 |
-| loss_1g | ≥ -10 | dB | 1.06 | 0.834 | -1.48 |
-| power_1g | ≤ 20 | mW | 15.5 |  |  |
-| rail_stability | ≥ 45 | deg | 77.1 | 78.2 | 77.8 |
-| rail_headroom | ≤ 1.04 | V | 0.754 | 0.875 | 0.616 |
-| bias_startup | ≤ 5 | % | 9.48e-06 | 2.01e-08 | 0.00128 |
-| iip3_oob (stretch) | ≥ 15 | dBm | 22 |  |  |
-| noise_figure (stretch) | ≤ 10 | dB | 10.2 |  |  |
+| main_typical | ≥ 35 | dB | 38.5 |  |  |
+| rejection_400 | ≥ 35 | dB | 38.5 | 38.6 | 35.8 |
+| improvement_400 | ≥ 15 | dB | 27.9 | 32.2 | 23.4 |
+| rejection_mismatch | ≥ 28 | dB | 37.3 (3sigma) |  |  |
+| passband_400 | ≤ 3 | dB | 0.35 | 2.6 | 0.54 |
+| passband_1g | ≤ 3 | dB | 0.519 | 2.43 | 0.419 |
+| edge_400 | ≥ 3 | dB | 10.2 | 14.7 | 7.05 |
+| edge_1g | ≥ 3 | dB | 10.1 | 14.8 | 6.81 |
+| symmetry_400 | ≤ 1.5 | dB | 0.134 | 0.327 | 0.0396 |
+| symmetry_1g | ≤ 1.5 | dB | 0.237 | 0.0973 | 0.216 |
+| loss_400 | ≥ -10 | dB | 2.68 | 4.18 | 0.547 |
+| loss_1g | ≥ -10 | dB | 3.5 | 5.21 | 0.533 |
+| power_1g | ≤ 20 | mW | 10.1 |  |  |
+| rail_stability | ≥ 45 | deg | 65.7 | 65.9 | 65.4 |
+| rail_headroom | ≤ 1.04 | V | 0.752 | 0.868 | 0.619 |
+| bias_startup | ≤ 5 | % | 2.77e-06 | 7.39e-08 | 0.000381 |
+| model_agreement | ≤ 2 | dB |  |  |  |
+| ctrl_bench | ≤ 0 |  |  |  |  |
+| ctrl_reset | ≤ 0 |  |  |  |  |
+| ctrl_setup_slow | ≥ 0 | ns |  |  |  |
+| ctrl_hold_slow | ≥ 0 | ns |  |  |  |
+| ctrl_setup_fast | ≥ 0 | ns |  |  |  |
+| ctrl_hold_fast | ≥ 0 | ns |  |  |  |
+| ctrl_route | ≤ 0 |  |  |  |  |
+| iip3_oob (stretch) | ≥ 15 | dBm | 21.4 |  |  |
+| noise_figure (stretch) | ≤ 10 | dB | 16 |  |  |
 
-The figures come from the CI run of commit e8b5774 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME, `signoff run signoff/pocnpath.toml`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its stretch limit. The model_agreement and control-logic rows have no figure yet, because the real-number model and pocnpath_ctrl are not built, and stand in signoff/pending.
+`signoff run signoff/pocnpath.toml` ended SIGNOFF OPEN: every row above with a figure is met, and the model_agreement and control-logic rows have no figure, because the real-number model and pocnpath_ctrl are not built (signoff/pending). rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its stretch limit.
+
+`signoff run signoff/npath_core.toml` ended SIGNOFF PASS: DRC with MIM.gR, LVS, the extraction check, the planted layout fault, and core_rejection of 39.2, 38.9 and 36.5 dB at tt, slow_cold and fast_hot (limit 35 dB).
+
+`signoff run signoff/crossings.toml` ended SIGNOFF OPEN. Each filter row there searches the trim code at 27 °C and 1.2 V and then runs the filter at the crossing:
+
+| Row | Crossing | Code | Figure | Limit |
+|---|---|---|---|---|
+| cross_passband_400 | ss, wcs, 85 °C, 1.14 V | 0 | dev5 1.57 dB | ≤ 3 dB |
+| cross_rejection_400 | ff, bcs, −20 °C, 1.26 V | 7 | rej50 36.4 dB | ≥ 35 dB |
+| cross_passband_1g | ss, wcs, 85 °C, 1.14 V | 0 | dev5 1.81 dB | ≤ 3 dB |
+| cross_passband_1g | ff, wcs, 85 °C, 1.14 V | 1 | dev5 1.72 dB | ≤ 3 dB |
+| cross_symmetry_1g | ss, wcs, 85 °C, 1.14 V | 0 | asym5 0.47 dB | ≤ 1.5 dB |
+| cross_symmetry_1g | ff, wcs, 85 °C, 1.14 V | 1 | asym5 0.78 dB | ≤ 1.5 dB |
+
+The block rows of the crossings met their limits except three, which stand in signoff/pending: vcm of 0.385 V against 0.38 V at ss with bcs passives, −20 °C and 1.26 V, the gm_out floor leak at seven crossings (worst −41.9 dB against −50 dB), and the start-up testbench, which did not run through at ss with bcs passives, −20 °C and 1.26 V.
 
 ## Ports
 
@@ -72,27 +95,32 @@ There are three configurations. signoff/pocnpath.toml holds every row of the spe
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (lo_div2, lo_phase, npath_bank, gm_nauta, gm_out, bias_cgm, rail_reg) |
+| xschem/ | leaf cells (lo_div2, lo_phase, npath_bank, gm_nauta and its bank variants gm_nauta_up and gm_nauta_down, gm_out, bias_cgm, rail_reg) |
 | spice/ | lo_gen, npath_core and the top level pocnpath, and the wire estimate of a schematic bank |
-| layout/ | the Magic script that draws npath_core, and its extraction script |
+| layout/ | the Magic script that draws npath_core, its extraction script and the junction-area fix of the merged extraction |
 | benches/ | ngspice testbenches, the LNTA load, the bench sources and the trim search |
 | measure/ | tone measurement, design equations, shape fit, trim search and MIM area (Python, numpy and scipy) |
-| scripts/ | datasheet tables and plots |
+| scripts/ | datasheet tables, the response plot and the layout picture |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, design review, block descriptions and design notes |
 
 ## CPU time
 
-Every run that `signoff run signoff/pocnpath.toml` makes, with ngspice's own analysis time in the CI run of commit e8b5774 on 2026-12-21 (eight cores, every core busy for most of the run):
+Every run that the three `signoff run` commands of CI make, with ngspice's own analysis time in the CI run of commit c2f0463 on 2026-12-21 (eight cores, every core busy for most of the run, and for its first 25 minutes one or two other simulations beside it). Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time.
 
 | Run | Runs | CPU each | CPU in all | Budget each |
 |---|---|---|---|---|
-| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 10.1, 9.9, 10.9 min | 30.9 min | 8 min |
-| filter1g, tt, slow_cold, fast_hot | 3 | 10.1, 8.4, 9.2 min | 27.7 min | 8 min |
-| mismatch400, 20 samples at tt | 20 | 6.4 min on average | 129.0 min | 4.5 min |
-| iip3 (two filters), tt | 1 | 17.4 min | 17.4 min | 8 min |
-| block testbenches (lo_gen, lo_toggle, switch, gm_out, gm_nauta, startup, regulator at three corners, 20 samples each of gm_out and gm_nauta, noise, bank_shift) and the three reruns of the start-up fault | 66 | seconds | not timed | 2 min |
-| all | | | 205.0 min and the untimed block runs | 200 min |
+| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 16.7, 17.2, 17.6 min | 51.5 min | 8 min |
+| filter1g, tt, slow_cold, fast_hot | 3 | 13.7, 12.6, 12.7 min | 39.0 min | 8 min |
+| mismatch400, 20 samples at tt | 20 | 8.2 min on average | 164.4 min | 4.5 min |
+| iip3 (two filters), tt | 1 | 19.5 min | 19.5 min | 8 min |
+| trim400 (search and filter), ss_wcs_hot and ff_bcs_cold | 2 | 8.5, 8.8 min | 17.3 min | 8 min |
+| trim1g (search and filter), ss_wcs_hot and ff_wcs_hot | 2 | 11.8, 13.1 min | 24.9 min | 8 min |
+| core400, tt, slow_cold, fast_hot | 3 | 2.8, 3.0, 3.0 min | 8.7 min | 4 min |
+| block testbenches of pocnpath (lo_gen, lo_toggle, switch, gm_out, gm_nauta, startup, regulator, mim at three corners, 20 samples each of gm_out and gm_nauta, noise, bank_shift) | 66 | 0 to 32 s wall | 3.7 min wall | 2 min |
+| block testbenches of the crossings (lo_gen, gm_nauta, startup, 20 samples of gm_out at seven corners) | 146 | 0 to 31 s wall | 2.8 min wall | 2 min |
+| the three reruns of the start-up fault | 3 | 8 to 13 s wall | 0.5 min wall | 2 min |
+| all | | | 332.2 min | 200 min |
 
-The block testbenches print no analysis time. They are operating points, DC sweeps, AC sweeps and short transients, each of which took a few seconds of wall time in the same run. The CI run took 2,229 s (37 minutes) of wall time on eight cores, including the build and the tests. At tt filter400 took 10.1 CPU-minutes against 17.9 in the CI run of commit 9a41ad6, a mismatch sample 6.4 against 8.8 and filter1g 10.1 against 10.6. Alone on a shared machine the same decks took about half the CPU of the 800 ns decks (design note on the filter bench CPU time), so much of the difference here is the load of a machine with every core busy. The sum still misses the 200 CPU-minute budget and the 30 minutes on eight cores, mostly through the 20 mismatch samples and iip3. The overrun stands in signoff/pending.
+The layout fault reruns LVS only. The CI run took 3,806 s (63 minutes) of wall time on eight cores, including the build and the tests, with the three configurations run one after another. The sum misses the 200 CPU-minute budget and the 30 minutes on eight cores, and a two-core machine would need about 170 minutes for it, over CI's 120. The 20 mismatch samples are half of it. The overrun stands in signoff/pending (cpu-budget), and the design note on the filter bench CPU time gives what was tried.

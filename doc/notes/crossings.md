@@ -24,3 +24,16 @@ The divider halved a 2.5 GHz clock at every crossing, every phase stayed below 0
 - The gm_out floor leak misses its −50 dB at seven of the ten crossings, by up to 8.1 dB at ss with wcs passives, 85 °C and 1.14 V. The leak is the gain mismatch of gm_out's tailed pairs, and at tt it meets its row with little margin. The cases are the row cross_floor_leak of signoff/crossings.toml and stand in signoff/pending.
 - The start-up testbench did not run through at ss with bcs passives, −20 °C and 1.26 V. ngspice stopped 30 ns into the 100 ns enable step with a time step too small at the supply node of the enable case, also with a 1 µs maximum step and with itl4 raised to 100. A scratch copy of the same run with a 1 µs enable edge settled, with a worst error of 7e-8 %. The cause was not found. The case is the row cross_startup of signoff/crossings.toml and stands in signoff/pending.
 - On the first circuit's schematic (commit 7255e71), dev5 was 6.15 dB at 400 MHz and 6.25 dB at 1 GHz at ss with wcs passives, 85 °C and 1.14 V, and rej50 was 32.9 dB at ff with bcs passives, −20 °C and 1.26 V. A rough scaling to the present impedance level also missed dev5 at 1 GHz at ff with wcs passives, 85 °C and 1.14 V (4.55 dB). These cases are the trimmed filter rows of signoff/crossings.toml.
+
+## The whole filter at the crossings
+
+The rows of signoff/crossings.toml choose each part's code at 27 °C and 1.2 V (held-phase pole nearest 5.49 MHz) and run the filter at the crossing's own temperature and supply. CI run of commit c2f0463 on 2026-12-21, extracted core:
+
+| Row | Crossing | Code | dev5 | rej50 | asym5 |
+|---|---|---|---|---|---|
+| trim400 | ss, wcs, 85 °C, 1.14 V | 0 | 1.57 dB | 40.0 dB | 0.10 dB |
+| trim400 | ff, bcs, −20 °C, 1.26 V | 7 | 0.42 dB | 36.4 dB | 0.12 dB |
+| trim1g | ss, wcs, 85 °C, 1.14 V | 0 | 1.81 dB | 39.8 dB | 0.47 dB |
+| trim1g | ff, wcs, 85 °C, 1.14 V | 1 | 1.72 dB | 40.1 dB | 0.78 dB |
+
+Every filter row meets its limit. The ff crossing with bcs passives in the cold takes the top code, whose pole of 5.51 MHz is 0.4% over the target, so the trim range has no room left there. At ss with wcs passives at 85 °C code 0 leaves the pole at 5.51 MHz as well, the bottom end. The untrimmed sign-off corners are in the README.

@@ -50,3 +50,7 @@ The offsets still ring out of the operating point at 200 ns. Read half a grid pe
 ## Runs
 
 Seeds 1 and 2 are full signoff sim runs of mismatch400 (540 ns deck of commit 0903e7f, the same up to 200 ns as the 560 ns deck of 3838e85), whose post.log printed −70.28 and −62.71 dBm. All 20 seeds and the run without mismatch are the same generated deck with only the seed and a stop time of 205 ns changed, run in plain ngspice, which gave the same −70.28 and −62.71 dBm for seeds 1 and 2. The 20 full samples of mismatch400 were not run with the new deck, so its rej50_db statistics are not renewed here.
+
+## On the drawn core
+
+The 20 samples of the CI run of commit c2f0463 (extracted core, tt, seeds 1 to 20) gave a mean of −73.6 dBm at the RF port, a sigma of 7.7 dB, a mean plus three sigma of −50.6 dBm and a worst sample of −61.2 dBm (seed 12). The output at f_lo lay between −24.3 and −4.7 dB below the centre tone's response, more than on the first circuit, because the gm_nauta cells are a quarter of their first size and their input offset sigma is 1.1 mV. Before the R_iso risers were shielded, the drawn core also had an f_lo tone of −20.6 dB with no mismatch at all (design note on the phase-to-RF coupling).
