@@ -21,3 +21,11 @@ Each filter400 run took 1,545 to 1,635 s of ngspice analysis time and each misma
 - The passband at slow_cold and at the hot wcs crossings closes because R·C rises further than the design window allows. R_sw is now 22% of R_th and rises by half at slow transistors in the cold, so R_th rises by about 12% there on top of the 10% of wcs capacitors.
 - The extracted RF nodes carry 53 to 57 fF of wiring on top of the switches and gm_out, so the parasitic shift at 1 GHz exceeds its budget at the hot wcs crossings (asym5 1.6 to 1.8 dB).
 - A systematic f_lo tone remains at the output with no mismatch, −20.6 dB below the centre tone's response at tt (mismatch400 at tt, extracted core with the shield track, no mismatch). It falls in the centre tone's bin of filter400 and filter1g. The phase-to-RF coupling of the drawn core now cancels between the banks, so its source lies elsewhere and was not found.
+
+## Fixes
+
+- The systematic f_lo tone came from the R_iso risers, each beside one phase's gate riser; grounded strips beside the risers removed it (design note on the phase-to-RF coupling).
+- The merged extraction counted the RF nodes' diffusion about four times over, which added about 43 fF to each RF node; layout/junctions.py mends it (design note on the junction area of the merged extraction).
+- The composite centre now sits on f_lo through the 8% offset of the banks' transconductors, and C_d is 2% under its first value, which brings slow_cold inside the window (design note on the passband window).
+
+With these the CI run of commit c2f0463 met every filter row at the three sign-off corners and every trimmed crossing row, and each mismatch sample passed its feedthrough check (README).
