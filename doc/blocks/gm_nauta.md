@@ -23,7 +23,7 @@ The cross-coupled loads are three fingers of 5.73 µm (nmos) and 11.47 µm (pmos
 
 The core uses two variants of the cell, which differ from it only in the main inverters. gm_nauta_up has fingers 8% wider (nmos 8.64 µm, pmos 17.28 µm) and drives bank B, whose centre moves above f_lo. gm_nauta_down has fingers 8% narrower (nmos 7.36 µm, pmos 14.72 µm) and drives bank A, whose centre moves below f_lo. The mean g of the two banks is that of the nominal cell, so δ is unchanged, while bank B moves 8% further than bank A. The composite centre therefore sits above f_lo by a small fraction of f_p, against the capacitance on the RF nodes (C_rf), which moves both banks down by an amount that grows with f_lo. The block testbenches characterise the nominal cell, which stands for the mean of the two.
 
-The first offset, 4% more g on bank A, left asym5 at 1.73 and 1.94 dB at the two wcs, 85 °C crossings (trim1g, extracted core, commit db4b25c). The signed levels of each bank's RF node in filter400 showed that bank A peaks below the centre, so the stronger cells went to bank B and the offset grew to 8%. asym5 there then fell to 0.97 and 1.21 dB (commit 9705cfa), and to 0.47 and 0.78 dB once the junction areas of the extraction were corrected (commit f381f51). At tt asym5 is 0.13 dB at 400 MHz and 0.24 dB at 1 GHz (filter400 and filter1g, commit f381f51), the +5 MHz tone higher at 400 MHz and the −5 MHz tone higher at 1 GHz, so the composite centre crosses f_lo between the two.
+The first offset (design note on the transconductor offset), 4% more g on bank A, left asym5 at 1.73 and 1.94 dB at the two wcs, 85 °C crossings (trim1g, extracted core, commit db4b25c). The signed levels of each bank's RF node in filter400 showed that bank A peaks below the centre, so the stronger cells went to bank B and the offset grew to 8%. asym5 there then fell to 0.97 and 1.21 dB (commit 9705cfa), and to 0.47 and 0.78 dB once the junction areas of the extraction were corrected (commit f381f51). At tt asym5 is 0.13 dB at 400 MHz and 0.24 dB at 1 GHz (filter400 and filter1g, commit f381f51), the +5 MHz tone higher at 400 MHz and the −5 MHz tone higher at 1 GHz, so the composite centre crosses f_lo between the two.
 
 ## Results
 
