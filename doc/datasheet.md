@@ -44,7 +44,7 @@ The values are from the block testbenches at tt (`signoff sim signoff/pocnpath.t
 | vcm | 0.31 V (0.25 to 0.37 V) | gm_nauta testbench |
 | C_rf on each RF node | 58.8 fF of switches, 49.1 fF of gm_out input, 50 to 55 fF of wiring | switch and gm_out testbenches, the extraction |
 | MIM of the whole IP | 138,850 µm², under the 160,000 µm² budget | mim testbench |
-| supply power at a 1.0 GHz centre | about 10.1 mW (lo_gen 6.0, gm_out 2.85, gm_nauta cells about 1.2 counted at vdd) | filter1g, and the block testbenches for the split |
+| supply power at a 1.0 GHz centre | 10.1 mW (lo_gen 6.0, gm_out 2.85, the four gm_nauta cells 1.2 counted at vdd) | filter1g in the CI run of commit c2f0463, extracted core; the split from the block testbenches (the gm_nauta cells from a block run at commit 8115a34) |
 
 ## Performance
 
