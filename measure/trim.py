@@ -12,7 +12,7 @@ CODES = tuple(range(8))
 NOMINAL_CODE = 3
 
 # Held-phase pole of one bank at the nominal code, tt with typical passives,
-# 27 C and 1.2 V (benches/trim_search.sp on the schematic). The search picks
+# 27 C and 1.2 V (benches/trim_search.sp on the schematic, commit f381f51). The search picks
 # the code that brings a part's own pole nearest to it.
 TARGET_POLE_HZ = 5.488e6
 
