@@ -14,6 +14,9 @@ xtrim trim0 trim1 trim2 sup 0 trim_code code={code}
 
 * The production trim is chosen at 27 C and 1.2 V, whatever the corner of the run.
 .temp 27
+* The Q pairs and the trim units that are off float at DC. A 1 Gohm shunt on every node lets
+* the operating point converge at the slow and hot crossings, and moves the poles by 0.01%.
+.option rshunt=1e9
 vsup sup 0 1.2
 vcm cm 0 0.33
 xcode0 sup cm held_bank code=0

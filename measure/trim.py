@@ -42,6 +42,12 @@ def parse_poles(text):
     return poles
 
 
+def check_operating_point(log):
+    """Refuse a search whose operating point fell back to a transient one."""
+    if re.search(r"(?i)transient op started|source stepping failed", log):
+        raise TrimError("the search's operating point did not converge and fell back to a transient one")
+
+
 def choose_code(poles, target=TARGET_POLE_HZ):
     """Code whose pole lies nearest the target on a log scale."""
     return min(poles, key=lambda code: (abs(math.log(poles[code] / target)), code))
@@ -101,6 +107,7 @@ def main(argv=None):
     try:
         # Search the code at 27 C and 1.2 V
         output = run_ngspice(signoff_deck(BENCHES / "trim_search.sp", header, netlist), folder, "search")
+        check_operating_point((folder / "search.log").read_text())
         poles = parse_poles(output)
         code = choose_code(poles)
         print(f"code = {code}")

@@ -52,6 +52,19 @@ def test_bad_search_log_fails(name):
         trim.parse_poles((CASES / name).read_text())
 
 
+def test_transient_operating_point_fails():
+    print("a search whose operating point fell back to a transient one must be refused")
+    text = (CASES / "search_transient_op.log").read_text()
+    trim.parse_poles(text)
+    with pytest.raises(trim.TrimError):
+        trim.check_operating_point(text)
+
+
+def test_converged_operating_point_passes():
+    print("a search with a converged operating point is taken")
+    trim.check_operating_point(text_of(poles_for(1.0)))
+
+
 def test_deck_takes_the_code(tmp_path):
     print("the filter deck runs at the chosen code with absolute includes")
     deck = trim.signoff_deck(BENCHES / "filter1g.sp", "/h.lib", "/n.spice", code=6)
