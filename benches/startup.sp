@@ -34,9 +34,11 @@ rslow sslow dslow 1
 islow 0 ibslow pwl(0 0 1m 10u)
 xslow dslow dslow ibslow gslow cslow rail_system
 
-* Step the enable at 20 us with the supply up
+* Step the enable at 20 us with the supply up and decoupled. With the supply behind 1 ohm alone,
+* ngspice stopped with a time step too small 30 ns into the step at ss, bcs, -20 C, 1.26 V.
 venab senab 0 {vdd}
 renab senab denab 1
+cenab_dec denab 0 1n
 ven en_step 0 pwl(0 0 20u 0 20.1u {vdd})
 ren en_step en_in 1k
 ienab 0 ibenab 10u
