@@ -56,10 +56,18 @@ module pocnpath_model #(
 
   // Switch conductance of one phase (ph1 = 0) at a moment, ramped over T_EDGE inside its quarter
   function automatic real phase_conductance(input real moment, input int index);
-    real position, into, quarter, ramp;
-    position = moment * F_LO - $floor(moment * F_LO);
+    real quarters, nearest, into, quarter, ramp;
+
+    // Snap a step that lands on a quarter boundary onto it. Rounding would otherwise give the
+    // boundary step to either phase at random, which spreads spurs over every bin.
+    quarters = 4.0 * (moment * F_LO - $floor(moment * F_LO));
+    nearest = $floor(quarters + 0.5);
+    if (quarters - nearest < 1.0e-6 && nearest - quarters < 1.0e-6)
+      quarters = nearest;
+    if (quarters >= 4.0)
+      quarters -= 4.0;
     quarter = 0.25 / F_LO;
-    into = position / F_LO - index * quarter;
+    into = (quarters - index) * quarter;
     if (into < 0.0 || into >= quarter)
       return 0.0;
     if (T_EDGE <= 0.0)
