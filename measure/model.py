@@ -175,8 +175,16 @@ def run(parameters, centre_hz, offsets_hz, grid_hz, tones_hz=None, emf=10e-3, co
     if log:
         log(f"model run of {steps} steps of {step / 1e3:g} ps in {folder}")
 
-    # Read the samples, which must end with the end marker
-    path = os.path.join(folder, "out.dat")
+    time, output = read_samples(os.path.join(folder, "out.dat"), kept)
+    try:
+        gains, _ = settled_gains(time, output, centre_hz, grid_hz, offsets, emf, "model")
+    except WaveformError as error:
+        raise ModelError(str(error)) from None
+    return gains
+
+
+def read_samples(path, expected):
+    """Time and output of a model run, which must hold exactly expected samples and the end marker."""
     try:
         with open(path) as stream:
             lines = stream.read().splitlines()
@@ -184,16 +192,16 @@ def run(parameters, centre_hz, offsets_hz, grid_hz, tones_hz=None, emf=10e-3, co
         raise ModelError(f"{path}: no output ({error.strerror})") from None
     if not lines or lines[-1].strip() != "end":
         raise ModelError(f"{path}: the output stops before the end of the run")
-    if len(lines) != kept + 2:
-        raise ModelError(f"{path}: {len(lines) - 2} samples, {kept} expected")
-    with open(path, "w") as stream:
+    if len(lines) != expected + 2:
+        raise ModelError(f"{path}: {len(lines) - 2} samples, {expected} expected")
+    samples = path + ".samples"
+    with open(samples, "w") as stream:
         stream.write("\n".join(lines[:-1]) + "\n")
     try:
-        time, columns = load(path, ["out"])
-        gains, _ = settled_gains(time, columns["out"], centre_hz, grid_hz, offsets, emf, "model")
+        time, columns = load(samples, ["out"])
     except WaveformError as error:
         raise ModelError(str(error)) from None
-    return gains
+    return time, columns["out"]
 
 
 def simulate(parameters, centre_hz, offsets_hz, grid_hz, emf=10e-3, code=3, folder=None, **options):
