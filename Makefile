@@ -10,7 +10,7 @@ CONFIG := signoff/pocnpath.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists layout test filters signoff clean
+.PHONY: all deps netlists layout test filters model-parameters model-sweeps signoff clean
 
 all: netlists
 
@@ -56,6 +56,14 @@ test: deps netlists
 # Run the filter benches at the typical corner
 filters: deps netlists
 	signoff sim $(CONFIG) filter400 filter1g --corner tt
+
+# Take the model's tt parameters from block runs
+model-parameters: deps netlists build/npath_core.spice
+	$(PYTHON) scripts/model_parameters.py
+
+# Sweep the model over centre, trim code and LO harmonics (about 7 CPU-minutes)
+model-sweeps: deps
+	$(PYTHON) scripts/model_sweeps.py
 
 signoff: deps netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

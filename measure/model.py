@@ -8,7 +8,8 @@ import subprocess
 import sys
 import tempfile
 
-from .tones import FILTER_OFFSETS, db, response, settled_gains
+from .equations import thevenin
+from .tones import FILTER_OFFSETS, response, settled_gains
 from .waveform import WaveformError, load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -31,7 +32,7 @@ OPTIONAL = {"step_s": "T_STEP"}
 POSITIVE = ("f_lo_hz", "r_sw_ohm", "c_d_f", "r_iso_ohm", "r_port_half_ohm")
 STEPS_PER_PERIOD = 200
 RAMP_S = 30e-9
-SETTLE_S = 420e-9
+SETTLE_CONSTANTS = 7.5
 CHECK_SHIFT = 0.25
 FEMTO = 1e-15
 
@@ -133,9 +134,19 @@ def inside_repository(folder):
     return folder == ROOT or folder.startswith(ROOT + os.sep)
 
 
+def settle_time(values, code, constants=SETTLE_CONSTANTS):
+    """Settling time as a number of the bank's time constant 4 R_th C_d at the trim code."""
+    r_th = thevenin(values["r_iso_ohm"], values["r_sw_ohm"], values["r_port_half_ohm"])
+    return constants * 4 * r_th * values["c_d_f"] * (24 + 2 * code) / 30
+
+
 def run(parameters, centre_hz, offsets_hz, grid_hz, tones_hz=None, emf=10e-3, code=3, folder=None,
-        settle_s=SETTLE_S, log=None):
-    """Complex gains at centre + each offset over emf/2, with tones at tones_hz (default: the same places)."""
+        settle_s=None, log=None):
+    """Complex gains at centre + each offset over emf/2, with tones at tones_hz (default: the same places).
+
+    The tones are ramped on over RAMP_S and the run settles for settle_s after that (default:
+    SETTLE_CONSTANTS time constants of a bank) before the check window.
+    """
     values = check_parameters(parameters)
     if code not in range(8):
         raise ModelError(f"trim code {code!r} is not 0 to 7")
@@ -153,6 +164,8 @@ def run(parameters, centre_hz, offsets_hz, grid_hz, tones_hz=None, emf=10e-3, co
     os.makedirs(folder, exist_ok=True)
 
     # Size the run: ramp, settling, then the check window and the measured grid period
+    if settle_s is None:
+        settle_s = settle_time(values, code)
     step = step_fs(values, grid_hz)
     period_steps = int(round(1 / grid_hz / FEMTO)) // step
     kept = period_steps + int(math.ceil(CHECK_SHIFT * period_steps)) + 1

@@ -54,9 +54,11 @@ module pocnpath_model #(
   real m_ap, m_an, m_bp, m_bn, load_a, load_b, source_a, source_b;
   real d_a, d_b, s_a, s_b, u, w, k_rf;
 
-  // Switch conductance of one phase (ph1 = 0) at a moment, ramped over T_EDGE inside its quarter
-  function automatic real phase_conductance(input real moment, input int index);
-    real quarters, nearest, into, quarter, ramp;
+  // Set the switch conductances at a moment. Each phase ramps over T_EDGE inside its own quarter,
+  // so only one conducts at a time.
+  task set_phases(input real moment);
+    real quarters, nearest, into, quarter, ramp, level;
+    int active;
 
     // Snap a step that lands on a quarter boundary onto it. Rounding would otherwise give the
     // boundary step to either phase at random, which spreads spurs over every bin.
@@ -66,18 +68,19 @@ module pocnpath_model #(
       quarters = nearest;
     if (quarters >= 4.0)
       quarters -= 4.0;
+    active = $rtoi(quarters);
     quarter = 0.25 / F_LO;
-    into = (quarters - index) * quarter;
-    if (into < 0.0 || into >= quarter)
-      return 0.0;
-    if (T_EDGE <= 0.0)
-      return 1.0 / R_SW;
-    ramp = (into < quarter - into ? into : quarter - into) / T_EDGE;
-    return (ramp < 1.0 ? ramp : 1.0) / R_SW;
-  endfunction
+    into = (quarters - active) * quarter;
+    ramp = T_EDGE > 0.0 ? (into < quarter - into ? into : quarter - into) / T_EDGE : 1.0;
+    level = (ramp < 1.0 ? ramp : 1.0) / R_SW;
+    ph1 = active == 0 ? level : 0.0;
+    ph2 = active == 1 ? level : 0.0;
+    ph3 = active == 2 ? level : 0.0;
+    ph4 = active == 3 ? level : 0.0;
+  endtask
 
   // Capacitor memory term: C x / h after a start, C (4 x - x_old) / 2h after that
-  function automatic real memory(input real value, input real value_old);
+  function real memory(input real value, input real value_old);
     return started ? (4.0 * value - value_old) / (2.0 * T_STEP) : value / T_STEP;
   endfunction
 
@@ -86,7 +89,7 @@ module pocnpath_model #(
   // conducts at a time, so each pair is a series branch of R_sw, C_d and R_sw across the RF nodes:
   //   C_d dvI/dt = b_I d - a_I vI - sense g/2 vQ,   C_d dvQ/dt = b_Q d - a_Q vQ + sense g/2 vI
   // with a = (G+ + G-)/2, b = (G+ - G-)/2. Bank A has sense +1 (I to Q straight, Q to I crossed).
-  task automatic reduce_bank(input real g, input real sense, input real vi, input real vi_old,
+  task reduce_bank(input real g, input real sense, input real vi, input real vi_old,
                              input real vq, input real vq_old,
                              output real admittance, output real current,
                              output real i_offset, output real i_slope, output real q_offset, output real q_slope);
@@ -135,10 +138,7 @@ module pocnpath_model #(
       c_d = C_D * pair_units(cd_trim) / pair_units(3'd3);
       g_a = en_bias === 1'b1 ? G_A : 0.0;
       g_b = en_bias === 1'b1 ? G_B : 0.0;
-      ph1 = phase_conductance(now, 0);
-      ph2 = phase_conductance(now, 1);
-      ph3 = phase_conductance(now, 2);
-      ph4 = phase_conductance(now, 3);
+      set_phases(now);
       coefficient = started ? 1.5 / T_STEP : 1.0 / T_STEP;
 
       // Reduce both banks
