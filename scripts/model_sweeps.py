@@ -106,9 +106,7 @@ def write_table(path, parameters, results, run_name):
         lines.append(f"| {centre / 1e9:.1f} | {code} | " + " | ".join(
             cell(name, figures[name]) for name in ("gain_db", "dev5_db", "drop10_db", "asym5_db", "rej50_db")) + " |")
     lines += [
-        "",
-        "| Limit | gain_db ≥ −10 | dev5_db ≤ 3 | drop10_db ≥ 3 | asym5_db ≤ 1.5 | rej50_db ≥ 35 |",
-        "|---|---|---|---|---|---|",
+        "| Limit | | ≥ -10 | ≤ 3 | ≥ 3 | ≤ 1.5 | ≥ 35 |",
         "",
         "## LO harmonics and folding",
         "",
@@ -125,18 +123,26 @@ def write_table(path, parameters, results, run_name):
     for (centre, code), figures in results.items():
         if "second_db" not in figures:
             continue
-        empty = f"{figures['fold_high_db']:.1f}" if figures["fold_high_db"] > -80 else "< −80"
+        empty = f"{figures['fold_high_db']:.1f}" if figures["fold_high_db"] > -80 else "< -80"
         lines.append(f"| {centre / 1e9:.1f} | {code} | " + " | ".join(
             f"{figures[name]:.1f}" for name in ("second_db", "third_db", "fold_low_db")) + f" | {empty} |")
-    misses = sum(miss(name, figures[name]) for figures in results.values() for name in LIMITS)
+    missed = [f"{name} at {centre / 1e9:.1f} GHz, code {code}" for (centre, code), figures in results.items()
+              for name in LIMITS if miss(name, figures[name])]
     lines += [
         "",
         "## Notes",
         "",
-        f"{misses} figure{'s' if misses != 1 else ''} of the tuning table miss{'es' if misses == 1 else ''} a limit.",
+        f"{len(missed)} figure{'s' if len(missed) != 1 else ''} of the tuning table "
+        f"miss{'es' if len(missed) == 1 else ''} a limit{': ' + ', '.join(missed) if missed else ''}. "
+        "Codes 0 and 7 set C_d to 0.8 and 1.27 of nominal, which the corners need, so at tt they move the pole "
+        "away from its design value. Code 0 widens the passband and lowers rej50, and code 7 narrows it and "
+        "raises dev5 and asym5.",
+        "",
         "The model has no mismatch, so the switch-resistance floor of the two banks cancels exactly and rej50 is "
-        "set by the shape of the shifted pair (f_p and δ) and by the shift of C_rf. The gm_out gain above 1 GHz is "
-        "not modelled, so the harmonic figures take gm_out as flat from f_lo to 3·f_lo.",
+        "set by the shape of the shifted pair (f_p and δ) and by the shift of C_rf. C_rf holds the switches and "
+        "the gm_out input but not the wires of the drawn core. The gm_out gain above 1 GHz is not modelled, so "
+        "the harmonic figures take gm_out as flat from f_lo to 3·f_lo. An empty bin is shown as below -80 dB "
+        "because what remains there is the start transient, still decaying.",
         "",
     ]
     with open(path, "w") as stream:
@@ -163,7 +169,7 @@ def write_plot(path, results):
     for axis, name in zip(axes, ("rej50_db", "dev5_db", "asym5_db")):
         kind, limit = LIMITS[name]
         axis.axhline(limit, color="red", linewidth=0.8, linestyle="--")
-    axes[0].legend(fontsize=7)
+    axes[0].legend(fontsize=7, loc="center right")
     figure.suptitle("pocnpath model, tt parameters", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
