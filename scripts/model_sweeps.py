@@ -126,14 +126,20 @@ def write_table(path, parameters, results, run_name):
         empty = f"{figures['fold_high_db']:.1f}" if figures["fold_high_db"] > -80 else "< -80"
         lines.append(f"| {centre / 1e9:.1f} | {code} | " + " | ".join(
             f"{figures[name]:.1f}" for name in ("second_db", "third_db", "fold_low_db")) + f" | {empty} |")
-    missed = [f"{name} at {centre / 1e9:.1f} GHz, code {code}" for (centre, code), figures in results.items()
-              for name in LIMITS if miss(name, figures[name])]
+    # Group the misses by figure and code
+    missed = {}
+    for (centre, code), figures in results.items():
+        for name in LIMITS:
+            if miss(name, figures[name]):
+                missed.setdefault((name, code), []).append(f"{centre / 1e9:.1f}")
+    count = sum(len(centres) for centres in missed.values())
+    summary = "; ".join(f"{name} at code {code} ({', '.join(centres)} GHz)" for (name, code), centres in missed.items())
     lines += [
         "",
         "## Notes",
         "",
-        f"{len(missed)} figure{'s' if len(missed) != 1 else ''} of the tuning table "
-        f"miss{'es' if len(missed) == 1 else ''} a limit{': ' + ', '.join(missed) if missed else ''}. "
+        f"{count} figure{'s' if count != 1 else ''} of the tuning table miss{'es' if count == 1 else ''} "
+        f"a limit{': ' + summary if missed else ''}. "
         "Codes 0 and 7 set C_d to 0.8 and 1.27 of nominal, which the corners need, so at tt they move the pole "
         "away from its design value. Code 0 widens the passband and lowers rej50, and code 7 narrows it and "
         "raises dev5 and asym5.",
