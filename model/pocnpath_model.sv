@@ -85,14 +85,14 @@ module pocnpath_model #(
   endfunction
 
   // Reduce one bank's baseband to a Norton pair (admittance, current) at its RF difference d.
-  // ph_i+ and ph_i- reach the I pair, ph_q+ and ph_q- the Q pair. Only one phase of a pair
+  // ph1 and ph3 reach the I pair with opposite polarity, ph2 and ph4 the Q pair. Only one phase
   // conducts at a time, so each pair is a series branch of R_sw, C_d and R_sw across the RF nodes:
   //   C_d dvI/dt = b_I d - a_I vI - sense g/2 vQ,   C_d dvQ/dt = b_Q d - a_Q vQ + sense g/2 vI
   // with a = (G+ + G-)/2, b = (G+ - G-)/2. Bank A has sense +1 (I to Q straight, Q to I crossed).
   task reduce_bank(input real g, input real sense, input real vi, input real vi_old,
-                             input real vq, input real vq_old,
-                             output real admittance, output real current,
-                             output real i_offset, output real i_slope, output real q_offset, output real q_slope);
+                   input real vq, input real vq_old,
+                   output real admittance, output real current,
+                   output real i_offset, output real i_slope, output real q_offset, output real q_slope);
     real a_i, b_i, a_q, b_q, p, q, t, det, m_i, m_q;
     a_i = (ph1 + ph3) / 2.0;
     b_i = (ph1 - ph3) / 2.0;
