@@ -59,6 +59,6 @@ rej50 drives the centre and ±50 MHz on a 10 MHz grid, filter drives every filte
 
 tests/test_model.py compares the model, with C_rf = 0 and square phases, with the averaged network of the design equations at 400 MHz. The model's centre is lower by the 4-path conversion loss (2√2/π)², −1.83 dB, and every level at ±5, ±10 and ±50 MHz relative to the centre agrees within 0.06 dB, against a tolerance of 0.15 dB. Code 7 agrees in the same way with 38/30 of C_d. Halving the step from T_lo/200 to T_lo/400 moves rej50 at 400 MHz by 0.005 dB. The tests also check the enables and that bad parameters, an off-grid tone, a model that does not compile, a short output and an unsettled window all fail.
 
-At tt with the parameters above, the model gives rej50 = 38.58 dB and gain_db = 2.86 dB at 400 MHz (`python3 -m measure.model rej50 --params model/tt_parameters.json --centre 400e6`, commit 75efaa2). The extracted core gave 38.5 dB at tt in the filter400 run of commit c2f0463, so the two agree within 0.1 dB. The model has no mismatch, so the switch-resistance floor of the two banks cancels exactly, and its rej50 is set by the shape of the shifted pair. With δ = 2·g·R_th = 1.67 and f_p = 2.77 MHz (R_th = 372 Ω), the ideal difference response gives 38.6 dB. The 8% split of g between the banks takes 0.1 dB off in the averaged network, and the switching, the edges and C_rf together move the model's figure by less than 0.05 dB.
+At tt with the parameters above, the model gives rej50 = 38.58 dB and gain_db = 2.86 dB at 400 MHz (`python3 -m measure.model rej50 --params model/tt_parameters.json --centre 400e6`, commit 75efaa2). The extracted core gave 38.5 dB at tt in the filter400 run of commit c2f0463, so the two agree within 0.1 dB. The model has no mismatch, so the switch-resistance floor of the two banks cancels exactly, and its rej50 is set by the shape of the shifted pair. With δ = 2·g·R_th = 1.67 and f_p = 2.77 MHz (R_th = 372 Ω), the ideal difference response gives 38.6 dB. The 8% split of g between the banks takes 0.1 dB off in the averaged network, and the switching, the edges and C_rf together raise the model's figure by about 0.05 dB.
 
 Note that asym5 does not agree as well. The model gives 0.78 dB at 400 MHz and 0.57 dB at 1 GHz, with the +5 MHz tone higher at both, while filter400 and filter1g on the extracted core gave 0.13 and 0.24 dB at tt (commit f381f51), with the composite centre crossing f_lo between the two. The model's C_rf holds only the switches and gm_out's input, and leaves out the wires of the drawn core, so it moves both banks down less than the transistors do.
