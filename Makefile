@@ -10,7 +10,7 @@ CONFIG := signoff/pocnpath.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists layout test filters signoff clean
+.PHONY: all deps netlists layout test filters rtl ctrl-sim ctrl-flow signoff clean
 
 all: netlists
 
@@ -56,6 +56,20 @@ test: deps netlists
 # Run the filter benches at the typical corner
 filters: deps netlists
 	signoff sim $(CONFIG) filter400 filter1g --corner tt
+
+# Lint the control logic
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/pocnpath_ctrl.vvp rtl/pocnpath_ctrl.sv
+	yosys -q -p 'read_slang rtl/pocnpath_ctrl.sv; hierarchy -check -top pocnpath_ctrl; proc; check -assert'
+
+# Control logic testbench on the model and reset test
+ctrl-sim:
+	$(PYTHON) -m measure.ctrl_sim
+
+# Control logic through the stock OpenROAD flow
+ctrl-flow:
+	$(PYTHON) -m measure.ctrl_flow
 
 signoff: deps netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
