@@ -8,7 +8,7 @@ module ctrl_tb;
     localparam real CLK_PERIOD_NS = 20.0;
     localparam real F_LO          = 400e6;
     localparam real LO_PERIOD_NS  = 1e9 / F_LO;
-    localparam int  LO_POINTS     = 32;
+    localparam int  LO_POINTS     = 200;
     localparam real EMF_AMP       = 10e-3;
 
     // Minimum waits, the rail settling and the filter settling with margin
