@@ -15,8 +15,9 @@ module ctrl_tb;
     localparam real RAIL_WAIT_NS   = 4000.0;
     localparam real FILTER_WAIT_NS = 1280.0;
 
-    // Centre gain over the available input, filter400 at tt on the extracted core,
-    // with room for the corners and the model's agreement
+    // Centre gain over the available input. filter400 gave 2.68 dB at tt and 0.55 to
+    // 4.18 dB over the corners on the extracted core (commit c2f0463), and the window
+    // leaves room for the model's own agreement.
     localparam real GAIN_DB      = 2.7;
     localparam real GAIN_TOL_DB  = 3.0;
     localparam real CLOSED_DB    = -30.0;
@@ -175,9 +176,9 @@ module ctrl_tb;
         if (!en_bias) fail("en_bias not raised 4 cycles after en");
         wait_cycles(100);
         centre_gain_db(40, gain_db);
-        $display("ctrl_tb: centre gain %0.2f dB with the phases stopped", gain_db);
+        $display("ctrl_tb: centre gain %0.2f dB during the rail wait", gain_db);
         if (gain_db > CLOSED_DB)
-            fail($sformatf("centre tone of %0.1f dB before en_lo", gain_db));
+            fail($sformatf("centre tone of %0.1f dB during the rail wait", gain_db));
         wait (en_lo);
         wait_cycles(10);
         if (ready) fail("ready 10 cycles after en_lo");
