@@ -65,7 +65,10 @@ def run(command, log, env=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", default=str(ROOT / "build" / "ctrl_flow"), help="run folder, emptied first")
+    # Keep parallel runs apart: each signoff run has a folder of its own
+    default_work = Path(os.environ["SIGNOFF_DIR"]) / "ctrl_flow" if os.environ.get("SIGNOFF_DIR") \
+        else ROOT / "build" / "ctrl_flow"
+    parser.add_argument("--work", default=str(default_work), help="run folder, emptied first")
     parser.add_argument("--cores", default="1", help="threads for OpenROAD")
     args = parser.parse_args(argv)
     work = Path(args.work).resolve()
