@@ -19,9 +19,14 @@ set ::clock_tree_built 1
 read_sdc $::env(CTRL_SDC)
 
 # Refuse a run with paths left untimed
+if {![check_setup -verbose -unconstrained_endpoints -no_clock]} {
+    puts "report: unclocked registers or unconstrained endpoints"
+    exit 1
+}
+
+# Print the worst paths
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
-check_setup -verbose -unconstrained_endpoints -no_clock
 
 set corner $::env(CTRL_CORNER)
 puts [format "setup_slack_%s_ns = %.4f" $corner [worst_slack -max]]
