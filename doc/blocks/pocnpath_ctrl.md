@@ -50,6 +50,16 @@ The reset test (tests/ctrl/ctrl_reset_tb.sv) holds rst_n low for six cycles with
 
 `make ctrl-sim` (python3 -m measure.ctrl_sim) compiles and runs both in Icarus (`iverilog -g2012`) in a temporary folder and prints both counts. It fails on a compile error, a crash, a missing count or a time-out. `make rtl` lints the controller with Icarus and with yosys read_slang.
 
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| unknown_outputs | 0 |
+| centre gain after ready | 2.88 dB |
+
+The figures are from `python3 -m measure.ctrl_sim --model` at commit 3ec2d19 on 2026-12-21, on the real-number model at its default typical parameters (the version of 2026-12-21, which was not yet in this tree, so it was given by path). The run took 24 CPU-seconds. Without the model, ctrl_sim fails.
+
+The planted fault tests/faults/ctrl_rail_wait_reload.patch reloads the counter with the filter count while en is low, so en_lo follows en_bias after 1.28 µs. On a patched copy the testbench reports `failures = 4` (three early en_lo and a centre tone during the rail wait).
+
 ## Flow
 
 `make ctrl-flow` (python3 -m measure.ctrl_flow) runs the stock OpenROAD flow for ihp-sg13g2 with the configuration in flow/ctrl/ in build/ctrl_flow, then times the routed netlist with OpenSTA, one corner at a time, with the flow's extracted parasitics and the constraints of flow/ctrl/pocnpath_ctrl.sdc. The flow repairs at the slow and fast corners together (CORNERS = slow fast).
@@ -72,16 +82,4 @@ en and rst_n are asynchronous and trim is static, so these input delays only bou
 | standard cells (18 registers, 5 clock buffers, 2 hold buffers) | 96 |
 | core area | 59.5 µm × 56.7 µm, 48% used |
 
-The figures are from `python3 -m measure.ctrl_flow` at commit 8466c6d on 2026-12-21, on the routed layout with the parasitics that the flow extracted. The run took 135 CPU-seconds and 133 s of wall time on a loaded machine, with OpenROAD on one thread. The flow buffers every port, so each output is a register followed by one buffer.
-
-## Results of the testbench
-
-| Figure | Value |
-|---|---|
-| failures | 0 |
-| unknown_outputs | 0 |
-| centre gain after ready | 2.88 dB |
-
-The figures are from `python3 -m measure.ctrl_sim --model` at commit 3ec2d19 on 2026-12-21, on the real-number model at its default typical parameters (the version of 2026-12-21, which was not yet in this tree, so it was given by path). The run took 24 CPU-seconds. Without the model, ctrl_sim fails.
-
-The planted fault tests/faults/ctrl_rail_wait_reload.patch reloads the counter with the filter count while en is low, so en_lo follows en_bias after 1.28 µs. On a patched copy the testbench reports `failures = 4` (three early en_lo and a centre tone during the rail wait).
+The figures are from `python3 -m measure.ctrl_flow` at commit 8610942 on 2026-12-21, on the routed layout with the parasitics that the flow extracted. The run took 140 CPU-seconds and 143 s of wall time on a loaded machine, with OpenROAD on one thread. The flow buffers every port, so each output is a register followed by one buffer.
