@@ -130,7 +130,11 @@ endmodule
 
 
 def inside_repository(folder):
+    """True for a folder among the sources; the ignored build folder, where signoff runs, is allowed."""
     folder = os.path.realpath(folder)
+    build = os.path.join(ROOT, "build")
+    if folder == build or folder.startswith(build + os.sep):
+        return False
     return folder == ROOT or folder.startswith(ROOT + os.sep)
 
 

@@ -138,7 +138,7 @@ def test_bad_runs_fail(tmp_path):
     with pytest.raises(model.ModelError, match="grid"):
         model.simulate(TT, CENTRE, (0, 7e6), 10e6, folder=tmp_path)
     with pytest.raises(model.ModelError, match="repository"):
-        model.simulate(TT, CENTRE, (0, 50e6), 10e6, folder=model.ROOT + "/build/model")
+        model.simulate(TT, CENTRE, (0, 50e6), 10e6, folder=model.ROOT + "/model/run")
     with pytest.raises(model.ModelError, match="settled"):
         model.simulate(TT, CENTRE, (0, 50e6, -50e6), 10e6, folder=tmp_path, settle_s=0.0)
 

@@ -13,7 +13,7 @@ module ctrl_tb;
 
     // Minimum waits, the rail settling and the filter settling with margin
     localparam real RAIL_WAIT_NS   = 4000.0;
-    localparam real FILTER_WAIT_NS = 1280.0;
+    localparam real FILTER_WAIT_NS = 320.0;
 
     // Centre gain over the available input. filter400 gave 2.68 dB at tt and 0.55 to
     // 4.18 dB over the corners on the extracted core (commit c2f0463), and the window
