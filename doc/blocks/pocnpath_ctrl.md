@@ -54,11 +54,11 @@ The reset test (tests/ctrl/ctrl_reset_tb.sv) holds rst_n low for six cycles with
 |---|---|
 | failures | 0 |
 | unknown_outputs | 0 |
-| centre gain after ready | 2.88 dB |
+| centre gain after ready | 2.89 dB |
 
-The figures are from `python3 -m measure.ctrl_sim --model` at commit 3ec2d19 on 2026-12-21, on the real-number model at its default typical parameters (the version of 2026-12-21, which was not yet in this tree, so it was given by path). The run took 24 CPU-seconds. Without the model, ctrl_sim fails.
+The figures are from `python3 -m measure.ctrl_sim` at commit 2e0bc3f on 2026-12-21, on the real-number model at its default typical parameters. The run took 12 CPU-seconds. Without the model, ctrl_sim fails.
 
-The planted fault tests/faults/ctrl_rail_wait_reload.patch reloads the counter with the filter count while en is low, so en_lo follows en_bias after 320 ns. On a patched copy the testbench reports `failures = 4` (three early en_lo and a centre tone during the rail wait).
+The planted fault tests/faults/ctrl_rail_wait_reload.patch reloads the counter with the filter count while en is low, so en_lo follows en_bias after 320 ns. On a patched copy of commit 2e0bc3f the testbench reports `failures = 6`.
 
 ## Flow
 
