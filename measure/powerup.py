@@ -1,0 +1,160 @@
+# Power-up of the whole filter under pocnpath_ctrl
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .trim import BENCHES, TrimError, run_ngspice, signoff_deck
+
+ROOT = BENCHES.parent
+# The wrapper goes first, because its timescale must reach the controller; d_cosim passes no
+# events to a program compiled with the default unit of 1 s.
+SOURCES = (BENCHES / "powerup_ctrl.sv", ROOT / "rtl" / "pocnpath_ctrl.sv")
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STOP = "6.1u"
+CENTRE_HZ = 400e6
+EMF = 10e-3
+WINDOW_S = 50e-9
+NOMINAL_CODE = (1, 1, 0)
+
+
+class PowerupError(Exception):
+    pass
+
+
+def load_columns(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, at ngspice's own time points."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PowerupError(f"unreadable waveform {path}: {error}")
+    if not names or names[0] != "time" or rows.shape[1] != len(names) or len(rows) < 1000:
+        raise PowerupError(f"{path} does not hold the expected columns and rows")
+    time = rows[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise PowerupError(f"{path}: time does not increase")
+    return time, {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def first_rise(time, wave, level, what):
+    above = np.flatnonzero(wave > level)
+    if len(above) == 0:
+        raise PowerupError(f"{what} never rose")
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    earlier, later = wave[index - 1], wave[index]
+    return float(time[index - 1] + (level - earlier) / (later - earlier) * (time[index] - time[index - 1]))
+
+
+def tone_gain(time, output, start, length):
+    """Gain of the centre tone over the available EMF/2, from a uniform resampling of the window."""
+    if start < time[0] or start + length > time[-1]:
+        raise PowerupError(f"the window {start * 1e9:.1f} to {(start + length) * 1e9:.1f} ns lies outside the run")
+    count = int(round(length * CENTRE_HZ * 200))
+    grid = start + np.arange(count) * length / count
+    samples = np.interp(grid, time, output)
+    phasor = 2 * np.mean(samples * np.exp(-2j * math.pi * CENTRE_HZ * grid))
+    return abs(phasor) / (EMF / 2)
+
+
+def db(gain):
+    """Gain in dB, with a floor for a tone that never arrived."""
+    return 20 * math.log10(max(gain, 1e-12))
+
+
+def figures(path):
+    time, column = load_columns(path)
+    supply = float(column["supply"][-1])
+    half = supply / 2
+    bias_at = first_rise(time, column["en_bias"], half, "en_bias")
+    lo_at = first_rise(time, column["en_lo"], half, "en_lo")
+    ready_at = first_rise(time, column["ready"], half, "ready")
+    output = column["out"]
+    failures = []
+
+    # Check the order of the enables
+    if not bias_at < lo_at < ready_at:
+        failures.append(f"order: en_bias {bias_at * 1e9:.1f} ns, en_lo {lo_at * 1e9:.1f} ns, ready {ready_at * 1e9:.1f} ns")
+    if np.max(column["ph1"][time < lo_at]) > 0.1 * supply:
+        failures.append("a phase moved before en_lo")
+    code = tuple(int(np.interp(lo_at, time, column[f"cd_trim{bit}"]) > half) for bit in range(3))
+    if code != NOMINAL_CODE:
+        failures.append(f"cd_trim was {code} at en_lo, not the trim input {NOMINAL_CODE}")
+    for failure in failures:
+        print(f"powerup: {failure}", file=sys.stderr)
+
+    # Rail at en_lo against its final value
+    rail = column["rail"]
+    if not rail[-1] > 0.1 * supply:
+        raise PowerupError(f"the rail ends at {rail[-1]:.3f} V, so it never came up")
+    rail_error = 100 * abs(np.interp(lo_at, time, rail) / rail[-1] - 1)
+
+    # Centre tone after ready, and at the end of the run
+    first = tone_gain(time, output, ready_at, WINDOW_S)
+    last = tone_gain(time, output, time[-1] - WINDOW_S, WINDOW_S)
+    if time[-1] - WINDOW_S < ready_at + WINDOW_S / 2:
+        raise PowerupError("the run ends too soon after ready for two windows")
+
+    return {
+        "sequence_failures": len(failures),
+        "ready_us": ready_at * 1e6,
+        "lo_after_bias_us": (lo_at - bias_at) * 1e6,
+        "ready_after_lo_ns": (ready_at - lo_at) * 1e9,
+        "rail_error_pct": rail_error,
+        "centre_gain_db": db(first),
+        "ready_settling_db": abs(db(last) - db(first)),
+    }
+
+
+def compile_logic(folder):
+    target = folder / "ctrl.vvp"
+    print("powerup: compiling pocnpath_ctrl for d_cosim", flush=True)
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, SOURCES)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise PowerupError(f"iverilog failed: {done.stdout}{done.stderr}")
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Power the whole filter up under pocnpath_ctrl in d_cosim")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"powerup: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        if not STDCELLS.exists():
+            raise PowerupError(f"no standard-cell netlist at {STDCELLS}")
+        program = compile_logic(folder)
+        deck = signoff_deck(BENCHES / "powerup.sp", header, netlist)
+        deck, count = re.subn(r"(?m)^\.include\s+\S*STDCELLS$", f".include {STDCELLS}", deck)
+        if count != 1:
+            raise PowerupError("benches/powerup.sp must include STDCELLS once")
+        for placeholder, value in (("CTRL_VVP", str(program)), ("STOP", STOP)):
+            if deck.count(placeholder) != 1:
+                raise PowerupError(f"benches/powerup.sp must name {placeholder} once")
+            deck = deck.replace(placeholder, value)
+        run_ngspice(deck, folder, "powerup")
+        found = figures(folder / "powerup.dat")
+    except (PowerupError, TrimError) as error:
+        print(f"powerup: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
