@@ -84,8 +84,11 @@ def figures(path):
     # Check the order of the enables
     if not bias_at < lo_at < ready_at:
         failures.append(f"order: en_bias {bias_at * 1e9:.1f} ns, en_lo {lo_at * 1e9:.1f} ns, ready {ready_at * 1e9:.1f} ns")
-    if np.max(column["ph1"][time < lo_at]) > 0.1 * supply:
-        failures.append("a phase moved before en_lo")
+    # The phases are judged once the supply is up; during the ramp every gate is undefined
+    up_at = first_rise(time, column["supply"], 0.9 * supply, "the supply")
+    held = (time > up_at) & (time < lo_at)
+    if np.max(column["ph1"][held]) > 0.1 * supply:
+        failures.append("a phase moved between the end of the supply ramp and en_lo")
     code = tuple(int(np.interp(lo_at, time, column[f"cd_trim{bit}"]) > half) for bit in range(3))
     if code != NOMINAL_CODE:
         failures.append(f"cd_trim was {code} at en_lo, not the trim input {NOMINAL_CODE}")
@@ -110,6 +113,7 @@ def figures(path):
         "lo_after_bias_us": (lo_at - bias_at) * 1e6,
         "ready_after_lo_ns": (ready_at - lo_at) * 1e9,
         "rail_error_pct": rail_error,
+        "ramp_phase_v": float(np.max(column["ph1"][time <= up_at])),
         "centre_gain_db": db(first),
         "ready_settling_db": abs(db(last) - db(first)),
     }

@@ -16,7 +16,7 @@ def write_run(path, lo_at=5.6e-6, ready_at=5.95e-6, gain=1.3, rail_late=False, e
     tone = np.where(time > lo_at, gain * powerup.EMF / 2, 0.0) * np.sin(2 * math.pi * powerup.CENTRE_HZ * time)
     phase = np.where(time > lo_at, 1.2 * (np.sin(2 * math.pi * 400e6 * time) > 0.7), 0.0)
     columns = [time, tone, step(1.6e-6), step(lo_at), step(ready_at), step(0), step(0), np.zeros_like(time),
-               np.full_like(time, 1.2), rail, phase]
+               np.clip(time / 1e-6, 0, 1) * 1.2, rail, phase]
     names = "time out en_bias en_lo ready cd_trim0 cd_trim1 cd_trim2 supply rail ph1"
     np.savetxt(path, np.column_stack(columns), header=names, comments=" ")
 
