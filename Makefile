@@ -58,7 +58,7 @@ filters: deps netlists
 	signoff sim $(CONFIG) filter400 filter1g --corner tt
 
 # Take the model's tt parameters from block runs
-model-parameters: deps netlists build/npath_core.spice
+model-parameters: deps netlists layout
 	$(PYTHON) scripts/model_parameters.py
 
 # Sweep the model over centre, trim code and LO harmonics (about 7 CPU-minutes)

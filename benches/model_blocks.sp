@@ -11,10 +11,35 @@ xcgm en_bias icgm vdd 0 bias_cgm
 xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
 ecm cm 0 vcm 0 1
 
-* one bank switch as drawn, 1 mV across it at the rail's vcm
+* Each bank's baseband sits at the level of its own pair of shift cells, and bank A's cells are
+* weaker than bank B's, so the two banks' switches differ in resistance. Each bank's cells form a
+* gyrator whose four baseband nodes reach the bank's RF node through a quarter-width switch held
+* on, the average of a switch that conducts for a quarter of the period. The RF nodes meet at
+* the port through R_iso, and the port takes vcm through its 20 kohm.
 vrg rg 0 {vdd}
-vrd rd cm dc 1m
-XMsw rd rg cm 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xlva_iq la_ip la_in la_qp la_qn vddgm 0 gm_nauta_down
+xlva_qi la_qp la_qn la_in la_ip vddgm 0 gm_nauta_down
+xlvb_iq lb_ip lb_in lb_qn lb_qp vddgm 0 gm_nauta_up
+xlvb_qi lb_qp lb_qn lb_ip lb_in vddgm 0 gm_nauta_up
+XMla1 la_rf rg la_ip 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMla2 la_rf rg la_in 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMla3 la_rf rg la_qp 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMla4 la_rf rg la_qn 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMlb1 lb_rf rg lb_ip 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMlb2 lb_rf rg lb_in 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMlb3 lb_rf rg lb_qp 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMlb4 lb_rf rg lb_qn 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XRla la_rf lport 0 rsil w=2e-6 l=76e-6 m=1 b=0
+XRlb lb_rf lport 0 rsil w=2e-6 l=76e-6 m=1 b=0
+XRlport lport vcm 0 rppd w=0.5e-6 l=38.65e-6 m=1 b=0
+
+* one bank switch as drawn at each bank's level, midway between its baseband and RF node, 1 mV across
+bla levela 0 v = (v(la_ip) + v(la_rf)) / 2
+blb levelb 0 v = (v(lb_ip) + v(lb_rf)) / 2
+vrda rda levela dc 1m
+XMswa rda rg levela 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+vrdb rdb levelb dc 1m
+XMswb rdb rg levelb 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 
 * g of bank A's and bank B's shift cells, inputs about vcm, outputs held at vcm
 vgin gin_p cm dc 0
@@ -63,12 +88,14 @@ XRiso id cm 0 rsil w=2e-6 l=76e-6 m=1 b=0
 .control
 save all
 
-* R_sw and R_iso at the operating point
+* R_sw of each bank and R_iso at the operating point
 op
-let r_sw = -1m / i(vrd)
+let r_sw = -1m / i(vrda)
+let r_sw_b = -1m / i(vrdb)
 let r_iso = -1m / i(vid)
 let vcm_op = v(vcm)
 set r_sw = "$&r_sw"
+set r_sw_b = "$&r_sw_b"
 set r_iso = "$&r_iso"
 set vcm_op = "$&vcm_op"
 
@@ -98,6 +125,7 @@ set c_rf = "$&c_rf"
 set gain_out = "$&gain_out"
 
 echo "r_sw_ohm = $r_sw"
+echo "r_sw_b_ohm = $r_sw_b"
 echo "r_iso_ohm = $r_iso"
 echo "vcm_v = $vcm_op"
 echo "g_a_s = $g_a"

@@ -28,8 +28,9 @@ PARAMETERS = {
     "gain_out": "GAIN_OUT",
     "edge_s": "T_EDGE",
 }
-OPTIONAL = {"step_s": "T_STEP"}
-POSITIVE = ("f_lo_hz", "r_sw_ohm", "c_d_f", "r_iso_ohm", "r_port_half_ohm")
+# Bank B's switch resistance, where its baseband sits at another level than bank A's
+OPTIONAL = {"step_s": "T_STEP", "r_sw_b_ohm": "R_SW_B"}
+POSITIVE = ("f_lo_hz", "r_sw_ohm", "r_sw_b_ohm", "c_d_f", "r_iso_ohm", "r_port_half_ohm")
 STEPS_PER_PERIOD = 200
 RAMP_S = 30e-9
 SETTLE_CONSTANTS = 7.5
@@ -86,7 +87,8 @@ def step_fs(values, grid_hz):
 
 def bench_source(values, step, steps, first, tones, emf, code):
     """Testbench text: the model, a ramped tone set, and the output written from sample first on."""
-    overrides = ",\n    ".join(f".{name}({values[key]!r})" for key, name in PARAMETERS.items())
+    named = dict(PARAMETERS, r_sw_b_ohm="R_SW_B") if "r_sw_b_ohm" in values else PARAMETERS
+    overrides = ",\n    ".join(f".{name}({values[key]!r})" for key, name in named.items())
     step_ps = step * FEMTO * 1e12
     drive = " + ".join(f"$sin({2 * math.pi * tone!r} * moment)" for tone in tones)
     return f"""// Model tone bench

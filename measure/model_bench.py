@@ -15,7 +15,7 @@ from .waveform import WaveformError, load, phasor, tapered_phasor
 OFFSETS = (0, 50e6, -50e6)
 GRID_HZ = 10e6
 EMF = 10e-3
-BLOCK_FIGURES = ("r_sw_ohm", "r_iso_ohm", "vcm_v", "g_a_s", "g_b_s", "c_d_f", "c_rf_f", "gain_out")
+BLOCK_FIGURES = ("r_sw_ohm", "r_sw_b_ohm", "r_iso_ohm", "vcm_v", "g_a_s", "g_b_s", "c_d_f", "c_rf_f", "gain_out")
 
 # Phase edge of the switch conductance. The lo_gen bench gave 10-90% gate edges of 20 to 32 ps
 # over the corners; the conductance turns on over the part of the edge above vcm + Vth.
@@ -49,6 +49,7 @@ def parameters(blocks, f_lo):
     return {
         "f_lo_hz": f_lo,
         "r_sw_ohm": blocks["r_sw_ohm"],
+        "r_sw_b_ohm": blocks["r_sw_b_ohm"],
         "c_d_f": blocks["c_d_f"],
         "c_rf_f": blocks["c_rf_f"],
         "g_a_s": blocks["g_a_s"],

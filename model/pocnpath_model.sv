@@ -4,6 +4,7 @@
 module pocnpath_model #(
   parameter real F_LO = 400e6,
   parameter real R_SW = 82.7,
+  parameter real R_SW_B = R_SW,
   parameter real C_D = 38.6e-12,
   parameter real C_RF = 108.0e-15,
   parameter real G_A = 2.07e-3,
@@ -89,15 +90,15 @@ module pocnpath_model #(
   // conducts at a time, so each pair is a series branch of R_sw, C_d and R_sw across the RF nodes:
   //   C_d dvI/dt = b_I d - a_I vI - sense g/2 vQ,   C_d dvQ/dt = b_Q d - a_Q vQ + sense g/2 vI
   // with a = (G+ + G-)/2, b = (G+ - G-)/2. Bank A has sense +1 (I to Q straight, Q to I crossed).
-  task reduce_bank(input real g, input real sense, input real vi, input real vi_old,
+  task reduce_bank(input real g, input real sense, input real strength, input real vi, input real vi_old,
                    input real vq, input real vq_old,
                    output real admittance, output real current,
                    output real i_offset, output real i_slope, output real q_offset, output real q_slope);
     real a_i, b_i, a_q, b_q, p, q, t, det, m_i, m_q;
-    a_i = (ph1 + ph3) / 2.0;
-    b_i = (ph1 - ph3) / 2.0;
-    a_q = (ph2 + ph4) / 2.0;
-    b_q = (ph2 - ph4) / 2.0;
+    a_i = strength * (ph1 + ph3) / 2.0;
+    b_i = strength * (ph1 - ph3) / 2.0;
+    a_q = strength * (ph2 + ph4) / 2.0;
+    b_q = strength * (ph2 - ph4) / 2.0;
     p = coefficient * c_d + a_i;
     q = coefficient * c_d + a_q;
     t = sense * g / 2.0;
@@ -142,8 +143,8 @@ module pocnpath_model #(
       coefficient = started ? 1.5 / T_STEP : 1.0 / T_STEP;
 
       // Reduce both banks
-      reduce_bank(g_a, 1.0, vi_a, vi_a_old, vq_a, vq_a_old, y_a, j_a, i_offset_a, i_slope_a, q_offset_a, q_slope_a);
-      reduce_bank(g_b, -1.0, vi_b, vi_b_old, vq_b, vq_b_old, y_b, j_b, i_offset_b, i_slope_b, q_offset_b, q_slope_b);
+      reduce_bank(g_a, 1.0, 1.0, vi_a, vi_a_old, vq_a, vq_a_old, y_a, j_a, i_offset_a, i_slope_a, q_offset_a, q_slope_a);
+      reduce_bank(g_b, -1.0, R_SW / R_SW_B, vi_b, vi_b_old, vq_b, vq_b_old, y_b, j_b, i_offset_b, i_slope_b, q_offset_b, q_slope_b);
 
       // RF nodes: K v_p - G_iso rf_p + (Y d - J) = C_rf m_p, and the same on n with the current reversed
       k_rf = coefficient * C_RF + G_ISO;

@@ -82,6 +82,17 @@ def test_halving_the_step(tmp_path):
     assert abs(coarse - fine) < 0.1
 
 
+def test_unequal_switches_leak_the_floor(tmp_path):
+    print("rej50 with equal switches in both banks and with bank B's 2% stronger")
+    offsets = (0, 50e6, -50e6)
+    equal = model.simulate(TT, CENTRE, offsets, 10e6, folder=tmp_path / "equal")
+    unequal = model.simulate(dict(TT, r_sw_b_ohm=0.98 * TT["r_sw_ohm"]), CENTRE, offsets, 10e6,
+                             folder=tmp_path / "unequal")
+    equal, unequal = tones.response(equal)["rej50_db"], tones.response(unequal)["rej50_db"]
+    print(f"rej50 {equal:.2f} dB and {unequal:.2f} dB")
+    assert unequal < equal - 1.0
+
+
 HOLD_BENCH = """
 `timescale 1ps/1fs
 module hold;

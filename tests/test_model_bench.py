@@ -8,6 +8,7 @@ import pytest
 from measure import model_bench
 
 BLOCKS = """r_sw_ohm = 77.62
+r_sw_b_ohm = 76.90
 r_iso_ohm = 267.87
 vcm_v = 0.312
 g_a_s = 0.0021169

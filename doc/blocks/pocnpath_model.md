@@ -1,6 +1,6 @@
 # pocnpath_model
 
-pocnpath_model is a real-number SystemVerilog model of the whole filter as a periodically time-varying circuit. It runs in Icarus Verilog 13 (`iverilog -g2012`) with a fixed time step, and it is written as the circuit is. Every capacitor has one state: the floating C_d of the I and Q pairs in banks A and B, and C_rf on each of the four RF nodes (rfa_p, rfa_n, rfb_p, rfb_n). The port is the differential source EMF behind 25 Ω on each side, and R_iso joins each port node to each bank's RF node. The switches are conductances 1/R_sw gated by the four 25% phases, and each bank's two Nauta cells drive g·v/2 between its I and Q capacitors. The output is the difference of the two banks' RF-node voltages times the gm_out gain.
+pocnpath_model is a real-number SystemVerilog model of the whole filter as a periodically time-varying circuit. It runs in Icarus Verilog 13 (`iverilog -g2012`) with a fixed time step, and it is written as the circuit is. Every capacitor has one state: the floating C_d of the I and Q pairs in banks A and B, and C_rf on each of the four RF nodes (rfa_p, rfa_n, rfb_p, rfb_n). The port is the differential source EMF behind 25 Ω on each side, and R_iso joins each port node to each bank's RF node. The switches are conductances 1/R_sw gated by the four 25% phases (bank B's may have its own R_sw), and each bank's two Nauta cells drive g·v/2 between its I and Q capacitors. The output is the difference of the two banks' RF-node voltages times the gm_out gain.
 
 | Port | Direction | Type | Description |
 |---|---|---|---|
@@ -15,21 +15,30 @@ Icarus 13 takes `input real` and `output real` ports, so the model uses them dir
 | Parameter | Meaning | tt value |
 |---|---|---|
 | F_LO | LO frequency, the filter's centre (Hz) | 400e6 |
-| R_SW | on resistance of one switch at vcm (Ω) | 82.66 |
+| R_SW | on resistance of one of bank A's switches at its own level (Ω) | 78.3 |
+| R_SW_B | the same for bank B, R_SW unless given (Ω) | 77.3 |
 | C_D | floating C_d of one I or Q pair at code 3 (F) | 38.58e-12 |
-| C_RF | capacitance on each RF node (F) | 107.95e-15 |
-| G_A, G_B | g of one main inverter of bank A and bank B (S) | 2.066e-3, 2.425e-3 |
-| R_ISO | isolation resistor, one per side per bank (Ω) | 266 |
+| C_RF | capacitance on each RF node (F) | 212e-15 |
+| G_A, G_B | g of one main inverter of bank A and bank B (S) | 2.097e-3, 2.246e-3 |
+| R_ISO | isolation resistor, one per side per bank (Ω) | 268 |
 | R_PORT_HALF | half of the port resistance (Ω) | 25 |
 | GAIN_OUT | gm_out difference gain | 1.406 |
-| T_EDGE | conductance ramp at each end of a phase (s) | 27.2e-12 |
+| T_EDGE | conductance ramp at each end of a phase (s) | 20e-12 |
 | T_STEP | fixed time step (s), at most T_lo/200 | T_lo/200 |
 
-The tt values are in model/tt_parameters.json, which `make model-parameters` writes from `signoff sim signoff/pocnpath.toml BENCH --corner tt` on the schematic for the benches switch (R_sw, and the switch part of C_rf), gm_nauta (g), bank_shift (C_d at code 3), gm_out (the gain at 400 MHz and 1 GHz, and its input capacitance, the other part of C_rf) and lo_gen (the 10 to 90% phase edge at the switch gates). R_iso is the bank's rsil (2 µm by 76 µm) at 7.0 Ω/sq. G_A and G_B are the nominal cell's g scaled by the main-inverter widths of gm_nauta_down (0.92) and gm_nauta_up (1.08). C_rf leaves out the wires of the drawn core and the capacitance of R_iso itself.
+Every parameter comes from the block runs of benches/model_blocks.sp at the corner of the run, with the bias and the rail of the IP setting vcm and vddgm:
+- R_sw of each bank from a switch as drawn, 1 mV across it, at its bank's own level. Each bank's two shift cells form a gyrator whose baseband nodes reach the bank's RF node through quarter-width switches held on (the average of a switch that conducts a quarter of the period), and the RF nodes meet at the port through R_iso. The level is midway between the baseband and the RF node. Bank A's weaker cells hold its baseband a few mV above bank B's, so its switches are slightly more resistive.
+- R_iso from one rsil as drawn, 1 mV across it.
+- g of bank A and bank B from a ±5 mV sweep of gm_nauta_down and gm_nauta_up with their outputs held at vcm.
+- C_d at code 3 from a bank with its switches off, at 1 MHz.
+- C_rf on the extracted core held in phase 1 with gm_out on its RF nodes, from the imaginary part of the admittance of bank A's RF nodes driven differentially at the centre, less the on switch into the baseband's virtual ground, which the model holds itself.
+- GAIN_OUT from gm_out driven A against B with the LNTA pair as its load, at the centre.
+
+T_EDGE is fixed at 20 ps: the 10 to 90% gate edges of lo_gen are 24 to 32 ps over the corners, and the conductance turns on over the part of the edge above vcm + Vth. model/tt_parameters.json holds the tt values; `make model-parameters` writes it from the model_response bench at tt and the gm_out bench (for the 1 GHz gain that the sweeps interpolate).
 
 ## Equations
 
-The phases follow ph1, ph2, ph3, ph4, each a quarter of the LO period. A phase's conductance ramps linearly from zero to 1/R_sw over T_EDGE at the start of its quarter and back to zero over T_EDGE at the end, so no two phases conduct at once. ph1 and ph3 reach the I pair with opposite polarity, and ph2 and ph4 the Q pair. Each pair is therefore a series branch of R_sw, C_d and R_sw across the bank's RF nodes. With a = (G₊ + G₋)/2 and b = (G₊ − G₋)/2 for the pair's two phases, and d the RF-node difference,
+The phases follow ph1, ph2, ph3, ph4, each a quarter of the LO period. A phase's conductance ramps linearly from zero to 1/R_sw (1/R_SW_B in bank B) over T_EDGE at the start of its quarter and back to zero over T_EDGE at the end, so no two phases conduct at once. ph1 and ph3 reach the I pair with opposite polarity, and ph2 and ph4 the Q pair. Each pair is therefore a series branch of R_sw, C_d and R_sw across the bank's RF nodes. With a = (G₊ + G₋)/2 and b = (G₊ − G₋)/2 for the pair's two phases, and d the RF-node difference,
 
 - C_d·dv_I/dt = b_I·d − a_I·v_I − s·(g/2)·v_Q
 - C_d·dv_Q/dt = b_Q·d − a_Q·v_Q + s·(g/2)·v_I
