@@ -17,7 +17,7 @@ ROOT = BENCHES.parent
 # events to a program compiled with the default unit of 1 s.
 SOURCES = (BENCHES / "powerup_ctrl.sv", ROOT / "rtl" / "pocnpath_ctrl.sv")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-STOP = "6.0u"
+STOP = "3.3u"
 CENTRE_HZ = 400e6
 EMF = 10e-3
 WINDOW_S = 50e-9

@@ -15,7 +15,7 @@ module pocnpath_ctrl (
     // they only grow at a slower clock. The rail settles in 0.27 us at slow_cold.
     // 300 ns after the phases start, the centre gain of the whole filter read
     // over the last 100 ns was within 0.22 dB of its settled value at slow_cold.
-    localparam int RAIL_CYCLES   = 200;  // 4 us at 50 MHz
+    localparam int RAIL_CYCLES   = 64;   // 1.28 us at 50 MHz
     localparam int FILTER_CYCLES = 16;   // 320 ns at 50 MHz
     localparam int COUNT_WIDTH   = $clog2(RAIL_CYCLES);
 

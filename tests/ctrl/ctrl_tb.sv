@@ -12,7 +12,7 @@ module ctrl_tb;
     localparam real EMF_AMP       = 10e-3;
 
     // Minimum waits, the rail settling and the filter settling with margin
-    localparam real RAIL_WAIT_NS   = 4000.0;
+    localparam real RAIL_WAIT_NS   = 1280.0;
     localparam real FILTER_WAIT_NS = 320.0;
 
     // Centre gain over the available input. filter400 gave 2.68 dB at tt and 0.55 to
@@ -174,7 +174,7 @@ module ctrl_tb;
         wait_cycles(4);
         trim = 3'd6;
         if (!en_bias) fail("en_bias not raised 4 cycles after en");
-        wait_cycles(100);
+        wait_cycles(30);
         centre_gain_db(40, gain_db);
         $display("ctrl_tb: centre gain %0.2f dB during the rail wait", gain_db);
         if (gain_db > CLOSED_DB)
@@ -215,7 +215,7 @@ module ctrl_tb;
         wait_cycles(5);
         en = 1'b1;
         wait (en_lo);
-        wait_cycles(20);
+        wait_cycles(8);
         en = 1'b0;
         wait (!en_lo);
         en = 1'b1;

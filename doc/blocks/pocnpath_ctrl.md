@@ -27,10 +27,10 @@ Both waits are counted in clock cycles at the fastest clock of 50 MHz. At the no
 
 | Wait | Cycles | At 50 MHz | At 32 MHz | Settling it covers |
 |---|---|---|---|---|
-| rail, en_bias to en_lo | 200 | 4.0 µs | 6.25 µs | 0.27 µs at slow_cold |
+| rail, en_bias to en_lo | 64 | 1.28 µs | 2.0 µs | 0.27 µs at slow_cold |
 | filter, en_lo to ready | 16 | 320 ns | 500 ns | within 0.22 dB after 300 ns at slow_cold |
 
-The rail figure comes from the enable case of the startup testbench, the bias and the rail with their four gm_nauta cells stepped on by en_bias with the supply up. A copy of that case was run to 220 µs with a 20 ns maximum step (schematic, circuits of commit 334eb26, 2026-12-21). icgm, vddgm and vcm were all within 1% of their final values 0.27 µs after the start of the 100 ns enable edge at slow_cold, 0.25 µs at tt and 0.26 µs at fast_hot. The wait leaves about 15 times that. It costs the power-up testbench little, because the phases and the LO source are stopped through it.
+The rail figure comes from the enable case of the startup testbench, the bias and the rail with their four gm_nauta cells stepped on by en_bias with the supply up. A copy of that case was run to 220 µs with a 20 ns maximum step (schematic, circuits of commit 334eb26, 2026-12-21). icgm, vddgm and vcm were all within 1% of their final values 0.27 µs after the start of the 100 ns enable edge at slow_cold, 0.25 µs at tt and 0.26 µs at fast_hot. The wait leaves nearly five times that. The start-up testbench also steps en_bias at the crossing of ss with bcs passives, −20 °C and 1.26 V, where its supply is decoupled.
 
 The filter figure comes from the model bench's transistor run of the whole filter at slow_cold (extracted core, scratch run of benches/model400.sp to 400 ns, 2026-12-21), whose phases and tones start together. The centre gain read over the 100 ns window that ends 300 ns after the start was 4.23 dB, against 4.01 to 4.08 dB over the windows that end at 340 to 400 ns. Every whole-filter row holds the filter to its limits with more margin than that. The power-up testbench checks the wait on the transistors at every corner (row powerup_ready): the centre gain may move by at most 0.5 dB after ready.
 
@@ -38,7 +38,7 @@ The filter figure comes from the model bench's transistor run of the whole filte
 
 The testbench (tests/ctrl/ctrl_tb.sv) drives pocnpath_model with the controller's en_bias, en_lo and cd_trim, applies a 10 mV centre tone at 400 MHz, and runs the clock at 50 MHz. Each phasor is read over a whole number of LO periods, 200 points a period. The testbench checks that:
 - the outputs hold their reset state during reset, and rst_n clears them at once while ready is high,
-- en_lo rises no earlier than 4.0 µs after en_bias, and ready no earlier than 320 ns after en_lo,
+- en_lo rises no earlier than 1.28 µs after en_bias, and ready no earlier than 320 ns after en_lo,
 - the output carries no centre tone (below −30 dB re the available input) in reset and during the rail wait, where the switches are open and the two banks cancel,
 - the centre gain after ready lies within 2.7 ± 3 dB, the range of filter400 over the corners with room for the model,
 - cd_trim never changes while en_lo is high or in the cycle where it falls, stays at its value from before the request, and follows trim while en is low,
