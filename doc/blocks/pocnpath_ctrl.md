@@ -1,6 +1,6 @@
 # pocnpath_ctrl
 
-pocnpath_ctrl is the synchronous power-up sequencer of the filter. On a request it powers the bias and the transconductor rail, waits for the rail, starts the phase generator, waits for the filter to settle and then asserts ready. It is written in SystemVerilog (rtl/pocnpath_ctrl.sv) and hardened with the stock OpenROAD flow. It has 18 registers, and every output is driven by a register.
+pocnpath_ctrl is the synchronous power-up sequencer of the filter. On a request it powers the bias and the transconductor rail, waits for the rail, starts the phase generator, waits for the filter to settle and then asserts ready. It is written in SystemVerilog (rtl/pocnpath_ctrl.sv) and hardened with the stock OpenROAD flow. It has 16 registers, and every output is driven by a register.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -74,12 +74,12 @@ en and rst_n are asynchronous and trim is static, so these input delays only bou
 
 | Figure | Value |
 |---|---|
-| setup_slack_slow_ns (slow_1p08V_125C) | 14.86 ns |
-| hold_slack_slow_ns | 0.429 ns |
-| setup_slack_fast_ns (fast_1p32V_m40C) | 15.41 ns |
+| setup_slack_slow_ns (slow_1p08V_125C) | 14.91 ns |
+| hold_slack_slow_ns | 0.427 ns |
+| setup_slack_fast_ns (fast_1p32V_m40C) | 15.43 ns |
 | hold_slack_fast_ns | 0.149 ns |
 | route_violations | 0 |
-| standard cells (18 registers, 5 clock buffers, 2 hold buffers) | 96 |
-| core area | 59.5 µm × 56.7 µm, 48% used |
+| standard cells after synthesis (16 registers) | 55, 1,185 µm² |
+| core area | 60 µm × 60 µm in a 100 µm × 100 µm die |
 
-The figures are from `python3 -m measure.ctrl_flow` at commit 8610942 on 2026-12-21, on the routed layout with the parasitics that the flow extracted. The run took 140 CPU-seconds and 143 s of wall time on a loaded machine, with OpenROAD on one thread. The flow buffers every port, so each output is a register followed by one buffer.
+The figures are from `python3 -m measure.ctrl_flow` at commit d1ffadc on 2026-12-21, on the routed layout with the parasitics that the flow extracted. The run took 132 CPU-seconds and 160 s of wall time on a loaded machine, with OpenROAD on one thread. The flow buffers every port, so each output is a register followed by one buffer.
