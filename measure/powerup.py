@@ -17,10 +17,12 @@ ROOT = BENCHES.parent
 # events to a program compiled with the default unit of 1 s.
 SOURCES = (BENCHES / "powerup_ctrl.sv", ROOT / "rtl" / "pocnpath_ctrl.sv")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-STOP = "3.3u"
+# en rises at 1.5 us and ready about 3.16 us into the run at 50 MHz, so two 25 ns windows fit
+# after ready; a later ready leaves no room and fails the run.
+STOP = "3.23u"
 CENTRE_HZ = 400e6
 EMF = 10e-3
-WINDOW_S = 50e-9
+WINDOW_S = 25e-9
 NOMINAL_CODE = (1, 1, 0)
 
 
