@@ -10,11 +10,12 @@ ven_bias en_bias 0 {vdd}
 ven_lo en_lo 0 {vdd}
 xtrim trim0 trim1 trim2 vdd 0 trim_code
 
-* centre and +-50 MHz on a 10 MHz grid, each ramped on over 20 ns
-* The centre tone starts at 300 ns, after the window that reads the f_lo feedthrough and the
-* port's LO leakage. The measurement finds that start in the drive it saves.
+* centre and +-50 MHz on a 25 MHz grid, each ramped on over 20 ns
+* The centre tone starts at 160 ns, after the windows that read the f_lo feedthrough, the port's
+* LO leakage and the far tones. The measurement finds that start in the drive it saves, and it
+* cancels the in-band ring in both readings, so neither waits for the ring to die out.
 bfar s0 s1 v = 10e-3 * (sin(2 * pi * 450e6 * time) + sin(2 * pi * 350e6 * time)) * onset(time / 20e-9)
-bcentre s1 s2 v = 10e-3 * sin(2 * pi * 400e6 * time) * onset((time - 300e-9) / 20e-9)
+bcentre s1 s2 v = 10e-3 * sin(2 * pi * 400e6 * time) * onset((time - 160e-9) / 20e-9)
 rsp s0 rf_p 25
 rsn s2 rf_n 25
 
@@ -30,7 +31,7 @@ xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(rf_p) v(rf_n) v(s1) v(s2)
-tran 10p 660n 0 25p
+tran 10p 340n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let rf = v(rf_p) - v(rf_n)

@@ -1,5 +1,6 @@
 # Multitone measurement tests
 
+import cmath
 import math
 from pathlib import Path
 
@@ -116,46 +117,181 @@ def test_unsettled_run_fails():
         tones.filter_figures(write("unsettled.dat", time, {"out": output}), CENTRE, GRID, EMF)
 
 
-def mismatch_case(start, feedthrough_drift=0.0, leakage=2e-3):
-    grid = 10e6
-    time = np.arange(int(round(6 / grid / STEP)) + 1) * STEP
+def slow_ring_case():
+    """A window ending at 540 ns on a turning point of a slow in-band ring, as filter400 had at slow_cold."""
+    time = np.arange(int(round(540e-9 / STEP)) + 1) * STEP
+    ring = 0.015 * EMF / 2 * np.exp(-(time - 540e-9) / 150e-9) * np.cos(2 * math.pi * (CENTRE - 4.35e6) * time + 4.014)
+    return time, multitone(LEVELS, time) + ring
+
+
+def test_turning_point_of_a_slow_ring_fails():
+    time, output = slow_ring_case()
+    period = 1 / GRID
+    start = time[-1] - period
+    offsets = tones.FILTER_OFFSETS
+    last = tones.tone_gains(time, output, CENTRE, GRID, offsets, EMF, start)
+    quarter = tones.tone_gains(time, output, CENTRE, GRID, offsets, EMF, start - period / 4)
+    error = tones.response(last)["dev5_db"] - 1.5
+    print(f"dev5 is {error:+.3f} dB off")
+    assert error < -0.14
+    # a quarter period alone does not see it
+    tones.check_settled(quarter, last, "filter", 0.25)
+    with pytest.raises(WaveformError, match="0.5 grid period apart.*not settled"):
+        tones.filter_figures(write("slow_ring.dat", time, {"out": output}), CENTRE, GRID, EMF)
+
+
+def test_far_tones_are_read_tapered():
+    time = grid_time()
+    dying = 0.1 * EMF / 2 * np.cos(2 * math.pi * (CENTRE + 4.35e6) * time + 0.4) * np.exp(-time / 150e-9)
+    figures = tones.filter_figures(write("far_tapered.dat", time, {"out": multitone(LEVELS, time) + dying}), CENTRE, GRID, EMF)
+    assert figures["rej50_db"] == pytest.approx(38.0, abs=0.02)
+
+
+def test_far_tone_with_a_neighbour_fails():
+    with pytest.raises(WaveformError, match="neighbour"):
+        tones.tone_reading(50e6, (0, 45e6, 50e6), GRID)
+
+
+def ringing_multitone(stop, third=0.0):
+    """Filter output whose tones start at 0 and ring with a pole pair, as the whole filter does."""
+    time = np.arange(int(round(stop / STEP)) + 1) * STEP
+    output = multitone(LEVELS, time)
+    for index, frequency in enumerate((4.2e6, -4.5e6)):
+        output += 0.5 * EMF / 2 * np.exp(-time / 70e-9) * np.cos(2 * math.pi * (CENTRE + frequency) * time + index)
+    # a third in-band pole, which the fitted pair can't describe
+    output += third * EMF / 2 * np.exp(-time / 150e-9) * np.cos(2 * math.pi * (CENTRE + 1.5e6) * time + 0.7)
+    return time, output
+
+
+def test_fit_reads_through_the_ring():
+    time, output = ringing_multitone(400e-9)
+    path = write("ringing.dat", time, {"out": output})
+    with pytest.raises(WaveformError, match="not settled"):
+        tones.filter_figures(path, CENTRE, GRID, EMF)
+    figures = tones.filter_figures(path, CENTRE, GRID, EMF, fit=True)
+    print(figures)
+    assert figures["gain_db"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["dev5_db"] == pytest.approx(1.5, abs=0.01)
+    assert figures["asym5_db"] == pytest.approx(0.5, abs=0.01)
+    assert figures["drop10_db"] == pytest.approx(4.0, abs=0.01)
+    assert figures["rej50_db"] == pytest.approx(38.0, abs=0.02)
+
+
+def test_fit_refuses_a_change_it_can_not_describe():
+    time, output = ringing_multitone(400e-9, third=0.3)
+    with pytest.raises(WaveformError, match="between fits.*not settled"):
+        tones.filter_figures(write("ringing_slow.dat", time, {"out": output}), CENTRE, GRID, EMF, fit=True)
+
+
+def test_fit_refuses_an_output_it_does_not_describe():
+    time, output = ringing_multitone(400e-9)
+    output = output + 0.2 * EMF / 2 * np.cos(2 * math.pi * (CENTRE + 25e6) * time)
+    with pytest.raises(WaveformError, match="unexplained"):
+        tones.filter_figures(write("ringing_extra.dat", time, {"out": output}), CENTRE, GRID, EMF, fit=True)
+
+
+RING = (4.33e6, -4.44e6)
+DECAY = 55e-9
+SPACING = 40e-9
+MISMATCH_GRID = 25e6
+
+
+def ring(time, start, size, phase=0.0):
+    """Both in-band poles ringing from start on, size relative to EMF/2 at that moment."""
+    after = time >= start
+    total = np.zeros_like(time)
+    for index, frequency in enumerate(RING):
+        decay = np.exp(-(time - start) / DECAY) * after
+        total += size * EMF / 2 * decay * np.cos(2 * math.pi * (CENTRE + frequency) * time + phase + index)
+    return total
+
+
+def mismatch_case(start=160e-9, stop=340e-9, feedthrough_drift=0.0, leakage=2e-3):
+    time = np.arange(int(round(stop / STEP)) + 1) * STEP
     on = time > start
     drive = EMF * np.sin(2 * math.pi * CENTRE * time + 0.5) * on
-    # the centre tone's start transient, near the centre bin and dying away
-    transient = 0.3 * EMF / 2 * np.cos(2 * math.pi * (CENTRE + 4.4e6) * time) * np.exp(-(time - start) / 40e-9) * on
-    feedthrough = 0.2 * EMF / 2 * (1 + feedthrough_drift * np.minimum(time, start) / start) * np.cos(2 * math.pi * CENTRE * time + 1.1)
+    # rings out of the operating point and from the centre tone's start
+    rings = ring(time, 0.0, 0.3) + ring(time, start, 0.8, 1.3)
+    feedthrough = 0.2 * EMF / 2 * (1 + feedthrough_drift * time / 100e-9) * np.cos(2 * math.pi * CENTRE * time + 1.1)
     centre = EMF / 2 * 10 ** (-1 / 20) * np.cos(2 * math.pi * CENTRE * time) * on
     far = sum(EMF / 2 * 10 ** (level / 20) * np.cos(2 * math.pi * (CENTRE + offset) * time) for offset, level in ((50e6, -40.0), (-50e6, -42.0)))
     port = leakage * np.cos(2 * math.pi * CENTRE * time - 0.4) + 0.05 * np.cos(2 * math.pi * (CENTRE + 50e6) * time)
-    return time, grid, {"out": feedthrough + centre + far + transient, "rf": port, "drive": drive}
+    return time, {"out": feedthrough + centre + far + rings, "rf": port, "drive": drive}
 
 
-def test_mismatch_removes_feedthrough_before_the_centre_tone():
-    time, grid, columns = mismatch_case(start=2 / 10e6 + 0.3e-9)
-    figures = tones.mismatch_figures(write("mismatch.dat", time, columns), CENTRE, grid, EMF)
+def mismatch(path, ring_frequencies=RING, decay=DECAY):
+    return tones.mismatch_figures(path, CENTRE, MISMATCH_GRID, EMF, list(ring_frequencies), decay, SPACING)
+
+
+def test_ring_weights_pass_a_steady_phasor_and_cancel_the_poles():
+    poles = tones.in_band_poles(RING, DECAY)
+    for offset in (0.0, 50e6):
+        weights = tones.ring_weights(poles, SPACING, offset)
+        assert sum(weights) == pytest.approx(1.0, abs=1e-12)
+        for pole in poles:
+            turn = cmath.exp((pole - 2j * math.pi * offset) * SPACING)
+            assert abs(sum(weight * turn ** index for index, weight in enumerate(weights))) < 1e-12
+
+
+def test_mismatch_removes_feedthrough_and_ring():
+    time, columns = mismatch_case()
+    figures = mismatch(write("mismatch.dat", time, columns))
     print(figures)
     assert figures["rej50_db"] == pytest.approx(39.0, abs=0.02)
     assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.2) + 1.0, abs=0.02)
 
 
+def test_plain_windows_would_read_the_ring():
+    time, columns = mismatch_case()
+    output = columns["out"]
+    period = 1 / MISMATCH_GRID
+    plain = phasor(time, output, CENTRE, time[-1] - period, period) - phasor(time, output, CENTRE, 160e-9 - period, period)
+    error = abs(abs(plain) / (EMF / 2 * 10 ** (-1 / 20)) - 1)
+    print(f"plain reading of the centre tone is {error:.1%} off")
+    assert error > 0.03
+
+
 def test_port_leakage_in_dbm():
-    time, grid, columns = mismatch_case(start=2e-7, leakage=2e-3)
-    figures = tones.mismatch_figures(write("leakage.dat", time, columns), CENTRE, grid, EMF)
+    time, columns = mismatch_case(leakage=2e-3)
+    figures = mismatch(write("leakage.dat", time, columns))
     # 2 mV peak across 50 ohm is 40 nW
     assert figures["lo_leakage_dbm"] == pytest.approx(10 * math.log10(40e-9 / 1e-3), abs=0.01)
     assert figures["lo_leakage_dbm"] == pytest.approx(-43.98, abs=0.01)
 
 
 def test_drifting_feedthrough_fails():
-    time, grid, columns = mismatch_case(start=2e-7, feedthrough_drift=3.0)
-    with pytest.raises(WaveformError, match="feedthrough.*not settled"):
-        tones.mismatch_figures(write("drifting.dat", time, columns), CENTRE, grid, EMF)
+    time, columns = mismatch_case(feedthrough_drift=0.3)
+    with pytest.raises(WaveformError, match="not settled"):
+        mismatch(write("drifting.dat", time, columns))
+
+
+@pytest.mark.parametrize("ring_frequencies, decay", [(RING, 45e-9), ((4.0e6, -4.1e6), DECAY)])
+def test_wrong_poles_fail(ring_frequencies, decay):
+    time, columns = mismatch_case()
+    with pytest.raises(WaveformError, match="poles are wrong|not settled"):
+        mismatch(write("wrongpoles.dat", time, columns), ring_frequencies, decay)
+
+
+def test_run_too_short_after_the_centre_tone_fails():
+    time, columns = mismatch_case(stop=300e-9)
+    with pytest.raises(WaveformError, match="too soon"):
+        mismatch(write("short_run.dat", time, columns))
 
 
 def test_centre_tone_on_from_the_start_fails():
-    time, grid, columns = mismatch_case(start=-1.0)
+    time, columns = mismatch_case(start=-1.0)
     with pytest.raises(WaveformError, match="on from the start"):
-        tones.mismatch_figures(write("early.dat", time, columns), CENTRE, grid, EMF)
+        mismatch(write("early.dat", time, columns))
+
+
+def test_command_line_needs_the_poles(monkeypatch):
+    time, columns = mismatch_case()
+    write("mismatch_cli.dat", time, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(GENERATED))
+    with pytest.raises(SystemExit):
+        tones.main(["mismatch", "--file", "mismatch_cli.dat", "--centre", "4e8", "--grid", "25e6", "--emf", "0.01"])
+    assert tones.main(["mismatch", "--file", "mismatch_cli.dat", "--centre", "4e8", "--grid", "25e6", "--emf", "0.01",
+                       "--ring", "4.33e6,-4.44e6", "--decay", "55e-9", "--spacing", "40e-9"]) == 0
 
 
 def test_hann_phasor_keeps_the_tone_and_drops_a_dying_neighbour():

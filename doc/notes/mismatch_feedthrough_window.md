@@ -11,3 +11,20 @@ The centre tone starts at 200 ns, so the feedthrough is read over 100 to 200 ns.
 ## On the drawn core
 
 With the extracted core the f_lo output is larger, and in the first CI run on it the window that ended at 200 ns moved by 2.8 to 3.3% of the centre response in four of the first five samples (mismatch400, tt, extracted, 2026-12-21), so the measurement refused them. The centre tone now starts at 300 ns and the run ends 360 ns later, at 660 ns, which adds about 18% to every sample's CPU time.
+
+## Reading through the ring
+
+Waiting for the ring to die out cost most of the 660 ns, so mismatch400 now reads through it. The centre bin of the output rings with one pole pair, that of the two shifted banks. Fitted to the centre tone's start in samples 1 to 3 of the 660 ns deck (tt, extracted core, 2026-12-21), the pair sat at +4.27 to +4.39 MHz and −4.39 to −4.51 MHz from the centre with decay times of 54 to 56 ns, and nothing else in the bin was larger than 1.2% of it.
+
+A sum of three DFT windows a spacing d apart, weighted from the two poles, passes a steady phasor and cancels both poles exactly. A bin Δ away from the centre sees the poles turned by Δ, and the weights take that into account. The measurement is given the pair (+4.33 MHz and −4.44 MHz, 55 ns) and uses 40 ns windows with d = 40 ns, so each reading spans 120 ns:
+
+| Reading | Windows | Read as |
+|---|---|---|
+| f_lo output before the centre tone, port leakage, ±50 MHz tones | 40 to 160 ns, checked against 20 to 140 ns | plain DFT, ±50 MHz tapered |
+| centre tone and f_lo output | 220 to 340 ns, checked against 200 to 320 ns | plain DFT |
+
+The 40 ns windows put the tones on a 25 MHz grid. The ±50 MHz bins have empty neighbours, and the centre bin, two bins away, falls on a zero of the Hann window. The centre tone starts at 160 ns and the run ends at 340 ns. The measurement refuses a run whose centre windows begin less than one window after the centre tone starts.
+
+The check compares each reading with the one 20 ns earlier. The size of the centre response and the f_lo output as a phasor must each agree within 0.5% of the centre response, and the far tones within 2%. A given pole that is wrong leaves part of the ring, which moves between the two readings. On the 340 ns run of sample 1, the given pair moved the centre response by 0.14%, while poles at ±4.0 MHz, ±4.2 MHz with 50 ns, ±4.5 MHz with 60 ns, or the given frequencies with a decay of 45, 50, 60 or 65 ns moved it by 0.58 to 1.61% and are refused. A pair at ±4.7 MHz moved it by 0.29% only and reads rej50_db 0.08 dB high, so the pair must be fitted again when the banks' shift or bandwidth changes.
+
+Read this way, the 660 ns runs of samples 1 to 3 gave rej50_db within +0.022 to +0.037 dB of the plain reading over the last 100 ns.
