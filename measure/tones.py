@@ -299,20 +299,29 @@ def mismatch_figures(path, centre, grid, emf, ring, decay, spacing):
             "lo_leakage_dbm": port_dbm(leakage)}
 
 
-def iip3_figures(path, centre, spacing, emf, small_emf, resistance=50.0):
+def iip3_figures(path, centre, spacing, emf, small_emf, resistance=50.0, poles=None, gap=None):
     """Out-of-band IIP3 of two tones at centre + spacing and centre + 2 spacing, referred through the centre gain.
 
     emf is the peak EMF of each strong tone, small_emf that of the centre tone in the second filter.
+    Given the in-band poles and a window gap, both are read with the ring of those poles cancelled,
+    and the product must then hold within SETTLE_TOLERANCE between the last two readings.
     """
     time, columns = load(path, ["out", "small"])
     period = 1 / spacing
-    start = time[-1] - period
-    third = phasor(time, columns["out"], centre, start, period)
-    small = phasor(time, columns["small"], centre, start, period) / (small_emf / 2)
-    earlier = phasor(time, columns["out"], centre, start - period, period)
-    if abs(third - earlier) > PRODUCT_TOLERANCE * abs(third):
+    if poles is None:
+        def read(samples, begin):
+            return phasor(time, samples, centre, begin, period)
+        start, tolerance = time[-1] - period, PRODUCT_TOLERANCE
+    else:
+        def read(samples, begin):
+            return ringless_phasor(phasor, time, samples, centre, 0, begin, period, poles, gap)
+        start, tolerance = time[-1] - 2 * gap - period, SETTLE_TOLERANCE
+    third = read(columns["out"], start)
+    small = read(columns["small"], start) / (small_emf / 2)
+    earlier = read(columns["out"], start - period)
+    if abs(third - earlier) > tolerance * abs(third):
         raise WaveformError("iip3: the third-order product moved between the last two periods, so it has not settled")
-    small_earlier = phasor(time, columns["small"], centre, start - period, period) / (small_emf / 2)
+    small_earlier = read(columns["small"], start - period) / (small_emf / 2)
     if abs(abs(small) - abs(small_earlier)) > SETTLE_TOLERANCE * abs(small):
         raise WaveformError("iip3: the centre gain changed in size between the last two periods, so it has not settled")
     available_dbm = 10 * math.log10((emf / 2) ** 2 / (2 * resistance) / 1e-3)
@@ -326,6 +335,16 @@ def core_figures(path, centre, grid, emf):
     time, columns = load(path, ["rfa", "rfb"])
     gain, _ = windowed_gains(time, columns["rfa"] - columns["rfb"], centre, grid, offsets, emf, "rfa - rfb")
     return {"rej50_db": response(gain)["rej50_db"], "centre_db": db(gain[0])}
+
+
+def ring_of(text):
+    try:
+        ring = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise WaveformError(f"--ring must be numbers with commas between them, not {text}") from None
+    if len(ring) != 2:
+        raise WaveformError(f"the in-band ring needs two frequencies, not {text}")
+    return ring
 
 
 def report(figures):
@@ -346,9 +365,9 @@ def main(argv=None):
     parser.add_argument("--lnta", action="store_true")
     parser.add_argument("--banks", action="store_true", help="filter: also the RF nodes rfa and rfb")
     parser.add_argument("--fit", action="store_true", help="filter: fit the in-band tones with the ring of the in-band poles")
-    parser.add_argument("--ring", help="mismatch: the in-band pole pair's offsets from the centre in Hz, as A,B")
-    parser.add_argument("--decay", type=float, help="mismatch: decay time of the in-band poles in s")
-    parser.add_argument("--spacing", type=float, help="mismatch: spacing of the three ring-cancelling windows in s")
+    parser.add_argument("--ring", help="mismatch, iip3: the in-band pole pair's offsets from the centre in Hz, as A,B")
+    parser.add_argument("--decay", type=float, help="mismatch, iip3: decay time of the in-band poles in s")
+    parser.add_argument("--spacing", type=float, help="mismatch, iip3: spacing of the three ring-cancelling windows in s")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     print(f"measuring {args.kind} from {path}", file=sys.stderr)
@@ -360,15 +379,15 @@ def main(argv=None):
         elif args.kind == "mismatch":
             if args.ring is None or args.decay is None or args.spacing is None:
                 parser.error("mismatch needs --ring, --decay and --spacing")
-            try:
-                ring = [float(word) for word in args.ring.split(",")]
-            except ValueError:
-                parser.error(f"--ring must be two numbers with a comma between them, not {args.ring}")
-            figures = mismatch_figures(path, args.centre, args.grid, args.emf, ring, args.decay, args.spacing)
+            figures = mismatch_figures(path, args.centre, args.grid, args.emf, ring_of(args.ring), args.decay, args.spacing)
         else:
             if args.small_emf is None:
                 parser.error("iip3 needs --small-emf")
-            figures = iip3_figures(path, args.centre, args.grid, args.emf, args.small_emf)
+            given = [args.ring is not None, args.decay is not None, args.spacing is not None]
+            if any(given) and not all(given):
+                parser.error("iip3 needs all of --ring, --decay and --spacing or none of them")
+            poles = in_band_poles(ring_of(args.ring), args.decay) if all(given) else None
+            figures = iip3_figures(path, args.centre, args.grid, args.emf, args.small_emf, poles=poles, gap=args.spacing)
     except WaveformError as error:
         print(f"tones: {error}", file=sys.stderr)
         return 1

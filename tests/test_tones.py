@@ -345,6 +345,28 @@ def test_iip3_moving_centre_gain_fails():
         tones.iip3_figures(write("iip3_small.dat", time, columns), CENTRE, 50e6, 0.2, EMF)
 
 
+def test_iip3_reads_through_the_ring():
+    spacing, third, gain_db = 50e6, 1e-4, -1.0
+    time = np.arange(int(round(280e-9 / STEP)) + 1) * STEP
+    product = third * np.cos(2 * math.pi * CENTRE * time) + ring(time, 40e-9, 0.2)
+    small = EMF / 2 * 10 ** (gain_db / 20) * np.cos(2 * math.pi * CENTRE * time) + ring(time, 0.0, 0.8)
+    path = write("iip3_ring.dat", time, {"out": product, "small": small})
+    with pytest.raises(WaveformError, match="not settled"):
+        tones.iip3_figures(path, CENTRE, spacing, 0.2, EMF)
+    poles = tones.in_band_poles(RING, DECAY)
+    figures = tones.iip3_figures(path, CENTRE, spacing, 0.2, EMF, poles=poles, gap=SPACING)
+    settled = tones.iip3_figures(write("iip3_settled.dat", *iip3_case()), CENTRE, spacing, 0.2, EMF)
+    assert figures["centre_gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures["oob_iip3_dbm"] == pytest.approx(settled["oob_iip3_dbm"], abs=0.01)
+
+
+def test_iip3_needs_all_ring_options(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(GENERATED))
+    with pytest.raises(SystemExit):
+        tones.main(["iip3", "--file", "iip3.dat", "--centre", "4e8", "--grid", "50e6", "--emf", "0.2", "--small-emf", "0.01",
+                    "--ring", "4.33e6,-4.44e6"])
+
+
 def test_missing_file_fails():
     with pytest.raises(WaveformError, match="can't read"):
         load(GENERATED / "absent.dat", ["out"])
