@@ -19,11 +19,14 @@ xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 * Loosen the step control to save CPU, within 0.1 dB of the project's settings
 .option reltol=2e-3 trtol=10
 
+* The run ends while the in-band tones still ring. The measurement fits that ring and carries
+* it to the end, so it needs 400 ns where reading settled windows needed 640 ns at slow_cold.
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(vdd) i(vip) v(lnta_p) v(lnta_n) v(trip)
-tran 10p 640n 0 25p
+tran 10p 400n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let power = -v(vdd) * i(vip)

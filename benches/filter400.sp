@@ -28,11 +28,14 @@ xload_ref rout_p rout_n rlnta_p rlnta_n rtrip vdd_lnta 0 lnta_pair
 * Loosen the step control to save CPU, within 0.1 dB of the project's settings
 .option reltol=2e-3 trtol=10
 
+* The run ends while the in-band tones still ring. The measurement fits that ring and carries
+* it to the end, so it needs 400 ns where reading settled windows needed 640 ns at slow_cold.
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(rout_p) v(rout_n) v(lnta_p) v(lnta_n) v(trip) v(xdut.rfa_p) v(xdut.rfa_n) v(xdut.rfb_p) v(xdut.rfb_n)
-tran 10p 640n 0 25p
+tran 10p 400n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let ref = v(rout_p) - v(rout_n)
