@@ -124,3 +124,20 @@ Every run that the three `signoff run` commands of CI make, with ngspice's own a
 | all | | | 332.2 min | 200 min |
 
 The layout fault reruns LVS only. The CI run took 3,806 s (63 minutes) of wall time on eight cores, including the build and the tests, with the three configurations run one after another. The sum misses the 200 CPU-minute budget and the 30 minutes on eight cores, and a two-core machine would need about 170 minutes for it, over CI's 120. The 20 mismatch samples are half of it. The overrun stands in signoff/pending (cpu-budget), and the design note on the filter bench CPU time gives what was tried.
+
+### Runs with the shorter decks
+
+The table gives the runs of the shorter decks that were made after the CI run, each a `signoff sim` run on the extracted core on 2026-12-21 with five to nine simulations on the eight cores. CI has not run them yet.
+
+| Run | Commit | CPU each | CI run of c2f0463 | Target each |
+|---|---|---|---|---|
+| mismatch400, samples 1, 2, 3 at tt (340 ns) | 1f27c79 | 4.2, 4.2, 3.5 min | 8.2 min on average | 3.5 min |
+| filter400, tt, slow_cold, fast_hot (400 ns) | a9a2b7a | 8.1, 9.8, 9.8 min | 16.7, 17.2, 17.6 min | 7 min |
+| filter1g, tt, slow_cold, fast_hot (400 ns) | a9a2b7a | 5.8, 6.8, 6.6 min | 13.7, 12.6, 12.7 min | 6 min |
+| iip3 at tt (280 ns) | d1c6e73 | 12.4 min | 19.5 min | 8 min |
+| trim400, ss_wcs_hot and ff_bcs_cold (620 ns, before the fit) | d1c6e73 | 7.8, 9.2 min | 8.5, 8.8 min | 6 min |
+| trim1g, ss_wcs_hot and ff_wcs_hot (620 ns, before the fit) | d1c6e73 | 10.7, 13.5 min | 11.8, 13.1 min | 6 min |
+
+The trim rows of commit 221067d end their filter runs at 400 ns and were not run. Read to 400 ns, the 620 ns waveforms above give every figure within 0.03 dB, and the 400 ns runs should take about 0.6 of their CPU (4.7, 5.5, 6.3 and 8.0 min).
+
+With these runs in place of CI's, and the CI figures for every run that was not repeated, the sum would be about 180 CPU-minutes (mismatch400 at 4 min a sample), against 332 in CI and 200 allowed, before the model and power-up benches are added. The design note on the filter bench CPU time gives how the decks were shortened and what was tried.

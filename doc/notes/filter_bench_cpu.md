@@ -1,68 +1,147 @@
 # Filter bench CPU time
 
-The whole-filter testbenches simulate every transistor of the IP around the extracted core for several hundred nanoseconds, so they take nearly all of CI's simulation time. filter400, filter1g, iip3 and each trim row have a budget of 8 CPU-minutes, a mismatch400 sample 4.5 and core400 4, each measured alone at tt (the trim rows at their own corner).
+The whole-filter testbenches simulate every transistor of the IP around the extracted core for several hundred nanoseconds, so they take nearly all of CI's simulation time. To fit CI's 200 CPU-minutes with the model and power-up benches added, a mismatch400 sample must take at most 3.5 CPU-minutes, filter400 at most 7, filter1g at most 6, iip3 at most 8 and each trim row at most 6, all with every core busy.
 
-Every CPU figure below is ngspice's own analysis time (Total analysis time in the run's log) on the extracted npath_core of commit dc462bb, the tree with the shielded R_iso risers. The machine had every core busy during all of these runs (load average 7 to 9 on eight cores), so the figures are CPU with every core busy and overstate the CPU of a run alone. Runs on the same machine scattered by about 20% in CPU per Newton iteration. When you compare two settings, compare the iteration and time-point counts that `rusage all` prints, and check every figure of the bench against the project's settings before you keep one.
+Every CPU figure below is ngspice's own analysis time (Total analysis time in the run's log) on the extracted npath_core. The machine had every core busy, or nearly so, during all of these runs, so the figures overstate the CPU of a run alone, and runs on the same machine scattered by about 20% in CPU per Newton iteration. When you compare two settings, compare the iteration and time-point counts that `rusage all` prints, and check every figure of the bench against the project's settings before you keep one.
 
 ## Where the time goes
 
-About 88% of a run is model evaluation (matrix load) of the PSP transistors, at 3.7 to 4 Newton iterations per time point. The time points are set by the circuit's own edges and by the truncation error, not by TMAX. On the first 80 ns of filter400 at tt, TMAX 50 ps in place of 25 ps removed 12% of the points and 8% of the iterations, and on filter1g it removed none. KLU in place of Sparse 1.3, and abstol 1e-10 with vntol 1e-5, each changed the iteration count by less than 2% (filter1g, first 80 ns).
+About 88% of a run is model evaluation (matrix load) of the PSP transistors, at 3.7 to 4 Newton iterations per time point. The time points are set by the circuit's own edges and by the truncation error, not by TMAX. On the first 80 ns of filter400 at tt, TMAX 50 ps in place of 25 ps removed 12% of the points and 8% of the iterations, and on filter1g it removed none. KLU in place of Sparse 1.3, and abstol 1e-10 with vntol 1e-5, each changed the iteration count by less than 2% (filter1g, first 80 ns). A 340 ns mismatch400 sample takes about 20,000 time points and 77,000 iterations.
 
-Most of the simulated time is settling, and the slow corner sets it:
-- The in-band tones ring with the filter's own poles after they start. filter400 at slow_cold settles only at about 620 ns. Read over a window ending at 540 ns, its dev5_db is 0.14 dB low while the settling check still passes, so filter400 and filter1g keep their 640 ns.
-- The centre tone of mismatch400 needs 300 ns or more before its window. With the centre tone at 250 ns, the f_lo output before it would have moved by 1.3 to 1.8% of the centre response between windows half a period apart (seeds 1 to 3), too close to the 2% limit for 20 samples, so mismatch400 keeps its 300 ns start and 660 ns end.
-- The far tones of core400 drift slowly at slow_cold. With the looser step control they settle after 660 ns (check 1.1% at 660 ns and 0.2 to 0.8% from 680 to 800 ns, rej50_db within 0.01 dB from 680 ns on), so core400 ends at 720 ns. The 720 ns deck gave 43.92 dB at slow_cold and 37.11 dB at fast_hot, both settled.
+Most of the simulated time used to be settling. Every tone that starts rings with the in-band pole pair of the two shifted banks. Fitted to the 640 ns runs of filter400 and filter1g, the pair sits at ±4.4 MHz from the centre with a decay time of 53 to 56 ns at tt, at ±3.5 MHz with 76 to 79 ns at slow_cold and at ±5.1 to ±5.5 MHz with 44 to 47 ns at fast_hot. Reading plain DFT windows, a bench had to wait until that ring had died below its tolerance:
+- filter400 and filter1g settle at slow_cold only after about 600 ns (design note on the settling check).
+- mismatch400 reads the f_lo output before its centre tone and the centre tone after it, so it waited for the ring twice and ran 660 ns.
+- The third-order product of iip3 still moved by 0.4% a period at 420 ns.
+- The far tones of core400 drift slowly at slow_cold and settle after 660 ns, so core400 ends at 720 ns.
+
+## Reading through the ring
+
+Because the ring is one pole pair, the benches now read the tones with that ring removed instead of waiting for it.
+
+mismatch400 and iip3 run at tt alone, so their measurement is given the pair (+4.33 and −4.44 MHz, 55 ns). A sum of three DFT windows 40 ns apart, weighted from the two poles, passes a steady tone and cancels the ring exactly. Each reading is repeated 20 ns earlier, and a pair that does not match the circuit leaves a ring that moves between the two, which the measurement refuses. The design note on the mismatch400 feedthrough window gives the windows, the tolerances and how wrong a pair it catches. The pair must be fitted again whenever the banks' shift or bandwidth changes.
+
+filter400 and filter1g run at three corners, where the pair moves by about 20%. Their measurement (`--fit`) fits the pair itself. It takes the complex envelope of the output at the centre, filtered over one centre period twice and sampled every nanosecond, and fits it with the seven steady tones and two decaying poles (variable projection, scipy's least_squares over the two poles, with the tones and ring amplitudes solved linearly). A pole may decay no slower than half the fitted span, so it can't stand in for a tone. The fit is made from 60 ns and from 110 ns to the end of the run, and the run is refused when:
+- the fit leaves more than 5% of the centre tone unexplained,
+- the fitted ring is still more than 10% of the centre tone at the end,
+- any in-band tone differs by more than 1% between the two fits.
+
+The ±50 MHz tones are read with a Hann window over the last grid period and checked against windows a quarter and half a period earlier, as without `--fit`. The fit assumes one in-band pole pair. In a synthetic run with a third pole at +1.5 MHz and 120 ns decay, 20% of the tone size, the two fits agreed and the centre gain came out 0.15 dB low, while the same pole at 30% and 150 ns was refused. If the filter's order or topology changes, compare a `--fit` run with a run long enough for the windowed reading before you rely on it.
 
 ## Changes
 
 | Bench | Change | Why it holds |
 |---|---|---|
-| trim400, trim1g | the filter run after the trim search ends at 620 ns instead of 740 ns | at all four crossing corners, every figure of the 740 ns waveforms read at 620 ns was within 0.03 dB, with at most 0.7% in the settling check |
-| core400 | 720 ns instead of 800 ns, and the filter benches' step control (reltol 2e-3, trtol 10, TMAX 25 ps) | rej50_db within 0.02 dB at tt, settled at slow_cold (above) |
-| iip3 | strong tones ramped on over 40 ns, TMAX 25 ps, 420 ns instead of 500 ns | the abrupt start rang in the passband on the product's own bin, so the product still moved by 5 to 8% a period at 440 to 480 ns; ramped, it moves by 0.4% at 420 ns |
+| mismatch400 | f_lo output, port leakage and ±50 MHz tones read from 40 to 160 ns and the centre tone from 220 to 340 ns with the ring cancelled, 40 ns windows, the centre tone at 160 ns, runs of 340 ns instead of 660 ns | rej50_db of samples 1 to 3 within +0.013 to +0.042 dB of the 660 ns deck (table below) |
+| filter400, filter1g | in-band tones fitted with the ring (`--fit`), runs of 400 ns instead of 640 ns | at tt, slow_cold and fast_hot every in-band figure within 0.022 dB and rej50_db within 0.080 dB of the 640 ns runs (tables below) |
+| iip3 | product and centre gain read with the ring cancelled, product held within 2% between the last two readings, runs of 280 ns instead of 420 ns | oob_iip3_dbm +0.057 dB and centre_gain_db +0.001 dB against the 420 ns run read plainly |
+| every filter reading | ±50 MHz tones read with a Hann window, every tone also checked against a window half a grid period earlier | design note on the settling check |
+| trim400, trim1g | in-band tones fitted, the filter run after the trim search ends at 400 ns instead of 620 ns | at all four crossing corners, every figure of the 620 ns runs read to 400 ns within 0.029 dB of the 620 ns reading (table below) |
+| trim400, trim1g (earlier) | the filter run after the trim search ends at 620 ns instead of 740 ns | at all four crossing corners, every figure of the 740 ns waveforms read at 620 ns was within 0.03 dB, with at most 0.7% in the settling check |
+| core400 | 720 ns instead of 800 ns, and the filter benches' step control (reltol 2e-3, trtol 10, TMAX 25 ps) | rej50_db within 0.02 dB at tt, settled at slow_cold |
+| iip3 | strong tones ramped on over 40 ns, TMAX 25 ps | the abrupt start rang in the passband on the product's own bin, so the product still moved by 5 to 8% a period at 440 to 480 ns |
 
-The iip3 measurement also stops now when the centre gain of the small-signal filter changes by more than 2% between its last two periods, as it already did for the product. The trim search is an AC run of eight held banks that takes a few seconds, so it was left alone.
+The iip3 measurement also stops when the centre gain of the small-signal filter changes by more than 2% between its last two readings. The trim search is an AC run of eight held banks that takes a few seconds, so it was left alone.
 
 ## CPU time
 
-| Bench | Corner | Before | After | Budget |
+| Bench | Corner | Before | After | Target |
 |---|---|---|---|---|
-| filter400 (filter and single-bank reference) | tt | 925 s (15.4 min) | unchanged | 8 min |
-| filter1g | tt | 684 s (11.4 min) | unchanged | 8 min |
-| mismatch400, seeds 1, 2, 3 | tt | 526, 423, 529 s (8.8, 7.0, 8.8 min) | unchanged | 4.5 min |
-| iip3 | tt | 1,758 s (29.3 min) | 1,178 s (19.6 min) | 8 min |
-| trim400 (search and filter) | ss_wcs_hot | 545 s (9.1 min) | 410 s (6.8 min) | 8 min |
-| trim1g (search and filter) | ss_wcs_hot | 757 s (12.6 min) | 612 s (10.2 min) | 8 min |
-| core400 | tt | 301 s (5.0 min) | 207 s (3.4 min) | 4 min |
+| mismatch400, samples 1, 2, 3 | tt | 592, 608 s (9.9, 10.1 min) for samples 1 and 2, 8.2 min on average in CI | 251, 253, 212 s (4.2, 4.2, 3.5 min) | 3.5 min |
+| filter400 (filter and single-bank reference) | tt | 1,002 s (16.7 min) | 487 s (8.1 min) | 7 min |
+| filter400 | slow_cold | 1,032 s (17.2 min) | 588 s (9.8 min) | 7 min |
+| filter400 | fast_hot | 1,056 s (17.6 min) | 588 s (9.8 min) | 7 min |
+| filter1g | tt | 822 s (13.7 min) | 351 s (5.8 min) | 6 min |
+| filter1g | slow_cold | 756 s (12.6 min) | 408 s (6.8 min) | 6 min |
+| filter1g | fast_hot | 762 s (12.7 min) | 393 s (6.6 min) | 6 min |
+| iip3 (two filters) | tt | 1,018 s (17.0 min) | 744 s (12.4 min) | 8 min |
+| trim400 (search and filter) | ss_wcs_hot | 466 s (7.8 min) | about 280 s (4.7 min) | 6 min |
+| trim400 (search and filter) | ff_bcs_cold | 550 s (9.2 min) | about 330 s (5.5 min) | 6 min |
+| trim1g (search and filter) | ss_wcs_hot | 640 s (10.7 min) | about 380 s (6.3 min) | 6 min |
+| trim1g (search and filter) | ff_wcs_hot | 812 s (13.5 min) | about 480 s (8.0 min) | 6 min |
 
-The trim rows' CPU is the filter run's, because the search adds a few seconds. Every run is `signoff sim` of one bench at one corner with the extracted core. The before runs are of commit dc462bb: filter400 ran together with its slow_cold and fast_hot runs (slow_cold took 947 s), and the trim rows together with their other crossing corners. The after runs are of commits e270d9b (trim rows), 728e38a (core400) and cfd0b3a (iip3).
+The before runs of mismatch400 samples 1 and 2 and of iip3 are `signoff sim` runs of the unchanged decks of commit 334eb26 (the circuit of c2f0463). Sample 3 was stopped to free its core for the iip3 run. The before runs of filter400 and filter1g are those of the CI run of c2f0463 (README). The after runs are `signoff sim` runs of commits 1f27c79 (mismatch400), a9a2b7a (filter400, filter1g) and d1c6e73 (iip3), all on the extracted core, on 2026-12-21 with five to nine simulations on the eight cores. The mismatch400 after runs took 75,364, 78,102 and 77,549 iterations over 20,133, 20,949 and 21,083 time points. The decks' step control is unchanged. CPU fell by 43 to 58%, more than the simulated time (48% for mismatch400, 37.5% for the filter benches), partly because the machine was less loaded than in CI.
 
-On this loaded machine filter400, filter1g and mismatch400 still overrun their budgets by 1.4 to 2 times, and iip3 and trim1g overrun theirs too. The rest of each run is settling and edges, which the bench can't remove without moving a figure.
+The trim rows' before runs are `signoff sim` runs of the 620 ns filter runs with the windowed reading of commit d1c6e73. The 400 ns trim runs of commit 221067d were not made: their figures below are those waveforms read to 400 ns with `--fit`, and their CPU is the 620 ns run's scaled by 0.59: the ratio of simulated times (0.65), less the 9% by which the 400 ns filter400 run at slow_cold took less CPU per nanosecond than the 640 ns one. The trim search adds a few seconds.
+
+filter400 still overruns its target by 15 to 40%, filter1g at slow_cold and fast_hot by 10 to 13%, trim1g at ff_wcs_hot by about a third, and iip3 by about half (12.4 min against 8).
 
 ## Figures
 
-| Figure | Before | After | Change |
+Each before figure is a run of the unchanged deck on the same circuit, read with the measurement of its own commit. Sample 3 of mismatch400 comes from a run of the 660 ns deck in the main tree's build folder on 2026-12-21, whose samples 1 and 2 agree with the runs above to every printed digit. The filter400 and filter1g figures at 640 ns come from runs made the same day before the CI run of c2f0463. Their filters are the same circuit (the 400 ns runs reproduce their waveforms read to 400 ns exactly), but their single-bank reference is the one from before c2f0463, so improvement_db is compared with the CI run's three digits.
+
+| Figure | Sample 1 | Sample 2 | Sample 3 |
 |---|---|---|---|
-| iip3 oob_iip3_dbm | 21.682 | 21.640 | −0.042 dB |
-| iip3 centre_gain_db | 2.530 | 2.555 | +0.024 dB |
-| trim400 code | 0 | 0 | |
-| trim400 gain_db | 2.435 | 2.444 | +0.009 dB |
-| trim400 dev5_db | 2.381 | 2.382 | +0.001 dB |
-| trim400 asym5_db | 0.744 | 0.744 | 0.000 dB |
-| trim400 drop10_db | 13.494 | 13.491 | −0.003 dB |
-| trim400 rej50_db | 42.017 | 42.004 | −0.013 dB |
-| trim1g code | 0 | 0 | |
-| trim1g gain_db | 3.070 | 3.074 | +0.004 dB |
-| trim1g dev5_db | 2.993 | 2.994 | +0.000 dB |
-| trim1g asym5_db | 1.636 | 1.636 | +0.000 dB |
-| trim1g drop10_db | 12.884 | 12.880 | −0.004 dB |
-| trim1g rej50_db | 41.543 | 41.520 | −0.023 dB |
-| trim1g power_mw | 8.907 | 8.907 | 0.0% |
-| core400 rej50_db | 40.107 | 40.092 | −0.016 dB |
+| mismatch400 rej50_db, 660 ns deck | 38.974 | 38.309 | 38.852 |
+| mismatch400 rej50_db, 340 ns deck | 38.993 | 38.350 | 38.866 |
+| mismatch400 feedthrough_db, 660 ns deck | −8.148 | −11.558 | −12.762 |
+| mismatch400 feedthrough_db, 340 ns deck | −8.245 | −11.628 | −12.809 |
+| mismatch400 lo_leakage_dbm, 660 ns deck | −80.22 | −74.91 | −69.99 |
+| mismatch400 lo_leakage_dbm, 340 ns deck | −79.90 | −75.09 | −70.05 |
 
-The figures of the unchanged benches at tt (commit dc462bb) are, for reference: filter400 rej50_db 39.469, improvement_db 28.785, gain_db 2.532, dev5_db 0.805, drop10_db 10.767, asym5_db 0.439, lnta_offset_v −15 µV; filter1g rej50_db 39.133, gain_db 3.225, dev5_db 1.338, drop10_db 10.251, asym5_db 1.012, power_mw 10.13, lnta_offset_v −83 µV; mismatch400 rej50_db 39.797, 39.151 and 39.682 dB and feedthrough_db −17.98, −10.79 and −29.78 dB for seeds 1, 2 and 3.
+The 660 ns readings of the f_lo output still held 0.1 to 0.5% of the centre response in ring, which moves feedthrough_db by up to 0.1 dB and the port leakage by up to 0.3 dB. Neither is a row of the specification.
 
-## Trials not kept
+| Figure | tt 640 ns | tt 400 ns | slow_cold 640 ns | slow_cold 400 ns | fast_hot 640 ns | fast_hot 400 ns |
+|---|---|---|---|---|---|---|
+| filter400 gain_db | 2.678 | 2.679 | 4.178 | 4.156 | 0.547 | 0.547 |
+| filter400 dev5_db | 0.350 | 0.352 | 2.598 | 2.592 | 0.540 | 0.539 |
+| filter400 asym5_db | 0.135 | 0.136 | 0.327 | 0.323 | 0.040 | 0.040 |
+| filter400 drop10_db | 10.204 | 10.209 | 14.661 | 14.651 | 7.047 | 7.054 |
+| filter400 rej50_db | 38.535 | 38.530 | 38.551 | 38.605 | 35.826 | 35.831 |
+| filter400 improvement_db (CI) | 27.9 | 27.921 | 32.2 | 32.215 | 23.4 | 23.403 |
+| filter1g gain_db | 3.500 | 3.502 | 5.210 | 5.188 | 0.533 | 0.533 |
+| filter1g dev5_db | 0.519 | 0.519 | 2.429 | 2.423 | 0.419 | 0.418 |
+| filter1g asym5_db | 0.237 | 0.236 | 0.097 | 0.094 | 0.216 | 0.216 |
+| filter1g drop10_db | 10.112 | 10.115 | 14.814 | 14.802 | 6.808 | 6.809 |
+| filter1g rej50_db | 38.279 | 38.276 | 38.289 | 38.369 | 35.486 | 35.487 |
+| filter1g power_mw | 10.115 | 10.115 | 8.663 | 8.663 | 12.165 | 12.165 |
+
+The 640 ns figures are read as before the change (plain windows). The rej50_db differences at slow_cold (+0.054 and +0.080 dB) come from the tapered far tones, which the 640 ns waveforms give as well (design note on the settling check). The 0.022 dB of gain_db at slow_cold is within what the 640 ns reading still moves there: its centre tone changed by 1.3% in size over the last grid period. lnta_offset_v moved by less than 16 µV.
+
+| Figure | 420 ns, plain windows | 280 ns, ring cancelled |
+|---|---|---|
+| iip3 oob_iip3_dbm | 21.420 | 21.477 |
+| iip3 centre_gain_db | 2.699 | 2.701 |
+
+| Figure | ss_wcs_hot 620 ns | ss_wcs_hot 400 ns | ff_bcs_cold 620 ns | ff_bcs_cold 400 ns |
+|---|---|---|---|---|
+| trim400 code | 0 | 0 | 7 | 7 |
+| trim400 gain_db | 2.616 | 2.601 | 1.221 | 1.222 |
+| trim400 dev5_db | 1.566 | 1.567 | 0.420 | 0.419 |
+| trim400 asym5_db | 0.105 | 0.104 | 0.117 | 0.118 |
+| trim400 drop10_db | 12.964 | 12.972 | 7.673 | 7.679 |
+| trim400 rej50_db | 40.017 | 39.988 | 36.431 | 36.423 |
+
+| Figure | ss_wcs_hot 620 ns | ss_wcs_hot 400 ns | ff_wcs_hot 620 ns | ff_wcs_hot 400 ns |
+|---|---|---|---|---|
+| trim1g code | 0 | 0 | 1 | 1 |
+| trim1g gain_db | 3.422 | 3.410 | 1.906 | 1.905 |
+| trim1g dev5_db | 1.812 | 1.813 | 1.723 | 1.724 |
+| trim1g asym5_db | 0.465 | 0.466 | 0.776 | 0.775 |
+| trim1g drop10_db | 12.811 | 12.817 | 11.628 | 11.634 |
+| trim1g rej50_db | 39.853 | 39.826 | 40.104 | 40.097 |
+| trim1g power_mw | 8.895 | 8.895 | 9.687 | 9.687 |
+
+The 620 ns trim runs passed the stronger settling check at all four corners, and their figures agree with the CI run of c2f0463 to its printed digits (dev5 1.57, 1.81 and 1.72 dB, asym5 0.47 and 0.78 dB, rej50 36.4 dB).
+
+## Trials
+
+| Trial | Run | Result |
+|---|---|---|
+| mismatch400 with plain 20 ns windows on a 50 MHz grid | the 660 ns samples 1 to 3, read offline | the f_lo output came within 1% of the centre response only 140 to 180 ns after the start, and the centre tone stayed within 1% only from 260 ns after its own start, so the run could not have ended much before 500 ns; not kept |
+| mismatch400 with the far tones ramped over 60 ns, and with no tones at all, to separate the ring out of the operating point from the far tones' start | plain ngspice of the sample 1 deck, 300 ns | stopped before the end once the ring was cancelled in the reading; no figures |
+| mismatch400 with a free matrix-pencil fit of the centre bin | the 660 ns samples, offline | the fit took decaying components ±200 MHz from the centre for the ring and read the f_lo output up to 12% of the centre response off on 100 ns spans; not kept |
+| ring cancelled with windows 20 ns apart | the 660 ns samples, offline | a pair 4 to 18% off moved the centre reading by 0.2 to 0.5 dB; not kept, 40 ns kept (0.08 to 0.33 dB for the same errors, most of them refused by the check) |
+| ring cancelled with windows 60 ns apart | the same | less sensitive to the pair (0.15 dB at most) but 40 ns longer runs; not kept |
+| mismatch400 centre reading checked as a phasor within 0.5% | the 340 ns sample 1 and the 660 ns samples | 0.2 to 0.46% with the right pair, because the reading turns slowly in phase; the check now compares sizes (0.14 to 0.18%) |
+| filter400 and filter1g with plain windows, the stronger check and a 600 ns stop | the 640 ns runs read offline | passes at every corner, every figure within 0.02 dB of 640 ns; not kept, because the fit allows 400 ns |
+| fit with one running mean over a centre period, far tones fitted too | the same | filter1g rej50_db off by −0.19 to +0.13 dB even at 640 ns, from the image near twice the centre; two running means and tapered far tones kept |
+| fit with a third free pole | the same, to 400 ns | a third pole in synthetic runs moved the figures by 0.05 dB at most, but the two fits of filter400 at fast_hot differed by 2.2%; not kept |
+| fit with runs of 320 to 380 ns | the same | refused at 340 ns at every corner of filter400 and at 360 ns for filter1g at slow_cold; 380 ns passes, 400 ns kept for margin |
+| iip3 with the ring cancelled, 240 to 320 ns | the 420 ns run of the unchanged deck, read offline | oob_iip3_dbm within +0.030 to +0.057 dB and centre_gain_db within 0.001 dB; refused below 240 ns; 280 ns kept |
+| a two-step centre tone onset in mismatch400 that cancels the ring in the circuit | not run | the ring-cancelling reading made it unnecessary |
+| step control (gear against trap, reltol, trtol, TMAX, chgtol, abstol, vntol, the clock's shape) | not run this time | the earlier trials stand (below) |
+
+Earlier trials on commit dc462bb:
 
 | Trial | Result |
 |---|---|
@@ -73,16 +152,14 @@ The figures of the unchanged benches at tt (commit dc462bb) are, for reference: 
 
 ## Time-outs
 
-A run's time-out is `minutes` times the configuration's patience of 2. If you lengthen a deck or change its step control, measure it again and keep its `minutes` at twice its CPU. Every bench's `minutes` is at least twice its CPU in the table above, which was measured with every core busy, so each time-out is at least four times that CPU and at least twice the wall time of the run on a loaded machine.
+A run's time-out is `minutes` times the configuration's patience of 2. If you lengthen a deck or change its step control, measure it again and keep its `minutes` at twice its CPU. Every bench's `minutes` is at least twice its CPU in the tables above, which were measured with every core busy, so each time-out is at least four times that CPU and at least twice the wall time of the run on a loaded machine.
 
 | Bench | Configuration | minutes | Time-out | CPU it covers |
 |---|---|---|---|---|
-| filter400 | pocnpath | 32 | 64 min | 947 s at slow_cold |
-| filter1g | pocnpath | 26 | 52 min | 684 s at tt, about 730 s at ff_wcs_hot (the trim1g run of the same deck) |
-| mismatch400 | pocnpath | 18 | 36 min | 529 s a sample |
-| iip3 | pocnpath | 40 | 80 min | 1,178 s at tt |
-| trim400 | crossings | 16 | 32 min | 410 s at ss_wcs_hot, about 480 s at ff_bcs_cold |
-| trim1g | crossings | 24 | 48 min | 612 s at ss_wcs_hot, about 700 s at ff_wcs_hot |
+| filter400 | pocnpath | 20 | 40 min | 588 s at slow_cold and fast_hot |
+| filter1g | pocnpath | 14 | 28 min | 408 s at slow_cold |
+| mismatch400 | pocnpath | 10 | 20 min | 253 s a sample |
+| iip3 | pocnpath | 28 | 56 min | 744 s at tt |
+| trim400 | crossings | 12 | 24 min | about 330 s at ff_bcs_cold (550 s for the 620 ns run) |
+| trim1g | crossings | 18 | 36 min | about 480 s at ff_wcs_hot (812 s for the 620 ns run) |
 | core400 | npath_core | 10 | 20 min | 207 s at tt |
-
-The figures marked about are the 740 ns runs at those corners scaled to 620 or 640 ns.
