@@ -141,11 +141,14 @@ def fit_tones(moments, envelope, offsets, end):
 def fitted_gains(time, output, centre, grid, offsets, emf, what):
     """Gains of the in-band tones from a fit that carries the ring of the in-band poles to its end.
 
-    The run then needs no time for that ring to die away. Each tone is fitted twice, from two
-    start times, and the two fits must agree. Far tones are read as in windowed_gains.
+    The run then needs no time for that ring to die away. The tones start at 0. Each tone is
+    fitted twice, from two start times, and the two fits must agree. Far tones are read as in
+    windowed_gains.
     """
     period = 1 / grid
     start = time[-1] - period
+    if time[-1] - FIT_STARTS[-1] < period:
+        raise WaveformError(f"{what}: the run ends at {time[-1] * 1e9:g} ns, too soon for the fit")
     near = [offset for offset in offsets if abs(offset) < FAR_OFFSET]
     moments, envelope, droop = baseband(time, output, centre, FIT_STEP)
     fits = []
@@ -153,7 +156,7 @@ def fitted_gains(time, output, centre, grid, offsets, emf, what):
         keep = moments >= begin
         amplitudes, ring, rms = fit_tones(moments[keep], envelope[keep], offsets, time[-1])
         fits.append({offset: amplitude / droop(offset) / (emf / 2) for offset, amplitude in zip(offsets, amplitudes)})
-        size = abs(amplitudes[0])
+        size = abs(amplitudes[list(offsets).index(0)])
         if rms > FIT_RESIDUAL * size:
             raise WaveformError(f"{what}: the fitted tones and in-band ring leave {rms / size:.1%} of the centre tone "
                                 f"unexplained from {begin * 1e9:g} ns on, so the fit does not describe the output")
@@ -164,6 +167,7 @@ def fitted_gains(time, output, centre, grid, offsets, emf, what):
         if change > FIT_TOLERANCE:
             raise WaveformError(f"{what}: the tone at {offset / 1e6:+g} MHz changed in size by {change:.1%} between fits "
                                 f"from {FIT_STARTS[0] * 1e9:g} and {FIT_STARTS[1] * 1e9:g} ns, so the filter has not settled")
+
     def far_gains(begin):
         return {0: fits[0][0], **{offset: tone_reading(offset, offsets, grid)(time, output, centre + offset, begin, period) / (emf / 2)
                                   for offset in offsets if offset not in near}}

@@ -183,6 +183,12 @@ def test_fit_refuses_a_change_it_can_not_describe():
         tones.filter_figures(write("ringing_slow.dat", time, {"out": output}), CENTRE, GRID, EMF, fit=True)
 
 
+def test_fit_refuses_a_short_run():
+    time, output = ringing_multitone(250e-9)
+    with pytest.raises(WaveformError, match="too soon"):
+        tones.filter_figures(write("ringing_short.dat", time, {"out": output}), CENTRE, GRID, EMF, fit=True)
+
+
 def test_fit_refuses_an_output_it_does_not_describe():
     time, output = ringing_multitone(400e-9)
     output = output + 0.2 * EMF / 2 * np.cos(2 * math.pi * (CENTRE + 25e6) * time)
