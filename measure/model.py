@@ -9,7 +9,7 @@ import sys
 import tempfile
 
 from .equations import thevenin
-from .tones import FILTER_OFFSETS, response, settled_gains
+from .tones import CHECK_SHIFTS, FILTER_OFFSETS, response, windowed_gains
 from .waveform import WaveformError, load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,7 +34,6 @@ POSITIVE = ("f_lo_hz", "r_sw_ohm", "r_sw_b_ohm", "c_d_f", "r_iso_ohm", "r_port_h
 STEPS_PER_PERIOD = 200
 RAMP_S = 30e-9
 SETTLE_CONSTANTS = 7.5
-CHECK_SHIFT = 0.25
 FEMTO = 1e-15
 
 
@@ -174,7 +173,7 @@ def run(parameters, centre_hz, offsets_hz, grid_hz, tones_hz=None, emf=10e-3, co
         settle_s = settle_time(values, code)
     step = step_fs(values, grid_hz)
     period_steps = int(round(1 / grid_hz / FEMTO)) // step
-    kept = period_steps + int(math.ceil(CHECK_SHIFT * period_steps)) + 1
+    kept = period_steps + int(math.ceil(max(CHECK_SHIFTS) * period_steps)) + 1
     steps = int(math.ceil((RAMP_S + settle_s) / (step * FEMTO))) + kept
     first = steps - kept
     with open(os.path.join(folder, "bench.sv"), "w") as stream:
@@ -196,7 +195,7 @@ def run(parameters, centre_hz, offsets_hz, grid_hz, tones_hz=None, emf=10e-3, co
 
     time, output = read_samples(os.path.join(folder, "out.dat"), kept)
     try:
-        gains, _ = settled_gains(time, output, centre_hz, grid_hz, offsets, emf, "model")
+        gains, _ = windowed_gains(time, output, centre_hz, grid_hz, offsets, emf, "model")
     except WaveformError as error:
         raise ModelError(str(error)) from None
     return gains

@@ -8,9 +8,9 @@ import sys
 from pathlib import Path
 
 from . import model
-from .tones import CHECK_SHIFT, FILTER_OFFSETS, check_settled, response
+from .tones import FILTER_OFFSETS, fitted_gains, response
 from .trim import BENCHES, NOMINAL_CODE, TrimError, run_ngspice, signoff_deck
-from .waveform import WaveformError, load, phasor, tapered_phasor
+from .waveform import WaveformError, load
 
 OFFSETS = (0, 50e6, -50e6)
 GRID_HZ = 10e6
@@ -62,24 +62,9 @@ def parameters(blocks, f_lo):
 
 
 def transistor_rejection(path, centre):
-    """rej50 of the whole filter over the last grid period, far tones through a Hann window.
-
-    The far tones lie five grid bins from the centre tone's dying start transient, as in
-    mismatch400, so they are read tapered and the centre is read plain.
-    """
+    """rej50 of the whole filter, the centre fitted with its in-band ring, as in filter400."""
     time, columns = load(path, ["out"])
-    output = columns["out"]
-    period = 1 / GRID_HZ
-
-    def gains(start):
-        found = {0: phasor(time, output, centre, start, period) / (EMF / 2)}
-        for offset in OFFSETS[1:]:
-            found[offset] = tapered_phasor(time, output, centre + offset, start, period) / (EMF / 2)
-        return found
-
-    final = time[-1] - period
-    gain = gains(final)
-    check_settled(gains(final - CHECK_SHIFT * period), gain, "transistors")
+    gain, _ = fitted_gains(time, columns["out"], centre, GRID_HZ, OFFSETS, EMF, "transistors")
     return response(gain)["rej50_db"]
 
 

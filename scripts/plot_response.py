@@ -19,7 +19,7 @@ from measure.waveform import load  # noqa: E402
 
 def tone_levels(path, centre):
     time, columns = load(path, ["out"])
-    gain, _ = tones.settled_gains(time, columns["out"], centre, 5e6, tones.FILTER_OFFSETS, 10e-3, path)
+    gain, _ = tones.fitted_gains(time, columns["out"], centre, 5e6, tones.FILTER_OFFSETS, 10e-3, path)
     return {offset: tones.db(value) for offset, value in gain.items()}
 
 
