@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 870 0 1 {name=l32 lab=vrep}
 C {lab_pin.sym} 20 930 0 1 {name=l33 lab=vcm}
 C {lab_pin.sym} 20 900 0 1 {name=l34 lab=vrep}
 T {2 fingers of the transconductor inverter, half a main inverter} 90 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 900 0 0 {name=Mnrep l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 900 0 0 {name=Mnrep l=0.5u w=18.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 900 0 0 {name=l35 lab=vcm}
 C {lab_pin.sym} 580 870 0 1 {name=l36 lab=vcm}
 C {lab_pin.sym} 580 930 0 1 {name=l37 lab=vss}

@@ -15,7 +15,7 @@ bias_cgm is a beta multiplier whose resistor is a replica of the bank's Thevenin
 | Riso1 to Riso4 | rsil, 2 µm by 76 µm each, as R_iso | R_iso, about 266 Ω |
 | Msw | sg13_lv_nmos, 4 µm / 0.13 µm, one finger, gate at vdd | R_sw, about 80 Ω in the bank and 53 Ω here at tt (see below) |
 
-The whole multiplier stands on Mz, a diode that carries both legs. Mz has the W/L of the unit nmos but is 8 µm long, and it holds the bottom of the chain at about 0.17 V at tt, where vcm is 0.31 V. The switch replica has its gate at vdd and its channel at that level, so it sees more overdrive than a bank switch, and R_bias/4 is 345 Ω against an R_th of 368 Ω at tt and 19% below R_th at slow_cold. This error is intended. It offsets the lower gm·R of the multiplier where its devices move towards strong inversion, and δ then stays within 1.60 to 1.80 at every corner and crossing. With Mz drawn like the unit nmos (0.5 µm long), z sits at vcm and the chain tracks R_th within 3%, but δ spreads from 1.34 to 1.73 (see the design note on δ tracking).
+The whole multiplier stands on Mz, a diode that carries both legs. Mz has the W/L of the unit nmos but is 8 µm long, and it holds the bottom of the chain at about 0.17 V at tt, where vcm is about 0.30 V. The switch replica has its gate at vdd and its channel at that level, so it sees more overdrive than a bank switch, and R_bias/4 is 345 Ω against an R_th of 368 Ω at tt and 19% below R_th at slow_cold. This error is intended. It offsets the lower gm·R of the multiplier where its devices move towards strong inversion, and δ then stays within 1.60 to 1.80 at every corner and crossing. With Mz drawn like the unit nmos (0.5 µm long), z sits at vcm and the chain tracks R_th within 3%, but δ spreads from 1.34 to 1.73 (see the design note on δ tracking).
 
 Mn1 has four fingers with the W/L and current per finger of the transconductor nmos, but is 4 µm long, and Mn2 is 7.75 times Mn1 (31 fingers). The long devices keep the drain voltage of Mn2, which follows vdd, from moving its threshold, which moved δ by 5 to 8% over the supply range when they were 0.5 µm long. K is chosen to centre δ on 1.7 over the corners and crossings. Note that Mz and Mn2 are large (about 8,200 µm² and 7,900 µm² of gate), which the layout must allow for.
 

@@ -1,6 +1,6 @@
 # gm_nauta
 
-gm_nauta is the Nauta transconductor that shifts the bank centres. It has six inverters on vddgm, all built from one unit finger (nmos 8 µm / 0.5 µm, pmos 16 µm / 0.2 µm) except the cross-coupled loads. The long nmos puts the trip point near 0.31 V on a 0.75 V rail at tt. Every inverter, the replica in rail_reg and the multiplier devices in bias_cgm run at the same current per unit of W/L, so they share the trip point and g follows the R_th replica of the bias.
+gm_nauta is the Nauta transconductor that shifts the bank centres. It has six inverters on vddgm, all built from one unit finger (nmos 9.2 µm / 0.5 µm, pmos 16 µm / 0.2 µm) except the cross-coupled loads. The long nmos puts the trip point near 0.30 V on a 0.74 V rail at tt. Every inverter and the replica in rail_reg run at the same current per unit of W/L, so they share the trip point, and g follows the R_th replica of the bias. The nmos finger was 8 µm, the width of the multiplier's unit in bias_cgm, until vcm reached 0.385 V at ss with bcs passives, −20 °C and 1.26 V. The 15% wider nmos of the inverters and the replica lowered it to 0.376 V there, and δ stayed within 1.650 to 1.773 at every corner and crossing (design note on the common mode at the crossings).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -21,7 +21,7 @@ The cross-coupled loads are three fingers of 5.73 µm (nmos) and 11.47 µm (pmos
 
 ## Bank variants
 
-The core uses two variants of the cell, which differ from it only in the main inverters. gm_nauta_up has fingers 8% wider (nmos 8.64 µm, pmos 17.28 µm) and drives bank B, whose centre moves above f_lo. gm_nauta_down has fingers 8% narrower (nmos 7.36 µm, pmos 14.72 µm) and drives bank A, whose centre moves below f_lo. The mean g of the two banks is that of the nominal cell, so δ is unchanged, while bank B moves 8% further than bank A. The composite centre therefore sits above f_lo by a small fraction of f_p, against the capacitance on the RF nodes (C_rf), which moves both banks down by an amount that grows with f_lo. The block testbenches characterise the nominal cell, which stands for the mean of the two.
+The core uses two variants of the cell, which differ from it only in the main inverters. gm_nauta_up has fingers 8% wider (nmos 9.94 µm, pmos 17.28 µm) and drives bank B, whose centre moves above f_lo. gm_nauta_down has fingers 8% narrower (nmos 8.46 µm, pmos 14.72 µm) and drives bank A, whose centre moves below f_lo. The mean g of the two banks is that of the nominal cell, so δ is unchanged, while bank B moves 8% further than bank A. The composite centre therefore sits above f_lo by a small fraction of f_p, against the capacitance on the RF nodes (C_rf), which moves both banks down by an amount that grows with f_lo. The block testbenches characterise the nominal cell, which stands for the mean of the two.
 
 The first offset (design note on the transconductor offset), 4% more g on bank A, left asym5 at 1.73 and 1.94 dB at the two wcs, 85 °C crossings (trim1g, extracted core, commit db4b25c). The signed levels of each bank's RF node in filter400 showed that bank A peaks below the centre, so the stronger cells went to bank B and the offset grew to 8%. asym5 there then fell to 0.97 and 1.21 dB (commit 9705cfa), and to 0.47 and 0.78 dB once the junction areas of the extraction were corrected (commit f381f51). At tt asym5 is 0.13 dB at 400 MHz and 0.24 dB at 1 GHz (filter400 and filter1g, commit f381f51), the +5 MHz tone higher at 400 MHz and the −5 MHz tone higher at 1 GHz, so the composite centre crosses f_lo between the two.
 
