@@ -137,7 +137,9 @@ The table gives the runs of the shorter decks that were made after the CI run, e
 | iip3 at tt (280 ns) | d1c6e73 | 12.4 min | 19.5 min | 8 min |
 | trim400, ss_wcs_hot and ff_bcs_cold (620 ns, before the fit) | d1c6e73 | 7.8, 9.2 min | 8.5, 8.8 min | 6 min |
 | trim1g, ss_wcs_hot and ff_wcs_hot (620 ns, before the fit) | d1c6e73 | 10.7, 13.5 min | 11.8, 13.1 min | 6 min |
+| trim400, ff_bcs_cold (400 ns) | 221067d | 4.6 min | 8.8 min | 6 min |
+| trim1g, ff_wcs_hot (400 ns) | 221067d | 7.9 min | 13.1 min | 6 min |
 
-The trim rows of commit 221067d end their filter runs at 400 ns and were not run. Read to 400 ns, the 620 ns waveforms above give every figure within 0.03 dB, and the 400 ns runs should take about 0.6 of their CPU (4.7, 5.5, 6.3 and 8.0 min).
+The 400 ns trim runs at ss_wcs_hot were not made. Read to 400 ns, the 620 ns waveforms there give every figure within 0.03 dB of the 620 ns reading, and the runs should take about 4.7 and 6.3 min.
 
-With these runs in place of CI's, and the CI figures for every run that was not repeated, the sum would be about 180 CPU-minutes (mismatch400 at 4 min a sample), against 332 in CI and 200 allowed, before the model and power-up benches are added. The design note on the filter bench CPU time gives how the decks were shortened and what was tried.
+With these runs and the two trim estimates in place of CI's, and the CI figures for every run that was not repeated, the sum would be about 180 CPU-minutes (mismatch400 at 4 min a sample), against 332 in CI and 200 allowed, before the model and power-up benches are added. The design note on the filter bench CPU time gives how the decks were shortened and what was tried.

@@ -55,15 +55,15 @@ The iip3 measurement also stops when the centre gain of the small-signal filter 
 | filter1g | fast_hot | 762 s (12.7 min) | 393 s (6.6 min) | 6 min |
 | iip3 (two filters) | tt | 1,018 s (17.0 min) | 744 s (12.4 min) | 8 min |
 | trim400 (search and filter) | ss_wcs_hot | 466 s (7.8 min) | about 280 s (4.7 min) | 6 min |
-| trim400 (search and filter) | ff_bcs_cold | 550 s (9.2 min) | about 330 s (5.5 min) | 6 min |
+| trim400 (search and filter) | ff_bcs_cold | 550 s (9.2 min) | 279 s (4.6 min) | 6 min |
 | trim1g (search and filter) | ss_wcs_hot | 640 s (10.7 min) | about 380 s (6.3 min) | 6 min |
-| trim1g (search and filter) | ff_wcs_hot | 812 s (13.5 min) | about 480 s (8.0 min) | 6 min |
+| trim1g (search and filter) | ff_wcs_hot | 812 s (13.5 min) | 476 s (7.9 min) | 6 min |
 
 The before runs of mismatch400 samples 1 and 2 and of iip3 are `signoff sim` runs of the unchanged decks of commit 334eb26 (the circuit of c2f0463). Sample 3 was stopped to free its core for the iip3 run. The before runs of filter400 and filter1g are those of the CI run of c2f0463 (README). The after runs are `signoff sim` runs of commits 1f27c79 (mismatch400), a9a2b7a (filter400, filter1g) and d1c6e73 (iip3), all on the extracted core, on 2026-12-21 with five to nine simulations on the eight cores. The mismatch400 after runs took 75,364, 78,102 and 77,549 iterations over 20,133, 20,949 and 21,083 time points. The decks' step control is unchanged. CPU fell by 43 to 58%, more than the simulated time (48% for mismatch400, 37.5% for the filter benches), partly because the machine was less loaded than in CI.
 
-The trim rows' before runs are `signoff sim` runs of the 620 ns filter runs with the windowed reading of commit d1c6e73. The 400 ns trim runs of commit 221067d were not made: their figures below are those waveforms read to 400 ns with `--fit`, and their CPU is the 620 ns run's scaled by 0.59: the ratio of simulated times (0.65), less the 9% by which the 400 ns filter400 run at slow_cold took less CPU per nanosecond than the 640 ns one. The trim search adds a few seconds.
+The trim rows' before runs are `signoff sim` runs of the 620 ns filter runs with the windowed reading of commit d1c6e73. The 400 ns trim runs of commit 221067d were made at ff_bcs_cold and ff_wcs_hot, and their figures are exactly those of the 620 ns waveforms read to 400 ns with `--fit` (table below). At ss_wcs_hot they were not run: the figures are the 620 ns waveforms read to 400 ns, and the CPU is the 620 ns run's scaled by 0.59, the ratio that the two other corners showed. The trim search adds a few seconds.
 
-filter400 still overruns its target by 15 to 40%, filter1g at slow_cold and fast_hot by 10 to 13%, trim1g at ff_wcs_hot by about a third, and iip3 by about half (12.4 min against 8).
+filter400 still overruns its target by 15 to 40%, filter1g at slow_cold and fast_hot by 10 to 13%, trim1g at ff_wcs_hot by a third, and iip3 by about half (12.4 min against 8).
 
 ## Figures
 
@@ -160,6 +160,6 @@ A run's time-out is `minutes` times the configuration's patience of 2. If you le
 | filter1g | pocnpath | 14 | 28 min | 408 s at slow_cold |
 | mismatch400 | pocnpath | 10 | 20 min | 253 s a sample |
 | iip3 | pocnpath | 28 | 56 min | 744 s at tt |
-| trim400 | crossings | 12 | 24 min | about 330 s at ff_bcs_cold (550 s for the 620 ns run) |
-| trim1g | crossings | 18 | 36 min | about 480 s at ff_wcs_hot (812 s for the 620 ns run) |
+| trim400 | crossings | 12 | 24 min | 279 s at ff_bcs_cold, about 280 s at ss_wcs_hot |
+| trim1g | crossings | 18 | 36 min | 476 s at ff_wcs_hot |
 | core400 | npath_core | 10 | 20 min | 207 s at tt |
