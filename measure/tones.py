@@ -289,13 +289,14 @@ def mismatch_figures(path, centre, grid, emf, ring, decay, spacing):
     earlier = {0: settled(phasor, output, 0, final - shift) - feed_earlier, **far_earlier}
     check_settled(earlier, gain, "mismatch", 0.5)
 
-    # The centre response is checked tighter than the tones, because a given pole that is wrong
-    # leaves a slow ring that moves it by a few tenths of a % only. The f_lo output is compared
-    # as a phasor, because it is subtracted as one.
-    drifts = (("centre tone", abs(abs(gain[0]) - abs(earlier[0])), "the centre response changed in size"),
-              ("feedthrough", abs(feed - feed_earlier), "the f_lo output moved"))
-    for name, change, words in drifts:
-        if change > RING_TOLERANCE * abs(gain[0]):
+    # The centre response and the f_lo output are checked tighter than the tones, because a given
+    # pole that is wrong leaves a slow ring that moves them by a few tenths of a % only. The
+    # centre response moves by up to 0.3% with the right poles, so it gets twice the tolerance.
+    # The f_lo output is compared as a phasor, because it is subtracted as one.
+    drifts = (("centre tone", abs(abs(gain[0]) - abs(earlier[0])), "the centre response changed in size", 2 * RING_TOLERANCE),
+              ("feedthrough", abs(feed - feed_earlier), "the f_lo output moved", RING_TOLERANCE))
+    for name, change, words, tolerance in drifts:
+        if change > tolerance * abs(gain[0]):
             raise WaveformError(f"{name}: {words} by {change / abs(gain[0]):.2%} of the centre response between readings "
                                 f"{shift * 1e9:g} ns apart, so it has not settled or the in-band poles are wrong")
 

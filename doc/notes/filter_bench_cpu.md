@@ -130,9 +130,9 @@ The 620 ns trim runs passed the stronger settling check at all four corners, and
 | mismatch400 with plain 20 ns windows on a 50 MHz grid | the 660 ns samples 1 to 3, read offline | the f_lo output came within 1% of the centre response only 140 to 180 ns after the start, and the centre tone stayed within 1% only from 260 ns after its own start, so the run could not have ended much before 500 ns; not kept |
 | mismatch400 with the far tones ramped over 60 ns, and with no tones at all, to separate the ring out of the operating point from the far tones' start | plain ngspice of the sample 1 deck, 300 ns | stopped before the end once the ring was cancelled in the reading; no figures |
 | mismatch400 with a free matrix-pencil fit of the centre bin | the 660 ns samples, offline | the fit took decaying components ±200 MHz from the centre for the ring and read the f_lo output up to 12% of the centre response off on 100 ns spans; not kept |
-| ring cancelled with windows 20 ns apart | the 660 ns samples, offline | a pair 4 to 18% off moved the centre reading by 0.2 to 0.5 dB; not kept, 40 ns kept (0.08 to 0.33 dB for the same errors, most of them refused by the check) |
+| ring cancelled with windows 20 ns apart | the 660 ns samples, offline | a pair 4 to 18% off moved the centre reading by 0.2 to 0.5 dB; not kept, 40 ns kept (0.08 to 0.33 dB for the same errors, the larger ones refused by the check) |
 | ring cancelled with windows 60 ns apart | the same | less sensitive to the pair (0.15 dB at most) but 40 ns longer runs; not kept |
-| mismatch400 centre reading checked as a phasor within 0.5% | the 340 ns sample 1 and the 660 ns samples | 0.2 to 0.46% with the right pair, because the reading turns slowly in phase; the check now compares sizes (0.14 to 0.18%) |
+| mismatch400 centre reading checked as a phasor within 0.5% | the 340 ns samples and the 660 ns samples | 0.2 to 0.46% with the right pair, because the reading turns slowly in phase, too close to the limit for 20 samples; the check now compares sizes within 1% (0.01 to 0.31% on samples 1 to 3) |
 | filter400 and filter1g with plain windows, the stronger check and a 600 ns stop | the 640 ns runs read offline | passes at every corner, every figure within 0.02 dB of 640 ns; not kept, because the fit allows 400 ns |
 | fit with one running mean over a centre period, far tones fitted too | the same | filter1g rej50_db off by −0.19 to +0.13 dB even at 640 ns, from the image near twice the centre; two running means and tapered far tones kept |
 | fit with a third free pole | the same, to 400 ns | a third pole in synthetic runs moved the figures by 0.05 dB at most, but the two fits of filter400 at fast_hot differed by 2.2%; not kept |
