@@ -18,7 +18,7 @@ Most of the simulated time used to be settling. Every tone that starts rings wit
 
 Because the ring is one pole pair, the benches now read the tones with that ring removed instead of waiting for it.
 
-mismatch400 and iip3 run at tt alone, so their measurement is given the pair (+4.33 and −4.44 MHz, 55 ns). A sum of three DFT windows 40 ns apart, weighted from the two poles, passes a steady tone and cancels the ring exactly. Each reading is repeated 20 ns earlier, and a pair that does not match the circuit leaves a ring that moves between the two, which the measurement refuses. The design note on the mismatch400 feedthrough window gives the windows, the tolerances and how wrong a pair it catches. The pair must be fitted again whenever the banks' shift or bandwidth changes.
+mismatch400 and iip3 run at tt alone, so their measurement is given the pair (+4.33 and −4.44 MHz, 55 ns). A sum of three DFT windows 40 ns apart, weighted from the two poles, passes a steady tone and cancels the ring exactly. Each reading is repeated 20 ns earlier, and a pair that does not match the circuit leaves a ring that moves between the two, which the measurement refuses once it moves the figures by more than about 0.1 dB. The design note on the mismatch400 feedthrough window gives the windows, the tolerances and how wrong a pair it catches. The pair must be fitted again whenever the banks' shift or bandwidth changes.
 
 filter400 and filter1g run at three corners, where the pair moves by about 20%. Their measurement (`--fit`) fits the pair itself. It takes the complex envelope of the output at the centre, filtered over one centre period twice and sampled every nanosecond, and fits it with the seven steady tones and two decaying poles (variable projection, scipy's least_squares over the two poles, with the tones and ring amplitudes solved linearly). A pole may decay no slower than half the fitted span, so it can't stand in for a tone. The fit is made from 60 ns and from 110 ns to the end of the run, and the run is refused when:
 - the fit leaves more than 5% of the centre tone unexplained,
