@@ -25,6 +25,6 @@ A sum of three DFT windows a spacing d apart, weighted from the two poles, passe
 
 The 40 ns windows put the tones on a 25 MHz grid. The ±50 MHz bins have empty neighbours, and the centre bin, two bins away, falls on a zero of the Hann window. The centre tone starts at 160 ns and the run ends at 340 ns. The measurement refuses a run whose centre windows begin less than one window after the centre tone starts.
 
-The check compares each reading with the one 20 ns earlier. The f_lo output, as a phasor, must agree within 0.5% of the centre response, the size of the centre response within 1%, and the far tones within 2%. With the given pair, samples 1 to 3 of the 340 ns deck moved by 0.04 to 0.15% and 0.01 to 0.31%. A given pair that is wrong leaves part of the ring, which moves between the two readings. On the 340 ns run of sample 1, poles at ±4.2 MHz with 50 ns, or the given frequencies with a decay of 45 or 65 ns, moved the centre response by 1.1 to 1.6% and are refused. Pairs at ±4.0 MHz, ±4.5 MHz with 60 ns, ±4.7 MHz, or decays of 50 or 60 ns moved it by 0.29 to 0.88% only and pass with rej50_db 0.02 to 0.11 dB off, so fit the pair again whenever the banks' shift or bandwidth changes.
+The check compares each reading with the one 20 ns earlier. The f_lo output, as a phasor, must agree within 0.5% of the centre response, the size of the centre response within 1%, and the far tones within 2%. With the given pair, samples 1 to 6 of the 340 ns deck (commit e1af973, tt, extracted core, 2026-12-21) moved by 0.01 to 0.15% and 0.01 to 0.31%, and gave rej50_db of 38.99, 38.35, 38.87, 38.47, 37.46 and 38.36 dB. A given pair that is wrong leaves part of the ring, which moves between the two readings. On the 340 ns run of sample 1, poles at ±4.2 MHz with 50 ns, or the given frequencies with a decay of 45 or 65 ns, moved the centre response by 1.1 to 1.6% and are refused. Pairs at ±4.0 MHz, ±4.5 MHz with 60 ns, ±4.7 MHz, or decays of 50 or 60 ns moved it by 0.29 to 0.88% only and pass with rej50_db 0.02 to 0.11 dB off, so fit the pair again whenever the banks' shift or bandwidth changes.
 
 Read this way, the 660 ns runs of samples 1 to 3 gave rej50_db within +0.022 to +0.037 dB of the plain reading over the last 100 ns.
