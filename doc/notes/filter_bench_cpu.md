@@ -18,7 +18,7 @@ Most of the simulated time used to be settling. Every tone that starts rings wit
 
 Because the ring is one pole pair, the benches now read the tones with that ring removed instead of waiting for it.
 
-mismatch400 and iip3 run at tt alone, so their measurement is given the pair (+4.33 and −4.44 MHz, 55 ns). A sum of three DFT windows 40 ns apart, weighted from the two poles, passes a steady tone and cancels the ring exactly. Each reading is repeated 20 ns earlier, and a pair that does not match the circuit leaves a ring that moves between the two, which the measurement refuses. The design note on the mismatch400 feedthrough window gives the windows, the tolerances and how wrong a pair it catches. The pair must be fitted again whenever the banks' shift or bandwidth changes.
+mismatch400 and iip3 run at tt alone, so their measurement is given the pair (+4.33 and −4.44 MHz, 55 ns). A sum of three DFT windows 40 ns apart, weighted from the two poles, passes a steady tone and cancels the ring exactly. Each reading is repeated 20 ns earlier, and a pair that does not match the circuit leaves a ring that moves between the two, which the measurement refuses once it moves the figures by more than about 0.1 dB. The design note on the mismatch400 feedthrough window gives the windows, the tolerances and how wrong a pair it catches. The pair must be fitted again whenever the banks' shift or bandwidth changes.
 
 filter400 and filter1g run at three corners, where the pair moves by about 20%. Their measurement (`--fit`) fits the pair itself. It takes the complex envelope of the output at the centre, filtered over one centre period twice and sampled every nanosecond, and fits it with the seven steady tones and two decaying poles (variable projection, scipy's least_squares over the two poles, with the tones and ring amplitudes solved linearly). A pole may decay no slower than half the fitted span, so it can't stand in for a tone. The fit is made from 60 ns and from 110 ns to the end of the run, and the run is refused when:
 - the fit leaves more than 5% of the centre tone unexplained,
@@ -55,15 +55,15 @@ The iip3 measurement also stops when the centre gain of the small-signal filter 
 | filter1g | fast_hot | 762 s (12.7 min) | 393 s (6.6 min) | 6 min |
 | iip3 (two filters) | tt | 1,018 s (17.0 min) | 744 s (12.4 min) | 8 min |
 | trim400 (search and filter) | ss_wcs_hot | 466 s (7.8 min) | about 280 s (4.7 min) | 6 min |
-| trim400 (search and filter) | ff_bcs_cold | 550 s (9.2 min) | about 330 s (5.5 min) | 6 min |
+| trim400 (search and filter) | ff_bcs_cold | 550 s (9.2 min) | 279 s (4.6 min) | 6 min |
 | trim1g (search and filter) | ss_wcs_hot | 640 s (10.7 min) | about 380 s (6.3 min) | 6 min |
-| trim1g (search and filter) | ff_wcs_hot | 812 s (13.5 min) | about 480 s (8.0 min) | 6 min |
+| trim1g (search and filter) | ff_wcs_hot | 812 s (13.5 min) | 476 s (7.9 min) | 6 min |
 
 The before runs of mismatch400 samples 1 and 2 and of iip3 are `signoff sim` runs of the unchanged decks of commit 334eb26 (the circuit of c2f0463). Sample 3 was stopped to free its core for the iip3 run. The before runs of filter400 and filter1g are those of the CI run of c2f0463 (README). The after runs are `signoff sim` runs of commits 1f27c79 (mismatch400), a9a2b7a (filter400, filter1g) and d1c6e73 (iip3), all on the extracted core, on 2026-12-21 with five to nine simulations on the eight cores. The mismatch400 after runs took 75,364, 78,102 and 77,549 iterations over 20,133, 20,949 and 21,083 time points. The decks' step control is unchanged. CPU fell by 43 to 58%, more than the simulated time (48% for mismatch400, 37.5% for the filter benches), partly because the machine was less loaded than in CI.
 
-The trim rows' before runs are `signoff sim` runs of the 620 ns filter runs with the windowed reading of commit d1c6e73. The 400 ns trim runs of commit 221067d were not made: their figures below are those waveforms read to 400 ns with `--fit`, and their CPU is the 620 ns run's scaled by 0.59: the ratio of simulated times (0.65), less the 9% by which the 400 ns filter400 run at slow_cold took less CPU per nanosecond than the 640 ns one. The trim search adds a few seconds.
+The trim rows' before runs are `signoff sim` runs of the 620 ns filter runs with the windowed reading of commit d1c6e73. The 400 ns trim runs of commit 221067d were made at ff_bcs_cold and ff_wcs_hot, and their figures are exactly those of the 620 ns waveforms read to 400 ns with `--fit` (table below). At ss_wcs_hot they were not run: the figures are the 620 ns waveforms read to 400 ns, and the CPU is the 620 ns run's scaled by 0.59, the ratio that the two other corners showed. The trim search adds a few seconds.
 
-filter400 still overruns its target by 15 to 40%, filter1g at slow_cold and fast_hot by 10 to 13%, trim1g at ff_wcs_hot by about a third, and iip3 by about half (12.4 min against 8).
+filter400 still overruns its target by 15 to 40%, filter1g at slow_cold and fast_hot by 10 to 13%, trim1g at ff_wcs_hot by a third, and iip3 by about half (12.4 min against 8).
 
 ## Figures
 
@@ -130,9 +130,9 @@ The 620 ns trim runs passed the stronger settling check at all four corners, and
 | mismatch400 with plain 20 ns windows on a 50 MHz grid | the 660 ns samples 1 to 3, read offline | the f_lo output came within 1% of the centre response only 140 to 180 ns after the start, and the centre tone stayed within 1% only from 260 ns after its own start, so the run could not have ended much before 500 ns; not kept |
 | mismatch400 with the far tones ramped over 60 ns, and with no tones at all, to separate the ring out of the operating point from the far tones' start | plain ngspice of the sample 1 deck, 300 ns | stopped before the end once the ring was cancelled in the reading; no figures |
 | mismatch400 with a free matrix-pencil fit of the centre bin | the 660 ns samples, offline | the fit took decaying components ±200 MHz from the centre for the ring and read the f_lo output up to 12% of the centre response off on 100 ns spans; not kept |
-| ring cancelled with windows 20 ns apart | the 660 ns samples, offline | a pair 4 to 18% off moved the centre reading by 0.2 to 0.5 dB; not kept, 40 ns kept (0.08 to 0.33 dB for the same errors, most of them refused by the check) |
+| ring cancelled with windows 20 ns apart | the 660 ns samples, offline | a pair 4 to 18% off moved the centre reading by 0.2 to 0.5 dB; not kept, 40 ns kept (0.08 to 0.33 dB for the same errors, the larger ones refused by the check) |
 | ring cancelled with windows 60 ns apart | the same | less sensitive to the pair (0.15 dB at most) but 40 ns longer runs; not kept |
-| mismatch400 centre reading checked as a phasor within 0.5% | the 340 ns sample 1 and the 660 ns samples | 0.2 to 0.46% with the right pair, because the reading turns slowly in phase; the check now compares sizes (0.14 to 0.18%) |
+| mismatch400 centre reading checked as a phasor within 0.5% | the 340 ns samples and the 660 ns samples | 0.2 to 0.46% with the right pair, because the reading turns slowly in phase, too close to the limit for 20 samples; the check now compares sizes within 1% (0.01 to 0.31% on samples 1 to 3) |
 | filter400 and filter1g with plain windows, the stronger check and a 600 ns stop | the 640 ns runs read offline | passes at every corner, every figure within 0.02 dB of 640 ns; not kept, because the fit allows 400 ns |
 | fit with one running mean over a centre period, far tones fitted too | the same | filter1g rej50_db off by −0.19 to +0.13 dB even at 640 ns, from the image near twice the centre; two running means and tapered far tones kept |
 | fit with a third free pole | the same, to 400 ns | a third pole in synthetic runs moved the figures by 0.05 dB at most, but the two fits of filter400 at fast_hot differed by 2.2%; not kept |
@@ -160,6 +160,6 @@ A run's time-out is `minutes` times the configuration's patience of 2. If you le
 | filter1g | pocnpath | 14 | 28 min | 408 s at slow_cold |
 | mismatch400 | pocnpath | 10 | 20 min | 253 s a sample |
 | iip3 | pocnpath | 28 | 56 min | 744 s at tt |
-| trim400 | crossings | 12 | 24 min | about 330 s at ff_bcs_cold (550 s for the 620 ns run) |
-| trim1g | crossings | 18 | 36 min | about 480 s at ff_wcs_hot (812 s for the 620 ns run) |
+| trim400 | crossings | 12 | 24 min | 279 s at ff_bcs_cold, about 280 s at ss_wcs_hot |
+| trim1g | crossings | 18 | 36 min | 476 s at ff_wcs_hot |
 | core400 | npath_core | 10 | 20 min | 207 s at tt |
