@@ -44,7 +44,7 @@ xdut rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim
 set wr_singlescale
 set wr_vecnames
 save v(rfa_p) v(rfa_n) v(rfb_p) v(rfb_n)
-tran 10p 720n 0 25p
+tran 10p 460n 0 25p
 rusage time
 let rfa = v(rfa_p) - v(rfa_n)
 let rfb = v(rfb_p) - v(rfb_n)

@@ -334,11 +334,12 @@ def iip3_figures(path, centre, spacing, emf, small_emf, resistance=50.0, poles=N
     return {"oob_iip3_dbm": available_dbm + (available_dbm - referred_dbm) / 2, "centre_gain_db": db(small)}
 
 
-def core_figures(path, centre, grid, emf):
+def core_figures(path, centre, grid, emf, fit=False):
     """Rejection of the bank difference rfa - rfb of the core alone."""
     offsets = (0, 50e6, -50e6)
     time, columns = load(path, ["rfa", "rfb"])
-    gain, _ = windowed_gains(time, columns["rfa"] - columns["rfb"], centre, grid, offsets, emf, "rfa - rfb")
+    settled_gains = fitted_gains if fit else windowed_gains
+    gain, _ = settled_gains(time, columns["rfa"] - columns["rfb"], centre, grid, offsets, emf, "rfa - rfb")
     return {"rej50_db": response(gain)["rej50_db"], "centre_db": db(gain[0])}
 
 
@@ -369,7 +370,7 @@ def main(argv=None):
     parser.add_argument("--power", action="store_true")
     parser.add_argument("--lnta", action="store_true")
     parser.add_argument("--banks", action="store_true", help="filter: also the RF nodes rfa and rfb")
-    parser.add_argument("--fit", action="store_true", help="filter: fit the in-band tones with the ring of the in-band poles")
+    parser.add_argument("--fit", action="store_true", help="filter and core: fit the in-band tones with the ring of the in-band poles")
     parser.add_argument("--ring", help="mismatch, iip3: the in-band pole pair's offsets from the centre in Hz, as A,B")
     parser.add_argument("--decay", type=float, help="mismatch, iip3: decay time of the in-band poles in s")
     parser.add_argument("--spacing", type=float, help="mismatch, iip3: spacing of the three ring-cancelling windows in s")
@@ -380,7 +381,7 @@ def main(argv=None):
         if args.kind == "filter":
             figures = filter_figures(path, args.centre, args.grid, args.emf, args.reference, args.power, args.lnta, args.banks, args.fit)
         elif args.kind == "core":
-            figures = core_figures(path, args.centre, args.grid, args.emf)
+            figures = core_figures(path, args.centre, args.grid, args.emf, args.fit)
         elif args.kind == "mismatch":
             if args.ring is None or args.decay is None or args.spacing is None:
                 parser.error("mismatch needs --ring, --decay and --spacing")

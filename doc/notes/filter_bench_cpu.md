@@ -12,7 +12,7 @@ Most of the simulated time used to be settling. Every tone that starts rings wit
 - filter400 and filter1g settle at slow_cold only after about 600 ns (design note on the settling check).
 - mismatch400 reads the f_lo output before its centre tone and the centre tone after it, so it waited for the ring twice and ran 660 ns.
 - The third-order product of iip3 still moved by 0.4% a period at 420 ns.
-- The far tones of core400 drift slowly at slow_cold and settle after 660 ns, so core400 ends at 720 ns.
+- The far tones of core400 drift slowly at slow_cold and settle after 660 ns, so core400 ended at 720 ns. With its centre fitted (`--fit`) it now ends at 460 ns: the 720 ns waveforms of the CI run of commit 8ca5d82, read to 460 ns with the fit, gave rej50_db of 39.251, 38.901 and 36.455 dB at tt, slow_cold and fast_hot against 39.248, 38.918 and 36.455 dB read to 720 ns, and both settling checks passed.
 
 ## Reading through the ring
 
@@ -37,7 +37,7 @@ The ±50 MHz tones are read with a Hann window over the last grid period and che
 | every filter reading | ±50 MHz tones read with a Hann window, every tone also checked against a window half a grid period earlier | design note on the settling check |
 | trim400, trim1g | in-band tones fitted, the filter run after the trim search ends at 400 ns instead of 620 ns | at all four crossing corners, every figure of the 620 ns runs read to 400 ns within 0.029 dB of the 620 ns reading (table below) |
 | trim400, trim1g (earlier) | the filter run after the trim search ends at 620 ns instead of 740 ns | at all four crossing corners, every figure of the 740 ns waveforms read at 620 ns was within 0.03 dB, with at most 0.7% in the settling check |
-| core400 | 720 ns instead of 800 ns, and the filter benches' step control (reltol 2e-3, trtol 10, TMAX 25 ps) | rej50_db within 0.02 dB at tt, settled at slow_cold |
+| core400 | 720 ns instead of 800 ns, and the filter benches' step control (reltol 2e-3, trtol 10, TMAX 25 ps); then 460 ns with the centre fitted | rej50_db within 0.02 dB at tt, settled at slow_cold; within 0.017 dB at every corner |
 | iip3 | strong tones ramped on over 40 ns, TMAX 25 ps | the abrupt start rang in the passband on the product's own bin, so the product still moved by 5 to 8% a period at 440 to 480 ns |
 
 The iip3 measurement also stops when the centre gain of the small-signal filter changes by more than 2% between its last two readings. The trim search is an AC run of eight held banks that takes a few seconds, so it was left alone.
