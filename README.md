@@ -68,28 +68,25 @@ The block rows of the crossings met their limits except three, which stand in si
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| rf_p, rf_n | in | 50 Ω differential RF port, DC-coupled, common mode set inside to vcm through 20 kΩ; drive it from a floating or AC-coupled source |
-| clk_p, clk_n | in | differential clock at 2·f_lo, rail to rail |
-| out_p, out_n | out | filter output, AC-coupled through 5 pF, for an inverter LNTA input |
-| ibias | in | 10 µA bias current into the pin |
-| en_bias, en_lo | in | bias and phase-generator enables, active high |
-| cd_trim0, cd_trim1, cd_trim2 | in | static C_d trim code cd_trim[2:0], logic levels, nominal code 3 |
-| vdd, vss | supply | 1.14 to 1.26 V, −20 to 85 °C |
+The analog macro pocnpath and its controller pocnpath_ctrl are delivered together. The datasheet (doc/datasheet.md) gives their ports, the power-up sequence and the trim.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, xschem, Magic, Netgen, KLayout, Python 3 with pip, and the sign-off command `signoff`, which the project needs and does not contain. These commands do all the set-up on a fresh machine and run the work:
+You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice with d_cosim and Icarus Verilog (its ivlng library), xschem, Magic, Netgen, KLayout, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Python 3 with pip, and the sign-off command `signoff`, which the project needs and does not contain. These commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
 | `make filters` | installs the Python packages, netlists the schematics and runs the filter benches (filter400 and filter1g) at the typical corner |
 | `make layout` | draws npath_core with Magic (build/layout/npath_core.gds), extracts its capacitance and writes its flat schematic |
-| `make test` | installs the Python packages, netlists the schematics and runs the pytest tests of the measurement, trim and layout scripts |
+| `make test` | installs the Python packages, netlists the schematics and runs the pytest tests of the measurement, model, control-logic and layout scripts |
+| `make rtl` | lints pocnpath_ctrl with Icarus and with Yosys |
+| `make ctrl-sim` | runs the self-checking testbench of pocnpath_ctrl around the filter model and the reset test |
+| `make ctrl-flow` | takes pocnpath_ctrl through the stock OpenROAD flow and reports its slacks |
+| `make model-parameters` | takes the model's tt parameters from block runs (model/tt_parameters.json) |
+| `make model-sweeps` | sweeps the model over the tuning range, the trim ends and the LO harmonics into doc/model_sweeps.md |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
-There are three configurations. signoff/pocnpath.toml holds every row of the specification and the project's block rows, on the whole filter with the extracted core. signoff/npath_core.toml signs off the drawn core alone (DRC, LVS, extraction and its rejection row). signoff/crossings.toml runs the corners that the specification's ranges allow but the sign-off corners never reach, with the production trim. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, the list of rows not met yet and of parts not built yet, which CI prints.
+There are four configurations. signoff/pocnpath.toml holds every row of the specification and the project's block rows, on the whole filter with the extracted core, with the model bench, the control logic's testbench and flow, and the power-up testbench. signoff/npath_core.toml signs off the drawn core alone (DRC, LVS, extraction and its rejection row). signoff/npath_core_rc.toml simulates the drawn core from signoff's own extraction with wire resistance. signoff/crossings.toml runs the corners that the specification's ranges allow but the sign-off corners never reach, with the production trim. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, the list of rows not met yet and of parts not built yet, which CI prints.
 
 ## Tree
 
@@ -98,12 +95,15 @@ There are three configurations. signoff/pocnpath.toml holds every row of the spe
 | xschem/ | leaf cells (lo_div2, lo_phase, npath_bank, gm_nauta and its bank variants gm_nauta_up and gm_nauta_down, gm_out, bias_cgm, rail_reg) |
 | spice/ | lo_gen, npath_core and the top level pocnpath, and the wire estimate of a schematic bank |
 | layout/ | the Magic script that draws npath_core, its extraction script and the junction-area fix of the merged extraction |
-| benches/ | ngspice testbenches, the LNTA load, the bench sources and the trim search |
-| measure/ | tone measurement, design equations, shape fit, trim search and MIM area (Python, numpy and scipy) |
-| scripts/ | datasheet tables, the response plot and the layout picture |
+| rtl/ | pocnpath_ctrl, the power-up sequencer (SystemVerilog) |
+| flow/ | the OpenROAD flow configuration and constraints of pocnpath_ctrl |
+| model/ | the real-number model of the filter (SystemVerilog) and its tt parameters |
+| benches/ | ngspice testbenches, the LNTA load, the bench sources, the trim search and the model's block runs |
+| measure/ | tone measurement, design equations, shape fit, trim search, MIM area, model runner and bench, power-up, control-logic bench and flow (Python) |
+| scripts/ | datasheet tables and plots, the layout picture, the model parameters and sweeps |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | pytest tests, their cases and the planted faults |
-| doc/ | datasheet, design review, block descriptions and design notes |
+| tests/ | pytest tests, their cases, the control-logic testbenches and the planted faults |
+| doc/ | datasheet, design review, block descriptions, model sweeps and design notes |
 
 ## CPU time
 
