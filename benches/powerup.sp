@@ -48,8 +48,9 @@ rsn s1 rf_n 25
 xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo cd_trim0 cd_trim1 cd_trim2 vdd 0 pocnpath
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 
-* the filter benches' step control, with longer steps allowed while the phases are off
-.option reltol=2e-3 trtol=10
+* The filter benches' trtol, with the configuration's reltol of 1e-3: with 2e-3 ngspice stopped
+* with a time step too small 150 ns after en_lo at fast_hot.
+.option trtol=10
 
 .control
 * ngspice drops trtol to 1 when XSPICE devices are present; keep the filter benches' 10
