@@ -4,7 +4,7 @@ npath_core is the drawn core of the filter: both switch banks (A and B) with the
 
 ![npath_core layout](../layout.png)
 
-The picture is rendered from the GDS of `make layout` with the kit's layer colours by scripts/plot_layout.py (`$PYTHON_EXE scripts/plot_layout.py`, which needs the klayout module), at commit 77fd5a5.
+The picture is rendered from the GDS of `make layout` with the kit's layer colours by scripts/plot_layout.py (`$PYTHON_EXE scripts/plot_layout.py`, which needs the klayout module), at commit f092324.
 
 | Port | Direction | Description |
 |---|---|---|
