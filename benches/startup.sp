@@ -18,7 +18,9 @@ iref 0 ibref 10u
 xref dref dref ibref gref cref rail_system
 .ic v(xref.xbias.nb)=0.7 v(xref.xbias.z)=0.2 v(xref.xbias.pb)=0.6
 
-* Ramp the supply in 1 ns, 10 us and 1 ms, enable tied to the supply
+* Ramp the supply in 1 ns, 10 us and 1 ms, enable tied to the supply. The 10 us ramp has 1 nF of
+* supply decoupling, which its ramp doesn't see: behind 1 ohm alone it stopped with a time step
+* too small at slow_cold once the transconductors' nmos were widened.
 vfast sfast 0 pwl(0 0 1n {vdd})
 rfast sfast dfast 1
 ifast 0 ibfast pwl(0 0 1n 10u)
@@ -26,6 +28,7 @@ xfast dfast dfast ibfast gfast cfast rail_system
 
 vmid smid 0 pwl(0 0 10u {vdd})
 rmid smid dmid 1
+cmid_dec dmid 0 1n
 imid 0 ibmid pwl(0 0 10u 10u)
 xmid dmid dmid ibmid gmid cmid rail_system
 
