@@ -9,8 +9,8 @@ import sys
 import tempfile
 
 from .equations import thevenin
-from .tones import CHECK_SHIFTS, FILTER_OFFSETS, response, windowed_gains
-from .waveform import WaveformError, load
+from .tones import CHECK_SHIFTS, FILTER_OFFSETS, check_settled, response
+from .waveform import WaveformError, load, phasor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "pocnpath_model.sv")
@@ -195,10 +195,29 @@ def run(parameters, centre_hz, offsets_hz, grid_hz, tones_hz=None, emf=10e-3, co
 
     time, output = read_samples(os.path.join(folder, "out.dat"), kept)
     try:
-        gains, _ = windowed_gains(time, output, centre_hz, grid_hz, offsets, emf, "model")
+        gains = plain_gains(time, output, centre_hz, grid_hz, offsets, emf)
     except WaveformError as error:
         raise ModelError(str(error)) from None
     return gains
+
+
+def plain_gains(time, output, centre, grid, offsets, emf):
+    """Gains over the last grid period, every tone read with a plain window.
+
+    The model's output holds its tones and the LO's harmonics of them, all on the grid, so whole
+    grid periods keep them apart; a Hann window would let a harmonic one bin away into a tone's
+    bin. The windows a quarter and half a period earlier must agree.
+    """
+    period = 1 / grid
+    start = time[-1] - period
+
+    def read(begin):
+        return {offset: phasor(time, output, centre + offset, begin, period) / (emf / 2) for offset in offsets}
+
+    later = read(start)
+    for shift in CHECK_SHIFTS:
+        check_settled(read(start - shift * period), later, "model", shift)
+    return later
 
 
 def read_samples(path, expected):
