@@ -19,8 +19,24 @@ ain [clk_a rst_a en_a trim_a0 trim_a1 trim_a2] [clk_ctrl rst_n en trim0 trim1 tr
 * the controller, and its outputs through the kit's buffer cell on the IP's supply
 actrl [clk_ctrl rst_n en trim0 trim1 trim2] [en_bias_d en_lo_d cd_trim0_d cd_trim1_d cd_trim2_d ready_d] ctrl_sim
 .model ctrl_sim d_cosim simulation="ivlng" sim_args=["CTRL_VVP"]
-aout [en_bias_d en_lo_d cd_trim0_d cd_trim1_d cd_trim2_d ready_d] [en_bias_l en_lo_l cd_trim0_l cd_trim1_l cd_trim2_l ready_l] logic_out
+aout [en_bias_d en_lo_d cd_trim0_d cd_trim1_d cd_trim2_d ready_d] [en_bias_b en_lo_b cd_trim0_b cd_trim1_b cd_trim2_b ready_b] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1.2 t_rise=50p t_fall=50p
+
+* 1 kohm and 5 fF from each bridge to its buffer, the wire of the logic's output cell. Driven
+* straight from the bridges, the buffers' inner nodes stopped ngspice with a time step too small
+* after en_lo at tt.
+ren_bias_w en_bias_b en_bias_l 1k
+cen_bias_w en_bias_l 0 5f
+ren_lo_w en_lo_b en_lo_l 1k
+cen_lo_w en_lo_l 0 5f
+rcd_trim0_w cd_trim0_b cd_trim0_l 1k
+ccd_trim0_w cd_trim0_l 0 5f
+rcd_trim1_w cd_trim1_b cd_trim1_l 1k
+ccd_trim1_w cd_trim1_l 0 5f
+rcd_trim2_w cd_trim2_b cd_trim2_l 1k
+ccd_trim2_w cd_trim2_l 0 5f
+rready_w ready_b ready_l 1k
+cready_w ready_l 0 5f
 xb_bias en_bias en_bias_l vdd 0 sg13g2_buf_2
 xb_lo en_lo en_lo_l vdd 0 sg13g2_buf_2
 xb_trim0 cd_trim0 cd_trim0_l vdd 0 sg13g2_buf_2
@@ -29,10 +45,12 @@ xb_trim2 cd_trim2 cd_trim2_l vdd 0 sg13g2_buf_2
 xb_ready ready ready_l vdd 0 sg13g2_buf_2
 
 * The LO source starts with en_lo, as the receiver's synthesizer does, so that the run takes no
-* clock edges through the rail wait. It has no breakpoints (a tanh of a sine). Stopped, it rests
-* at clk_p low and clk_n high; with both inputs low the divider took eight times the time points.
-bclk_p cp 0 v = {vdd} * 0.5 * (1 + tanh(6 * sin(2 * pi * 800e6 * time))) * (v(en_lo) > 0.6 ? 1 : 0)
-bclk_n cn 0 v = {vdd} * (v(en_lo) > 0.6 ? 0.5 * (1 - tanh(6 * sin(2 * pi * 800e6 * time))) : 1)
+* clock edges through the rail wait. It has no breakpoints (a tanh of a sine) and its swing comes
+* up with tone_env, over about 15 ns. Stopped, it rests at clk_p low and clk_n high; with both
+* inputs low the divider took eight times the time points. A swing switched on by a comparison
+* of en_lo stopped ngspice with a time step too small at the start.
+bclk_p cp 0 v = {vdd} * 0.5 * (1 + tanh(6 * sin(2 * pi * 800e6 * time))) * min(max(v(tone_env) / {vdd}, 0), 1)
+bclk_n cn 0 v = {vdd} - v(cp)
 rclk_p cp clk_p 100
 rclk_n cn clk_n 100
 

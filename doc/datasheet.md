@@ -1,87 +1,150 @@
 # pocnpath datasheet
 
-pocnpath is a fourth-order N-path band-pass filter for receive centres from 0.4 to 1.0 GHz in IHP SG13G2. Its centre is half the clock frequency, so it needs no retuning over that range. Two differential 4-path banks are shifted apart by Gm-C gyrators and subtracted, so the switch-resistance floor of a plain N-path filter cancels and the stopband falls with the fourth order of the offset.
+pocnpath is a fourth-order N-path band-pass filter for receive centres from 0.4 to 1.0 GHz in IHP SG13G2, delivered as a hard IP block with its power-up controller. Its centre is half the clock frequency, so it follows the clock over that range without retuning. Two differential 4-path banks share one 50 Ω port. Cross-coupled Nauta transconductors between each bank's I and Q capacitors move bank A below f_lo and bank B above it, and an output transconductor takes the difference of the two banks' RF nodes. Far from the centre both banks show the same switch-resistance floor, which cancels in the difference, so the stopband falls with the fourth order of the offset. Its main figure is the rejection at ±50 MHz.
 
-## Operation
+## Block diagram
 
-The RF port is driven from a floating or AC-coupled 50 Ω differential source (for example a balun). Its common mode is set inside to vcm through two 20 kΩ rppd resistors, and the baseband capacitors stay DC-coupled to the port through the switches.
+```
+ clk_p/n (2 f_lo) --> lo_gen: lo_div2 -> 4 x lo_phase --> ph1..ph4 (all 16 switches)      en_lo
+                                                                                      ^
+                R_iso     bank A: 8 switches, C_d on I and Q, 2 x gm_nauta_down (-Δ)   |
+ rf_p/n --+----/\/\/---> rfa_p/n ---------------------------------+                   |
+ (50 ohm) |                                                       v                   |
+          |     R_iso     bank B: 8 switches, C_d on I and Q,   gm_out (A - B) --||-- out_p/n --> LNTA
+          +----/\/\/---> rfb_p/n   2 x gm_nauta_up (+Δ) ----------^                   |
+                          cd_trim[2:0] switches C_d units in both banks               |
+                                                                                      |
+ ibias, en_bias --> bias_cgm --> rail_reg (replica inverter, pass device) --> vddgm, vcm
+                                                                                      |
+ clk_ctrl, rst_n, en, trim[2:0] --> pocnpath_ctrl --> en_bias, en_lo, cd_trim[2:0], ready
+```
 
-The clock is a rail-to-rail differential square wave at twice the centre frequency. lo_gen divides it by two into quadrature and decodes four 25% phases, which drive all sixteen switches over shared phase wires, so the eight paths of both banks see the same edges. The divider has no reset and starts from any supply ramp.
+npath_core (both banks, their C_d arrays and trim units, and the four gm_nauta cells) is drawn and extracted. lo_gen, gm_out, bias_cgm and rail_reg are schematics with estimated wire loads. pocnpath_ctrl is synthesised and placed and routed with the kit's stock OpenROAD flow.
 
-The bias pin takes 10 µA into the pin. bias_cgm is a constant-gm beta multiplier with a start-up kick, whose resistor is a scaled replica of a bank's Thevenin resistance R_th (rsil for R_iso, an on-switch replica for R_sw and an rppd part for the port's share). rail_reg regulates the transconductor rail vddgm so that a replica of the gm_nauta inverter, held at its own trip point, draws the constant-gm current. The transconductance g of the shift cells therefore follows 1/R_th, and the shape factor δ = 2·g·R_th stays between 1.62 and 1.77 over every corner and crossing. Bank B's cells have 8% more g than nominal and bank A's 8% less, which holds the composite centre on f_lo against the capacitance of the RF nodes. The same replica gives vcm.
+## Ports
 
-en_bias powers the bias and the rail, and en_lo holds every phase low while it is low. Assert en_bias first and en_lo once the rail has settled (about 20 µs).
-
-The bandwidth is set by a static 3-bit code cd_trim[2:0] (pins cd_trim0 to cd_trim2), which switches C_d units in both banks alike, from 0.80 of nominal at code 0 to 1.27 at code 7 in steps of 1/15. Code 3 is nominal. The code is a production trim: choose it once per part at 27 °C and 1.2 V, as the code whose held-phase pole of one bank lies nearest 5.49 MHz (benches/trim_search.sp predicts it from a block run), and keep it at every temperature and supply. The sign-off corners run at code 3; the crossings of process against passives run with the code that the search chose.
-
-The output stage gm_out compares bank A with bank B on each side in tailed inverter pairs, so the floor is common mode at its inputs, and drives the LNTA input through 5 pF of cap_cmim per side.
+The analog macro pocnpath:
 
 | Port | Direction | Description |
 |---|---|---|
-| rf_p, rf_n | in | 50 Ω differential RF port, common mode set inside |
-| clk_p, clk_n | in | clock at 2·f_lo, rail to rail |
-| out_p, out_n | out | AC-coupled output into an inverter LNTA input |
-| ibias | in | 10 µA into the pin |
-| en_bias, en_lo | in | bias and phase enables, active high |
-| cd_trim0, cd_trim1, cd_trim2 | in | static C_d trim code, logic levels, nominal code 3 |
-| vdd, vss | supply | 1.14 to 1.26 V |
+| rf_p, rf_n | in | 50 Ω differential RF port, DC-coupled, common mode set inside to vcm through 20 kΩ; drive it from a floating or AC-coupled source |
+| clk_p, clk_n | in | differential clock at 2·f_lo, rail to rail |
+| out_p, out_n | out | filter output, AC-coupled through 5 pF, for an inverter LNTA input |
+| ibias | in | 10 µA bias current into the pin |
+| en_bias, en_lo | in | bias and phase-generator enables, active high, from pocnpath_ctrl |
+| cd_trim0, cd_trim1, cd_trim2 | in | static C_d trim code cd_trim[2:0], from pocnpath_ctrl |
+| vdd, vss | supply | 1.14 to 1.26 V, −20 to 85 °C |
+
+The controller pocnpath_ctrl:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_ctrl | in | control clock, 32 MHz nominal, closed at 50 MHz |
+| rst_n | in | asynchronous reset, active low, released inside on a clock edge |
+| en | in | request to run the filter, asynchronous, synchronised inside |
+| trim[2:0] | in | production trim code of the part |
+| en_bias, en_lo | out | to pocnpath |
+| cd_trim[2:0] | out | to pocnpath, follows trim only while en is low |
+| ready | out | the filter output is valid |
+
+## Operation
+
+### Power-up
+
+You start the filter by raising en after rst_n has been released. pocnpath_ctrl then runs this sequence, with every output straight from a register:
+
+| Step | Output | When | At 50 MHz | At 32 MHz |
+|---|---|---|---|---|
+| request seen | | 2 cycles of the synchroniser | 40 ns | 62.5 ns |
+| bias and rail on | en_bias rises | next cycle | | |
+| rail wait | | 64 cycles | 1.28 µs | 2.0 µs |
+| phases on | en_lo rises | next cycle | | |
+| filter wait | | 16 cycles | 320 ns | 500 ns |
+| output valid | ready rises | next cycle | | |
+
+The rail settles within 1% in 0.27 µs after en_bias at slow_cold, and the centre gain is within 0.22 dB of its settled value 300 ns after the phases start at slow_cold, so both waits hold at any clock up to 50 MHz. When en falls, ready, en_lo and en_bias fall in that order on three successive edges. A request withdrawn during either wait drops what has been raised, in the same order, and a request that returns during the shutdown waits for the rail again. Treat the output as valid only while ready is high.
+
+### Clock and RF port
+
+The clock is a rail-to-rail differential square wave at twice the centre frequency. lo_gen divides it by two into quadrature and decodes four 25% phases, which drive all sixteen switches over shared phase wires, so the eight paths of both banks see the same edges. The divider has no reset and starts from any supply ramp. While en_lo is low every phase is held low. When you stop the clock, park it with clk_p low and clk_n high: with both inputs low the divider keeps switching internally.
+
+Drive the RF port from a floating or AC-coupled 50 Ω differential source (for example a balun). Its common mode is set inside to vcm, and the baseband capacitors stay DC-coupled to the port through the switches.
+
+### Bias and rail
+
+The bias pin takes 10 µA into the pin. bias_cgm is a constant-gm beta multiplier with a start-up kick, whose resistor is a scaled replica of a bank's Thevenin resistance R_th (rsil for R_iso, an on-switch replica for R_sw and an rppd part for the port's share). rail_reg regulates the transconductor rail vddgm so that a replica of the gm_nauta inverter, held at its own trip point, draws the constant-gm current. The transconductance g of the shift cells therefore follows 1/R_th, and the shape factor δ = 2·g·R_th stays between 1.65 and 1.78 over every corner and crossing. Bank B's cells have 8% more g than nominal and bank A's 8% less, which holds the composite centre on f_lo against the capacitance of the RF nodes. The same replica gives vcm.
+
+### Bandwidth trim
+
+The bandwidth is set by the static 3-bit code cd_trim[2:0], which switches C_d units in both banks alike, from 0.80 of nominal at code 0 to 1.27 at code 7 in steps of 1/15. Code 3 is nominal. The code is a production trim. You choose it once per part at 27 °C and 1.2 V, as the code whose held-phase pole of one bank lies nearest 5.49 MHz (benches/trim_search.sp predicts it from a block run), program it into trim[2:0], and keep it at every temperature and supply. pocnpath_ctrl passes trim to cd_trim only while en is low, so the code never changes while the filter runs.
+
+### Output
+
+The output stage gm_out compares bank A with bank B on each side in tailed inverter pairs, so the floor is common mode at its inputs, and drives the LNTA input through 5 pF of cap_cmim per side. The LNTA must sit at its own trip point, which gm_out's output common-mode loop holds within 0.1 V.
 
 ## Design values
 
-The values are from the block testbenches at tt (`signoff sim signoff/pocnpath.toml` at commit f381f51 on 2026-12-21), on the schematic of each block, with the range over the three sign-off corners in parentheses. The power split comes from the same block runs.
+The model bench (measure/model_bench.py) takes the filter's parameters from block runs at each sign-off corner, with the IP's own bias and rail setting vcm and vddgm, and the table gives them from the CI run of commit f092324. R_sw of each bank is a switch as drawn at its bank's own level, g of each bank's cells comes from a ±5 mV sweep, C_d is one pair at code 3, and C_rf is taken on the extracted core with gm_out on its RF nodes.
 
-| Quantity | Value at tt | Source |
+| Quantity | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| R_sw, bank A | 75.6 Ω | 155.5 Ω | 56.8 Ω |
+| R_sw, bank B | 74.7 Ω | 152.0 Ω | 56.4 Ω |
+| R_iso | 267.9 Ω | 260.5 Ω | 272.8 Ω |
+| vcm | 0.301 V | 0.359 V | 0.240 V |
+| g of bank A's cells (gm_nauta_down) | 2.14 mS | 1.86 mS | 2.30 mS |
+| g of bank B's cells (gm_nauta_up) | 2.30 mS | 1.97 mS | 2.50 mS |
+| C_d at code 3, one I or Q pair | 38.6 pF | 42.4 pF | 34.8 pF |
+| C_rf on each RF node | 212 fF | 182 fF | 205 fF |
+| gm_out difference gain into the LNTA at 400 MHz | 1.41 | 2.18 | 1.06 |
+
+Further values at tt, from the block testbenches of the same run on the schematic of each block:
+
+| Quantity | Value | Source |
 |---|---|---|
-| R_iso | 266 Ω of rsil per side (2 µm × 76 µm) | npath_bank |
-| R_sw | 82.7 Ω (67.1 to 128.8 Ω over the corners) | switch testbench |
-| R_th per side | 368 Ω (353 to 447 Ω) | gm_nauta testbench |
-| C_d at code 3 | 38.6 pF per I or Q pair (34.8 to 42.4 pF) | bank_shift testbench |
-| f_p = 1/(2π·4·R_th·C_d) | 2.80 MHz | from the two lines above |
-| g per main inverter of the nominal cell | 2.25 mS (1.97 to 2.42 mS); bank A 8% less, bank B 8% more | gm_nauta testbench |
-| δ = 2·g·R_th | 1.65 (1.65 to 1.76) | gm_nauta testbench |
-| shift Δ = g/(4π·C_d) | 4.66 MHz, held resonance 4.68 MHz | bank_shift testbench |
-| vddgm | 0.75 V (0.62 to 0.87 V) | regulator testbench |
-| vcm | 0.31 V (0.25 to 0.37 V) | gm_nauta testbench |
-| C_rf on each RF node | 58.8 fF of switches, 49.1 fF of gm_out input, 50 to 55 fF of wiring | switch and gm_out testbenches, the extraction |
-| MIM of the whole IP | 138,850 µm², under the 160,000 µm² budget | mim testbench |
-| supply power at a 1.0 GHz centre | 10.1 mW (lo_gen 6.0, gm_out 2.85, the four gm_nauta cells 1.2 counted at vdd) | filter1g in the CI run of commit c2f0463, extracted core; the split from the block testbenches (the gm_nauta cells from a block run at commit 8115a34) |
+| R_th per side | 366 Ω (437 Ω at slow_cold, 352 Ω at fast_hot) | gm_nauta testbench |
+| δ = 2·g·R_th | 1.68 (1.76 at slow_cold, 1.74 at fast_hot) | gm_nauta testbench |
+| shift Δ = g/(4π·C_d), held resonance of bank A | 4.76 MHz, held resonance 4.80 MHz | bank_shift testbench |
+| vddgm | 0.742 V (0.859 V at slow_cold, 0.607 V at fast_hot) | regulator testbench |
+| MIM of the whole IP | 138,852 µm², under the 160,000 µm² budget | mim testbench |
+| supply power at a 1.0 GHz centre | 10.1 mW | filter1g, extracted core |
 
 ## Performance
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| main_typical | ≥ 35 | dB | 38.5 |  |  |
-| rejection_400 | ≥ 35 | dB | 38.5 | 38.6 | 35.8 |
-| improvement_400 | ≥ 15 | dB | 27.9 | 32.2 | 23.4 |
-| rejection_mismatch | ≥ 28 | dB | 37.3 (3sigma) |  |  |
-| passband_400 | ≤ 3 | dB | 0.35 | 2.6 | 0.54 |
-| passband_1g | ≤ 3 | dB | 0.519 | 2.43 | 0.419 |
-| edge_400 | ≥ 3 | dB | 10.2 | 14.7 | 7.05 |
-| edge_1g | ≥ 3 | dB | 10.1 | 14.8 | 6.81 |
-| symmetry_400 | ≤ 1.5 | dB | 0.134 | 0.327 | 0.0396 |
-| symmetry_1g | ≤ 1.5 | dB | 0.237 | 0.0973 | 0.216 |
-| loss_400 | ≥ -10 | dB | 2.68 | 4.18 | 0.547 |
-| loss_1g | ≥ -10 | dB | 3.5 | 5.21 | 0.533 |
+| main_typical | ≥ 35 | dB | 38.2 |  |  |
+| rejection_400 | ≥ 35 | dB | 38.2 | 38.7 | 35.5 |
+| improvement_400 | ≥ 15 | dB | 27.4 | 32.1 | 23 |
+| rejection_mismatch | ≥ 28 | dB | 37.1 (3sigma) |  |  |
+| passband_400 | ≤ 3 | dB | 0.174 | 2.27 | 0.641 |
+| passband_1g | ≤ 3 | dB | 0.355 | 2.1 | 0.503 |
+| edge_400 | ≥ 3 | dB | 9.81 | 14.2 | 6.67 |
+| edge_1g | ≥ 3 | dB | 9.76 | 14.3 | 6.46 |
+| symmetry_400 | ≤ 1.5 | dB | 0.144 | 0.341 | 0.0369 |
+| symmetry_1g | ≤ 1.5 | dB | 0.205 | 0.112 | 0.185 |
+| loss_400 | ≥ -10 | dB | 2.66 | 4.32 | 0.476 |
+| loss_1g | ≥ -10 | dB | 3.51 | 5.36 | 0.469 |
 | power_1g | ≤ 20 | mW | 10.1 |  |  |
-| rail_stability | ≥ 45 | deg | 65.7 | 65.9 | 65.4 |
-| rail_headroom | ≤ 1.04 | V | 0.752 | 0.868 | 0.619 |
-| bias_startup | ≤ 5 | % | 2.77e-06 | 7.39e-08 | 0.000381 |
-| model_agreement | ≤ 2 | dB |  |  |  |
-| ctrl_bench | ≤ 0 |  |  |  |  |
-| ctrl_reset | ≤ 0 |  |  |  |  |
-| ctrl_setup_slow | ≥ 0 | ns |  |  |  |
-| ctrl_hold_slow | ≥ 0 | ns |  |  |  |
-| ctrl_setup_fast | ≥ 0 | ns |  |  |  |
-| ctrl_hold_fast | ≥ 0 | ns |  |  |  |
-| ctrl_route | ≤ 0 |  |  |  |  |
-| iip3_oob (stretch) | ≥ 15 | dBm | 21.4 |  |  |
-| noise_figure (stretch) | ≤ 10 | dB | 16 |  |  |
-| gm_nauta_g | ≥ 1.9 and ≤ 2.8 | mS | 2.25 | 1.97 | 2.42 |
-| gm_nauta_delta | ≥ 1.6 and ≤ 1.8 |  | 1.65 | 1.76 | 1.71 |
-| gm_nauta_output | ≥ 0 | uS | 27.5 | 13.9 | 42.9 |
-| gm_nauta_offset | ≤ 2 | mV | 1.1 (sigma) |  |  |
-| common_mode | ≤ 0.38 | V | 0.312 | 0.368 | 0.252 |
-| rail_floor | ≥ 0.55 | V | 0.752 | 0.868 | 0.619 |
+| rail_stability | ≥ 45 | deg | 66 | 66 | 65.5 |
+| rail_headroom | ≤ 1.04 | V | 0.742 | 0.859 | 0.607 |
+| bias_startup | ≤ 5 | % |  |  |  |
+| model_agreement | ≤ 2 | dB | 0.274 | 1.63 | 0.0433 |
+| ctrl_bench | ≤ 0 |  | 0 | 0 | 0 |
+| ctrl_reset | ≤ 0 |  | 0 | 0 | 0 |
+| ctrl_setup_slow | ≥ 0 | ns | 14.9 | 14.9 | 14.9 |
+| ctrl_hold_slow | ≥ 0 | ns | 0.427 | 0.427 | 0.427 |
+| ctrl_setup_fast | ≥ 0 | ns | 15.4 | 15.4 | 15.4 |
+| ctrl_hold_fast | ≥ 0 | ns | 0.148 | 0.148 | 0.148 |
+| ctrl_route | ≤ 0 |  | 0 | 0 | 0 |
+| iip3_oob (stretch) | ≥ 15 | dBm | 22.2 |  |  |
+| noise_figure (stretch) | ≤ 10 | dB | 15.9 |  |  |
+| gm_nauta_g | ≥ 1.9 and ≤ 2.8 | mS | 2.29 | 2.02 | 2.47 |
+| gm_nauta_delta | ≥ 1.6 and ≤ 1.8 |  | 1.68 | 1.76 | 1.74 |
+| gm_nauta_output | ≥ 0 | uS | 32.7 | 18.8 | 48.7 |
+| gm_nauta_offset | ≤ 2 | mV | 1.05 (sigma) |  |  |
+| common_mode | ≤ 0.38 | V | 0.301 | 0.359 | 0.24 |
+| rail_floor | ≥ 0.55 | V | 0.742 | 0.859 | 0.607 |
 | phase_edges | ≤ 40 | ps | 27.2 | 32.1 | 23.8 |
 | phase_overlap | ≥ 0 | ps | 15.5 | 25.7 | 13.4 |
 | phase_gap | ≤ 5 | % | 1.66 | 2.72 | 1.42 |
@@ -95,14 +158,42 @@ The values are from the block testbenches at tt (`signoff sim signoff/pocnpath.t
 | gm_out_floor_leak | ≤ -50 | dB | -50.7 (3sigma) |  |  |
 | mim_area | ≤ 160000 | um2 | 1.39e+05 | 1.39e+05 | 1.39e+05 |
 | gm_out_input | ≤ 50 | fF | 49.1 |  |  |
-| lnta_bias | ≥ -0.1 and ≤ 0.1 | V | -1.69e-05 | -3.81e-06 | 5.46e-05 |
-| shift_equation | ≤ 10 | % | 0.393 |  |  |
+| lnta_bias | ≥ -0.1 and ≤ 0.1 | V | -1.9e-05 | -1.39e-05 | 5.4e-05 |
+| shift_equation | ≤ 10 | % | 0.775 |  |  |
+| model_passband | ≤ 3 | dB | 0.0677 | 2.33 | 0.83 |
+| model_symmetry | ≤ 1.5 | dB | 0.0177 | 0.0114 | 0.0137 |
+| powerup_sequence | ≤ 0 |  |  |  |  |
+| powerup_rail | ≤ 5 | % |  |  |  |
+| powerup_passband | ≥ -10 | dB |  |  |  |
+| powerup_ready | ≤ 0.5 | dB |  |  |  |
 
-All figures are from the CI run of commit c2f0463 on 2026-12-21 (`signoff run signoff/pocnpath.toml` in a clean clone). The whole-filter rows (rejection_400 to power_1g, iip3_oob, noise_figure, lnta_bias) run on npath_core extracted from its drawn layout, with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. The rows below noise_figure are the project's own block rows, run on the schematic of each block, except mim_area, which sums the IP's netlists with the drawn core. Rows with one column run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The model and the control logic are not built, so their rows have no figure.
+Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, and the power-up rows) run on npath_core extracted from its drawn layout with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the extracted core. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. The other project rows run on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples), the rows that the specification gives at typical, and the logic's rows, which simulate no corner. All figures are from the CI run of commit f092324 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME).
 
-![Response at the typical corner](response.png)
+## Curves
 
-The points are the seven grid tones of filter400 and filter1g at tt in the same CI run, on the extracted core. The lines are the averaged model of two shifted banks fitted to those points with δ and f_p free (δ 1.50 and f_p 2.98 MHz at 400 MHz, δ 1.44 and f_p 3.10 MHz at 1.0 GHz, 0.15 and 0.18 dB rms error), which shows the shape between the tones. They are a model curve, not a simulation, and the fitted δ and f_p absorb the harmonic loss and C_rf, so they differ from the design values. The plot is made by scripts/plot_response.py from the tones.dat files of those runs.
+![Response at 0.4 and 1.0 GHz](response.png)
+
+The points are the seven grid tones of filter400 and filter1g at tt in the CI run of commit f092324, on the extracted core. The lines are the averaged model of two shifted banks fitted to those points with δ and f_p free, which shows the shape between the tones. They are a model curve, not a simulation. The plot is made by scripts/plot_response.py from the tones.dat files of those runs.
+
+![Model over the tuning range](model_sweeps.png)
+
+The real-number model at tt, at codes 0, 3 and 7, over centres from 0.4 to 1.0 GHz, with its responses at 2·f_lo and 3·f_lo (`make model-sweeps`, commit 7c5f895, parameters from the model bench's block runs at tt). The table with every figure, and the misses at the trim ends, is in the model sweeps record (doc/model_sweeps.md). At code 3 the model meets every passband and rejection limit over the whole range (rej50 37.3 to 38.0 dB). A tone at 3·f_lo + 5 MHz reaches the output folded to f_lo − 5 MHz, 9.4 dB below the centre tone, and a tone at 2·f_lo + 5 MHz 48 dB below it.
+
+![Rejection over mismatch](mismatch.png)
+
+rej50 at 400 MHz of the 20 fixed-seed mismatch samples of mismatch400 in the CI run of commit f092324, on the extracted core, with their mean and mean minus three sigma, made by scripts/plot_mismatch.py.
+
+## Model
+
+pocnpath_model (model/pocnpath_model.sv) is a real-number SystemVerilog model of the periodically time-varying filter for Icarus, with one state per capacitor and the switches as time-varying conductances (see its block description). The model bench runs the block runs above, a short transistor run of the whole filter on the extracted core (the centre and ±50 MHz on a 10 MHz grid, 340 ns) and the model with the same tones, at every sign-off corner:
+
+| Corner | transistors rej50 | model rej50 | model_agreement (at most 2 dB) |
+|---|---|---|---|
+| tt | 38.25 dB | 37.97 dB | 0.27 dB |
+| slow_cold | 38.74 dB | 37.11 dB | 1.63 dB |
+| fast_hot | 35.49 dB | 35.45 dB | 0.04 dB |
+
+The model's floor cancels only as far as the two banks' switch resistances agree. Bank A's weaker shift cells hold its baseband a few mV above bank B's, and at slow_cold, where the switches have the least overdrive, that leaves about 2% between the banks' switch resistances and sets the rejection there (design note on the banks' switch resistance).
 
 ## Crossings and trim
 
@@ -110,11 +201,11 @@ The sign-off corners run at the nominal code. At the crossings of process agains
 
 | Crossing | Code | dev5 at 400 MHz | rej50 at 400 MHz | dev5 at 1 GHz | asym5 at 1 GHz |
 |---|---|---|---|---|---|
-| ss, wcs, 85 °C, 1.14 V | 0 | 1.57 dB | 40.0 dB | 1.81 dB | 0.47 dB |
-| ff, bcs, −20 °C, 1.26 V | 7 | 0.42 dB | 36.4 dB | not run | not run |
-| ff, wcs, 85 °C, 1.14 V | 1 | not run | not run | 1.72 dB | 0.78 dB |
+| ss, wcs, 85 °C, 1.14 V | 0 | 1.33 dB | 39.8 dB | 1.57 dB | 0.44 dB |
+| ff, bcs, −20 °C, 1.26 V | 7 | 0.55 dB | 36.1 dB | not run | not run |
+| ff, wcs, 85 °C, 1.14 V | 1 | not run | not run | 1.49 dB | 0.73 dB |
 
-Each row meets the specification's limit (dev5 at most 3 dB, rej50 at least 35 dB, asym5 at most 1.5 dB). At ff with bcs passives in the cold the search takes the top code, so that crossing has no trim range left. The block testbenches at every crossing are in the design note on the crossings.
+Each of these meets the specification's limit (dev5 at most 3 dB, rej50 at least 35 dB, asym5 at most 1.5 dB). At ff with bcs passives in the cold the search takes the top code, so that crossing has no trim range left. The block testbenches at every crossing are in the design note on the crossings, and the rows of signoff/crossings.toml hold vcm, δ, the phase edges, the start-up and the gm_out floor leak there. Only the floor leak misses (see Known limits).
 
 ## LO leakage
 
@@ -122,28 +213,35 @@ Offsets on the baseband capacitors (the input offsets of the gm_nauta cells and 
 
 | LO leakage at the RF port, 400 MHz centre | Value |
 |---|---|
-| mean of 20 fixed-seed samples at tt | −73.6 dBm |
-| sigma | 7.7 dB |
-| mean + 3 sigma | −50.6 dBm |
-| power average over the 20 samples | −68.7 dBm |
-| worst sample (seed 12) | −61.2 dBm |
+| mean of 20 fixed-seed samples at tt | −73.8 dBm |
+| sigma | 7.6 dB |
+| mean + 3 sigma | −51.0 dBm |
+| power average over the 20 samples | −68.9 dBm |
+| worst sample (seed 12) | −61.5 dBm |
 
-The output at f_lo lay between −24.3 and −4.7 dB below the centre tone's response over the same samples, so a receiver that needs its centre at exactly f_lo sees that tone on top of its signal. The figures are from the 20 mismatch400 samples of the CI run of commit c2f0463 on 2026-12-21, on the extracted core. Each sample is good to about 2 dB, because the offsets still ring out of the operating point in the window. The cause and a per-seed table of the first circuit are in the design note on the LO leakage at the RF port.
+The output at f_lo lay between −24.0 and −4.8 dB below the centre tone's response over the same samples, so a receiver that needs its centre at exactly f_lo sees that tone on top of its signal. The figures are from the 20 mismatch400 samples of the CI run of commit f092324, on the extracted core, read through the ring of the in-band poles (design note on the mismatch400 feedthrough window). The cause is in the design note on the LO leakage at the RF port.
 
 ## Layout
 
 ![npath_core layout](layout.png)
 
-npath_core (both banks, their C_d arrays and trim units, and the four transconductor cells) is drawn by layout/npath_core.tcl and is 600 µm × 842 µm. Its block description gives the floorplan, the matching and the wire resistance of its routes. The rest of the IP (lo_gen, gm_out, bias_cgm, rail_reg) is not drawn yet.
+npath_core (both banks, their C_d arrays and trim units, and the four transconductor cells) is drawn by layout/npath_core.tcl and is 600 µm × 842 µm. Its block description gives the floorplan, the matching and the wire resistance of its routes. pocnpath_ctrl is placed and routed by the stock OpenROAD flow in a 100 µm × 100 µm die. The rest of the IP (lo_gen, gm_out, bias_cgm, rail_reg) is not drawn.
 
-## Verification status
+## Known limits
 
-Every whole-filter figure is from npath_core extracted from its layout (capacitance only, with the junction areas per finger) and the other blocks on their schematics, in the CI run of commit c2f0463. What is not covered:
-- The wire resistance of the drawn routes enters no CI run. A scratch run at slow_cold with lumped route resistances moved dev5 by −0.03 dB and rej50 by +0.2 dB.
-- lo_gen, gm_out, bias_cgm and rail_reg are not drawn, so their wiring is not in any run.
-- The real-number model and the control logic pocnpath_ctrl are not built, and their rows have no figure.
-- At the crossings, vcm reaches 0.385 V against the 0.38 V of the common-mode row, the gm_out floor leak misses −50 dB at seven crossings (worst −41.9 dB), and the start-up testbench did not run through at ss with bcs passives, −20 °C and 1.26 V.
-- The stretch row noise_figure is an estimate of 16.0 dB against 10 dB.
-- The whole CI run takes 332 CPU-minutes against the budget of 200.
+Every row that CI runs is met except those listed here, which stand in signoff/pending with their reasons.
 
-Each of these stands in signoff/pending, with every row not met yet.
+| Limit | Figure | Status |
+|---|---|---|
+| noise_figure, at most 10 dB at tt (stretch row) | 15.9 dB, an estimate from .noise with the switches held in phase 1, folding ignored | missed; the 268 Ω isolation resistors set most of it, and it gates nothing |
+| gm_out floor leak at the crossings (row cross_floor_leak), at most −50 dB | −41.9 dB at ss with wcs passives, 85 °C and 1.14 V, misses at seven of ten crossings | out of reach after analysis and three recorded attempts (design note on the gm_out floor leak at the crossings); rejection_mismatch is met at tt |
+| CI within 200 CPU-minutes | ⟨CPU⟩ | ⟨CPUSTATUS⟩ |
+
+Other limits of the IP as built:
+- LO leakage at the RF port is −73.8 dBm on average and −51.0 dBm at mean plus three sigma (above). It is no row of the specification.
+- rej50 at 400 MHz has 0.5 dB of margin at fast_hot (35.5 dB against 35 dB). At slow_cold the two banks' switch resistances differ by about 2%, because bank A's weaker shift cells hold its baseband a few mV higher, and that sets the rejection there (38.7 dB instead of the model's 43 dB with matched banks).
+- vddgm stays above its floor of 0.55 V at every corner and crossing but falls to 0.568 V at ff with wcs passives, 85 °C and 1.14 V, under the 0.7 V of the first budget.
+- lo_gen, gm_out, bias_cgm and rail_reg are not drawn, so only their estimated wire loads enter the runs. The whole-filter rows run on the capacitance-only extraction of the core; its wire resistance is checked by the held-phase floor bench on signoff's RC extraction (row core_floor_leak, −53.1 dB at worst against −45 dB).
+- With both clock inputs low, lo_gen's divider oscillates and draws 0.42 mA while the phases stay low. Park a stopped clock with clk_p low and clk_n high.
+- The model leaves out gm_out's roll-off above 1 GHz, the trim switches' on resistance, gm_nauta's output conductance and mismatch. At tt it holds codes 0 and 7 to the limits for information only: code 0 gives 33.8 to 34.4 dB of rej50 (below 35 dB) and code 7 up to 2.97 dB of dev5 at the top of the range, although a part trimmed to those codes has the opposite R·C spread.
+- The trim is static and chosen per part at 27 °C and 1.2 V. A part that needs code 7 at ff with bcs passives in the cold has no range left.
