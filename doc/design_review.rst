@@ -47,10 +47,12 @@ the schematic of their cell. The figures of the final CI run are in the README.
        mismatch, and mean − 3σ of the rejection falls to 22 to 26 dB.
      - serious
      - gm_out senses A against B on each side in tailed pairs.
-     - mismatch400 (20 seeds, row ``rejection_mismatch``): mean − 3σ 37.3 dB in the CI run of
-       commit c2f0463; gm_out bench with 20 samples, row ``gm_out_floor_leak``: −50.7 dB at tt,
-       and row ``cross_floor_leak`` at the crossings, where it misses by up to 8.1 dB (pending).
-     - closed at tt; open at the crossings
+     - mismatch400 (20 seeds, row ``rejection_mismatch``): mean − 3σ ⟨MM⟩ dB in the CI run of
+       commit f092324; gm_out bench with 20 samples, row ``gm_out_floor_leak``: ⟨GOL⟩ dB at tt,
+       and row ``cross_floor_leak`` at the crossings, where it misses by up to 8.1 dB. Three
+       attempts with larger input pairs made it worse (design note on the gm_out floor leak at
+       the crossings), so it stands in pending as out of reach.
+     - closed at tt; out of reach at the crossings
    * - DR-4
      - DC-coupled to the LNTA, gm_out pushes the LNTA output into a rail.
      - serious
@@ -147,8 +149,10 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - serious
      - The model bench uses the same code in its C_d block run, the model and its transistor
        run.
-     - The model is not built yet (pending ``model``).
-     - open
+     - The model bench (``model``, row ``model_agreement``) at tt, slow_cold and fast_hot prints
+       ``code = 3`` and uses it in its C_d block run, the model and the transistor run: the model
+       is ⟨MA⟩ dB from the transistors in the CI run of commit f092324.
+     - closed on the extracted core
    * - DR-16
      - At the top code C_d exceeds the capacitor budget.
      - minor
@@ -203,10 +207,12 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - serious
      - Banks A and B get equal wire resistance between the RF node and C_d, and that resistance
        enters the rejection runs.
-     - ``tests/test_layout_routes.py`` holds A against B within 1% in squares; a scratch
-       filter400 run at slow_cold with lumped route resistances moved dev5 by −0.03 dB and rej50
-       by +0.2 dB. No CI run carries the resistance (pending ``wire-resistance``).
-     - open
+     - ``tests/test_layout_routes.py`` holds A against B within 1% in squares;
+       signoff/npath_core_rc.toml simulates the core from signoff's extraction with wire
+       resistance, and its row ``core_floor_leak`` holds the floor that the subtraction leaves,
+       each phase held, at most −45 dB: −54.4, −61.7 and −53.1 dB at tt, slow_cold and fast_hot in the CI run of commit f092324 (design note on
+       the wire resistance). The whole-filter rows still run on the capacitance-only extraction.
+     - closed on the extracted core
    * - R2-2
      - Rejection and passband rows fail at allowed passive and temperature crossings, and the
        trimmed C_d has no port or area.
@@ -221,7 +227,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - The reference comes from a run forced on and checked against the design value, and
        ``worst_error_pct`` covers the bias current, vddgm and vcm. The rail has a floor row.
      - bench ``startup``, whose forced-on reference is held to the design current and vddgm at
-       every corner; the planted fault ``startup_kick_polarity``; project row ``rail_floor``. At
-       ss with bcs passives, −20 °C and 1.26 V the testbench did not run through (row
-       ``cross_startup``, pending).
-     - fixed at the sign-off corners
+       every corner; the planted fault ``startup_kick_polarity``; project row ``rail_floor``; row
+       ``cross_startup`` at ss with bcs passives, −20 °C and 1.26 V, where the enable case now
+       has a decoupled supply (design note on the start-up testbench's time step).
+     - closed on the schematic

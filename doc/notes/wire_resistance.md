@@ -12,3 +12,5 @@ signoff/npath_core_rc.toml therefore simulates the core from signoff's own extra
 | fast_hot | with wire resistance | −6.6 dB | −53.1 dB |
 
 All figures are relative to the available input, from `signoff sim` of core_floor on signoff/npath_core_rc.toml (and, for the first line, a scratch copy of signoff/npath_core.toml) at commit f892fea on 2026-12-21. The routes raise the floor by about 1.4 dB at tt and the leak by about 9 dB, but the leak stays at least 8 dB under the −45 dB of the row core_floor_leak, which keeps it 10 dB under the specification's rejection of 35 dB. The whole-filter rows still run on the capacitance-only extraction.
+
+In the CI run of commit f092324, with the transconductors' nmos widened (design note on the common mode at the crossings), core_floor_leak was −54.4, −61.7 and −53.1 dB at tt, slow_cold and fast_hot.
