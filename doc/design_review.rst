@@ -47,8 +47,8 @@ the schematic of their cell. The figures of the final CI run are in the README.
        mismatch, and mean − 3σ of the rejection falls to 22 to 26 dB.
      - serious
      - gm_out senses A against B on each side in tailed pairs.
-     - mismatch400 (20 seeds, row ``rejection_mismatch``): mean − 3σ ⟨MM⟩ dB in the CI run of
-       commit f092324; gm_out bench with 20 samples, row ``gm_out_floor_leak``: ⟨GOL⟩ dB at tt,
+     - mismatch400 (20 seeds, row ``rejection_mismatch``): mean − 3σ 37.1 dB in the CI run of
+       commit 30985ae; gm_out bench with 20 samples, row ``gm_out_floor_leak``: −50.7 dB at tt,
        and row ``cross_floor_leak`` at the crossings, where it misses by up to 8.1 dB. Three
        attempts with larger input pairs made it worse (design note on the gm_out floor leak at
        the crossings), so it stands in pending as out of reach.
@@ -93,9 +93,10 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - The CPU time of the benches overran the CI budget.
      - serious
      - Budget by devices, simulated time and clock edges, with caps per run.
-     - The CPU table in the README, from the CI run of commit c2f0463: 332 CPU-minutes in all,
-       with filter400 17, filter1g 13, a mismatch sample 8.2 and iip3 19.5 CPU-minutes against
-       8, 8, 4.5 and 8, and 63 minutes of wall time on eight cores.
+     - The CPU table in the README, from the CI run of commit 30985ae: ⟨CPU3⟩ CPU-minutes in all
+       (332 in the CI run of commit c2f0463), with filter400 about 10 and a mismatch sample
+       3.8 CPU-minutes, and ⟨WALL3⟩ minutes of wall time on eight cores. Three recorded attempts
+       are in the design note on the filter bench CPU time.
      - open, over budget (pending ``cpu-budget``)
    * - DR-9
      - With the switches held, the two banks are alike and a .noise of their difference reads
@@ -140,9 +141,10 @@ the schematic of their cell. The figures of the final CI run are in the README.
        doesn't see the sample's mismatch, and the single-bank reference can't leave filter400.
      - serious
      - A table of every run must sum under 200 CPU-minutes; mismatch400 uses the nominal code.
-     - The CPU table in the README, from the CI run of commit c2f0463: 332 CPU-minutes in all,
-       with filter400 17, filter1g 13, a mismatch sample 8.2 and iip3 19.5 CPU-minutes against
-       8, 8, 4.5 and 8, and 63 minutes of wall time on eight cores.
+     - The CPU table in the README, from the CI run of commit 30985ae: ⟨CPU3⟩ CPU-minutes in all
+       (332 in the CI run of commit c2f0463), with filter400 about 10 and a mismatch sample
+       3.8 CPU-minutes, and ⟨WALL3⟩ minutes of wall time on eight cores. Three recorded attempts
+       are in the design note on the filter bench CPU time.
      - open, over budget (pending ``cpu-budget``)
    * - DR-15
      - A trimmed transistor run against an untrimmed model C_d puts the model 3 to 4.5 dB off.
@@ -151,7 +153,8 @@ the schematic of their cell. The figures of the final CI run are in the README.
        run.
      - The model bench (``model``, row ``model_agreement``) at tt, slow_cold and fast_hot prints
        ``code = 3`` and uses it in its C_d block run, the model and the transistor run: the model
-       is ⟨MA⟩ dB from the transistors in the CI run of commit f092324.
+       is ⟨MA⟩ dB from the transistors at tt, slow_cold and fast_hot in the CI run of commit
+       30985ae.
      - closed on the extracted core
    * - DR-16
      - At the top code C_d exceeds the capacitor budget.
@@ -198,8 +201,9 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - g of 2.7 mS gives δ = 1.75 and rej50 of 36.5 to 37.3 dB at fast_hot.
      - minor
      - g about 2.3 mS for δ near 1.7, the margin stated.
-     - gm_nauta bench (g 2.25 mS, δ 1.65 at tt); filter400 at every corner: rej50 38.5, 38.6 and
-       35.8 dB at tt, slow_cold and fast_hot, 0.8 dB of margin at fast_hot.
+     - gm_nauta bench (g 2.29 mS, δ 1.68 at tt); filter400 at every corner in the CI run of
+       commit 30985ae: rej50 38.2, 38.7 and 35.5 dB at tt, slow_cold and fast_hot, 0.5 dB of
+       margin at fast_hot.
      - closed on the extracted core
    * - R2-1
      - Capacitance-only extraction hides a wire resistance difference between the banks, which
@@ -210,7 +214,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - ``tests/test_layout_routes.py`` holds A against B within 1% in squares;
        signoff/npath_core_rc.toml simulates the core from signoff's extraction with wire
        resistance, and its row ``core_floor_leak`` holds the floor that the subtraction leaves,
-       each phase held, at most −45 dB: −54.4, −61.7 and −53.1 dB at tt, slow_cold and fast_hot in the CI run of commit f092324 (design note on
+       each phase held, at most −45 dB: −54.4, −61.7 and −53.1 dB at tt, slow_cold and fast_hot in the CI run of commit 30985ae (design note on
        the wire resistance). The whole-filter rows still run on the capacitance-only extraction.
      - closed on the extracted core
    * - R2-2

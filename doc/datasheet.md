@@ -167,7 +167,7 @@ Further values at tt, from the block testbenches of the same run on the schemati
 | powerup_passband | ≥ -10 | dB |  |  |  |
 | powerup_ready | ≤ 0.5 | dB |  |  |  |
 
-Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, and the power-up rows) run on npath_core extracted from its drawn layout with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the extracted core. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. The other project rows run on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples), the rows that the specification gives at typical, and the logic's rows, which simulate no corner. All figures are from the CI run of commit f092324 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME).
+Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, and the power-up rows) run on npath_core extracted from its drawn layout with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the extracted core. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. The other project rows run on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The logic's rows simulate no corner, so the same figure stands in each column. All figures are from the CI run of commit f092324 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME).
 
 ## Curves
 

@@ -15,11 +15,11 @@ Icarus 13 takes `input real` and `output real` ports, so the model uses them dir
 | Parameter | Meaning | tt value |
 |---|---|---|
 | F_LO | LO frequency, the filter's centre (Hz) | 400e6 |
-| R_SW | on resistance of one of bank A's switches at its own level (Ω) | 78.3 |
-| R_SW_B | the same for bank B, R_SW unless given (Ω) | 77.3 |
+| R_SW | on resistance of one of bank A's switches at its own level (Ω) | 75.6 |
+| R_SW_B | the same for bank B, R_SW unless given (Ω) | 74.7 |
 | C_D | floating C_d of one I or Q pair at code 3 (F) | 38.58e-12 |
 | C_RF | capacitance on each RF node (F) | 212e-15 |
-| G_A, G_B | g of one main inverter of bank A and bank B (S) | 2.097e-3, 2.246e-3 |
+| G_A, G_B | g of one main inverter of bank A and bank B (S) | 2.138e-3, 2.304e-3 |
 | R_ISO | isolation resistor, one per side per bank (Ω) | 268 |
 | R_PORT_HALF | half of the port resistance (Ω) | 25 |
 | GAIN_OUT | gm_out difference gain | 1.406 |
