@@ -93,11 +93,11 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - The CPU time of the benches overran the CI budget.
      - serious
      - Budget by devices, simulated time and clock edges, with caps per run.
-     - The CPU table in the README, from the CI run of commit 30985ae: ⟨CPU3⟩ CPU-minutes in all
+     - The CPU table in the README, from the CI run of commit 30985ae: 190.5 CPU-minutes in all
        (332 in the CI run of commit c2f0463), with filter400 about 10 and a mismatch sample
-       3.8 CPU-minutes, and ⟨WALL3⟩ minutes of wall time on eight cores. Three recorded attempts
+       3.8 CPU-minutes, and 37 minutes of wall time on eight cores. Three recorded attempts
        are in the design note on the filter bench CPU time.
-     - open, over budget (pending ``cpu-budget``)
+     - within the CPU budget; over the 30 minutes of wall time (pending ``ci-wall-time``)
    * - DR-9
      - With the switches held, the two banks are alike and a .noise of their difference reads
        about zero.
@@ -141,11 +141,11 @@ the schematic of their cell. The figures of the final CI run are in the README.
        doesn't see the sample's mismatch, and the single-bank reference can't leave filter400.
      - serious
      - A table of every run must sum under 200 CPU-minutes; mismatch400 uses the nominal code.
-     - The CPU table in the README, from the CI run of commit 30985ae: ⟨CPU3⟩ CPU-minutes in all
+     - The CPU table in the README, from the CI run of commit 30985ae: 190.5 CPU-minutes in all
        (332 in the CI run of commit c2f0463), with filter400 about 10 and a mismatch sample
-       3.8 CPU-minutes, and ⟨WALL3⟩ minutes of wall time on eight cores. Three recorded attempts
+       3.8 CPU-minutes, and 37 minutes of wall time on eight cores. Three recorded attempts
        are in the design note on the filter bench CPU time.
-     - open, over budget (pending ``cpu-budget``)
+     - within the CPU budget; over the 30 minutes of wall time (pending ``ci-wall-time``)
    * - DR-15
      - A trimmed transistor run against an untrimmed model C_d puts the model 3 to 4.5 dB off.
      - serious
@@ -153,7 +153,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
        run.
      - The model bench (``model``, row ``model_agreement``) at tt, slow_cold and fast_hot prints
        ``code = 3`` and uses it in its C_d block run, the model and the transistor run: the model
-       is ⟨MA⟩ dB from the transistors at tt, slow_cold and fast_hot in the CI run of commit
+       is 0.27, 1.63 and 0.04 dB from the transistors at tt, slow_cold and fast_hot in the CI run of commit
        30985ae.
      - closed on the extracted core
    * - DR-16

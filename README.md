@@ -18,53 +18,44 @@ A plain 4-path filter can't reject beyond the divider of its switch resistance a
 
 ## Results
 
-Every figure below is from the CI run of commit c2f0463 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME, exit 0). Every row of the whole filter runs on npath_core extracted from its drawn layout (capacitance only), with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. The limits are the specification's, and the pocnpath datasheet has the project's own block rows as well. Rows with one figure run at tt alone, as the specification gives them.
+Every figure below is from the CI run of commit 30985ae on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME). Every row of the whole filter runs on npath_core extracted from its drawn layout (capacitance only), with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with parameters from block runs at the corner, against a short transistor run of the whole filter. The control-logic rows come from Icarus and from the routed pocnpath_ctrl in OpenSTA; they simulate no corner, so signoff prints the same figure at each. The limits are the specification's, and the datasheet (doc/datasheet.md) has the project's own rows as well. Rows with one figure run at tt alone, as the specification gives them.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| main_typical | ≥ 35 | dB | 38.5 |  |  |
-| rejection_400 | ≥ 35 | dB | 38.5 | 38.6 | 35.8 |
-| improvement_400 | ≥ 15 | dB | 27.9 | 32.2 | 23.4 |
-| rejection_mismatch | ≥ 28 | dB | 37.3 (3sigma) |  |  |
-| passband_400 | ≤ 3 | dB | 0.35 | 2.6 | 0.54 |
-| passband_1g | ≤ 3 | dB | 0.519 | 2.43 | 0.419 |
-| edge_400 | ≥ 3 | dB | 10.2 | 14.7 | 7.05 |
-| edge_1g | ≥ 3 | dB | 10.1 | 14.8 | 6.81 |
-| symmetry_400 | ≤ 1.5 | dB | 0.134 | 0.327 | 0.0396 |
-| symmetry_1g | ≤ 1.5 | dB | 0.237 | 0.0973 | 0.216 |
-| loss_400 | ≥ -10 | dB | 2.68 | 4.18 | 0.547 |
-| loss_1g | ≥ -10 | dB | 3.5 | 5.21 | 0.533 |
+| main_typical | ≥ 35 | dB | 38.2 |  |  |
+| rejection_400 | ≥ 35 | dB | 38.2 | 38.7 | 35.5 |
+| improvement_400 | ≥ 15 | dB | 27.4 | 32.1 | 23 |
+| rejection_mismatch | ≥ 28 | dB | 37.1 (3sigma) |  |  |
+| passband_400 | ≤ 3 | dB | 0.174 | 2.27 | 0.641 |
+| passband_1g | ≤ 3 | dB | 0.355 | 2.1 | 0.503 |
+| edge_400 | ≥ 3 | dB | 9.81 | 14.2 | 6.67 |
+| edge_1g | ≥ 3 | dB | 9.76 | 14.3 | 6.46 |
+| symmetry_400 | ≤ 1.5 | dB | 0.144 | 0.341 | 0.0369 |
+| symmetry_1g | ≤ 1.5 | dB | 0.205 | 0.112 | 0.185 |
+| loss_400 | ≥ -10 | dB | 2.66 | 4.32 | 0.476 |
+| loss_1g | ≥ -10 | dB | 3.51 | 5.36 | 0.469 |
 | power_1g | ≤ 20 | mW | 10.1 |  |  |
-| rail_stability | ≥ 45 | deg | 65.7 | 65.9 | 65.4 |
-| rail_headroom | ≤ 1.04 | V | 0.752 | 0.868 | 0.619 |
-| bias_startup | ≤ 5 | % | 2.77e-06 | 7.39e-08 | 0.000381 |
-| model_agreement | ≤ 2 | dB |  |  |  |
-| ctrl_bench | ≤ 0 |  |  |  |  |
-| ctrl_reset | ≤ 0 |  |  |  |  |
-| ctrl_setup_slow | ≥ 0 | ns |  |  |  |
-| ctrl_hold_slow | ≥ 0 | ns |  |  |  |
-| ctrl_setup_fast | ≥ 0 | ns |  |  |  |
-| ctrl_hold_fast | ≥ 0 | ns |  |  |  |
-| ctrl_route | ≤ 0 |  |  |  |  |
-| iip3_oob (stretch) | ≥ 15 | dBm | 21.4 |  |  |
-| noise_figure (stretch) | ≤ 10 | dB | 16 |  |  |
+| rail_stability | ≥ 45 | deg | 66 | 66 | 65.5 |
+| rail_headroom | ≤ 1.04 | V | 0.742 | 0.859 | 0.607 |
+| bias_startup | ≤ 5 | % | 2.76e-06 | 1.44e-07 | 0.00039 |
+| model_agreement | ≤ 2 | dB | 0.272 | 1.63 | 0.0432 |
+| ctrl_bench | ≤ 0 |  | 0 | 0 | 0 |
+| ctrl_reset | ≤ 0 |  | 0 | 0 | 0 |
+| ctrl_setup_slow | ≥ 0 | ns | 14.9 | 14.9 | 14.9 |
+| ctrl_hold_slow | ≥ 0 | ns | 0.427 | 0.427 | 0.427 |
+| ctrl_setup_fast | ≥ 0 | ns | 15.4 | 15.4 | 15.4 |
+| ctrl_hold_fast | ≥ 0 | ns | 0.148 | 0.148 | 0.148 |
+| ctrl_route | ≤ 0 |  | 0 | 0 | 0 |
+| iip3_oob (stretch) | ≥ 15 | dBm | 22.2 |  |  |
+| noise_figure (stretch) | ≤ 10 | dB | 15.9 |  |  |
 
-`signoff run signoff/pocnpath.toml` ended SIGNOFF OPEN: every row above with a figure is met, and the model_agreement and control-logic rows have no figure, because the real-number model and pocnpath_ctrl are not built (signoff/pending). rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its stretch limit.
+`signoff run signoff/pocnpath.toml` ended SIGNOFF PASS: every row is met, with the three planted faults caught (the start-up kick, a slipped width in bank B's shift cell that the model's rows catch, and a rail wait reloaded with the filter count in pocnpath_ctrl). rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. The stretch row noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its limit (15.9 dB against 10 dB); stretch rows gate nothing.
 
-`signoff run signoff/npath_core.toml` ended SIGNOFF PASS: DRC with MIM.gR, LVS, the extraction check, the planted layout fault, and core_rejection of 39.2, 38.9 and 36.5 dB at tt, slow_cold and fast_hot (limit 35 dB).
+`signoff run signoff/npath_core.toml` ended SIGNOFF PASS: DRC with MIM.gR, LVS, the extraction check, the planted layout fault, and core_rejection of 38.8, 39.0 and 36.1 dB at tt, slow_cold and fast_hot (limit 35 dB). `signoff run signoff/npath_core_rc.toml` ended SIGNOFF PASS, with the floor left after the subtraction on signoff's RC extraction at −54.4, −61.7 and −53.1 dB (row core_floor_leak, at most −45 dB).
 
-`signoff run signoff/crossings.toml` ended SIGNOFF OPEN. Each filter row there searches the trim code at 27 °C and 1.2 V and then runs the filter at the crossing:
+`signoff run signoff/crossings.toml` ended SIGNOFF OPEN. Every trimmed filter row at the crossings is met (the datasheet gives them), and so are vcm, δ, the phase edges and the start-up there. The gm_out floor leak misses −50 dB at seven crossings, worst −41.9 dB, and stands in signoff/pending as out of reach after three recorded attempts.
 
-| Row | Crossing | Code | Figure | Limit |
-|---|---|---|---|---|
-| cross_passband_400 | ss, wcs, 85 °C, 1.14 V | 0 | dev5 1.57 dB | ≤ 3 dB |
-| cross_rejection_400 | ff, bcs, −20 °C, 1.26 V | 7 | rej50 36.4 dB | ≥ 35 dB |
-| cross_passband_1g | ss, wcs, 85 °C, 1.14 V | 0 | dev5 1.81 dB | ≤ 3 dB |
-| cross_passband_1g | ff, wcs, 85 °C, 1.14 V | 1 | dev5 1.72 dB | ≤ 3 dB |
-| cross_symmetry_1g | ss, wcs, 85 °C, 1.14 V | 0 | asym5 0.47 dB | ≤ 1.5 dB |
-| cross_symmetry_1g | ff, wcs, 85 °C, 1.14 V | 1 | asym5 0.78 dB | ≤ 1.5 dB |
-
-The block rows of the crossings met their limits except three, which stand in signoff/pending: vcm of 0.385 V against 0.38 V at ss with bcs passives, −20 °C and 1.26 V, the gm_out floor leak at seven crossings (worst −41.9 dB against −50 dB), and the start-up testbench, which did not run through at ss with bcs passives, −20 °C and 1.26 V.
+The whole CI run took 2,240 s (37 minutes) of wall time on eight cores, against the plan's 30, and its runs summed to 190.5 CPU-minutes against the budget of 200 (177.8 minutes of ngspice analysis time, and 12.7 minutes of wall time for the runs that print no analysis time). The design note on the filter bench CPU time gives the run table and how the decks were shortened.
 
 ## Ports
 
@@ -107,39 +98,20 @@ There are four configurations. signoff/pocnpath.toml holds every row of the spec
 
 ## CPU time
 
-Every run that the three `signoff run` commands of CI make, with ngspice's own analysis time in the CI run of commit c2f0463 on 2026-12-21 (eight cores, every core busy for most of the run, and for its first 25 minutes one or two other simulations beside it). Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time.
+Every run that the four `signoff run` commands of CI made in the CI run of commit 30985ae (eight cores, every core busy for most of the run), with ngspice's own analysis time. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included.
 
-| Run | Runs | CPU each | CPU in all | Budget each |
-|---|---|---|---|---|
-| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 16.7, 17.2, 17.6 min | 51.5 min | 8 min |
-| filter1g, tt, slow_cold, fast_hot | 3 | 13.7, 12.6, 12.7 min | 39.0 min | 8 min |
-| mismatch400, 20 samples at tt | 20 | 8.2 min on average | 164.4 min | 4.5 min |
-| iip3 (two filters), tt | 1 | 19.5 min | 19.5 min | 8 min |
-| trim400 (search and filter), ss_wcs_hot and ff_bcs_cold | 2 | 8.5, 8.8 min | 17.3 min | 8 min |
-| trim1g (search and filter), ss_wcs_hot and ff_wcs_hot | 2 | 11.8, 13.1 min | 24.9 min | 8 min |
-| core400, tt, slow_cold, fast_hot | 3 | 2.8, 3.0, 3.0 min | 8.7 min | 4 min |
-| block testbenches of pocnpath (lo_gen, lo_toggle, switch, gm_out, gm_nauta, startup, regulator, mim at three corners, 20 samples each of gm_out and gm_nauta, noise, bank_shift) | 66 | 0 to 32 s wall | 3.7 min wall | 2 min |
-| block testbenches of the crossings (lo_gen, gm_nauta, startup, 20 samples of gm_out at seven corners) | 146 | 0 to 31 s wall | 2.8 min wall | 2 min |
-| the three reruns of the start-up fault | 3 | 8 to 13 s wall | 0.5 min wall | 2 min |
-| all | | | 332.2 min | 200 min |
+| Run | Runs | CPU in all |
+|---|---|---|
+| mismatch400, 20 samples at tt | 20 | 67.2 min |
+| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 26.1 min |
+| filter1g, tt, slow_cold, fast_hot | 3 | 19.6 min |
+| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 18.9 min |
+| trim1g and trim400 (search and filter) at their crossings | 4 | 20.9 min |
+| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 11.0 min |
+| iip3 (two filters), tt | 1 | 10.1 min |
+| core400, tt, slow_cold, fast_hot | 3 | 4.0 min |
+| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 5.6 min |
+| every block testbench, model_response, ctrl_sim, core_floor and the fault reruns, wall time | | 7.1 min |
+| all | | 190.5 min, against 200 |
 
-The layout fault reruns LVS only. The CI run took 3,806 s (63 minutes) of wall time on eight cores, including the build and the tests, with the three configurations run one after another. The sum misses the 200 CPU-minute budget and the 30 minutes on eight cores, and a two-core machine would need about 170 minutes for it, over CI's 120. The 20 mismatch samples are half of it. The overrun stands in signoff/pending (cpu-budget), and the design note on the filter bench CPU time gives what was tried.
-
-### Runs with the shorter decks
-
-The table gives the runs of the shorter decks that were made after the CI run, each a `signoff sim` run on the extracted core on 2026-12-21 with five to nine simulations on the eight cores. CI has not run them yet.
-
-| Run | Commit | CPU each | CI run of c2f0463 | Target each |
-|---|---|---|---|---|
-| mismatch400, samples 1, 2, 3 at tt (340 ns) | 1f27c79 | 4.2, 4.2, 3.5 min | 8.2 min on average | 3.5 min |
-| filter400, tt, slow_cold, fast_hot (400 ns) | a9a2b7a | 8.1, 9.8, 9.8 min | 16.7, 17.2, 17.6 min | 7 min |
-| filter1g, tt, slow_cold, fast_hot (400 ns) | a9a2b7a | 5.8, 6.8, 6.6 min | 13.7, 12.6, 12.7 min | 6 min |
-| iip3 at tt (280 ns) | d1c6e73 | 12.4 min | 19.5 min | 8 min |
-| trim400, ss_wcs_hot and ff_bcs_cold (620 ns, before the fit) | d1c6e73 | 7.8, 9.2 min | 8.5, 8.8 min | 6 min |
-| trim1g, ss_wcs_hot and ff_wcs_hot (620 ns, before the fit) | d1c6e73 | 10.7, 13.5 min | 11.8, 13.1 min | 6 min |
-| trim400, ff_bcs_cold (400 ns) | 221067d | 4.6 min | 8.8 min | 6 min |
-| trim1g, ff_wcs_hot (400 ns) | 221067d | 7.9 min | 13.1 min | 6 min |
-
-The 400 ns trim runs at ss_wcs_hot were not made. Read to 400 ns, the 620 ns waveforms there give every figure within 0.03 dB of the 620 ns reading, and the runs should take about 4.7 and 6.3 min.
-
-With these runs and the two trim estimates in place of CI's, and the CI figures for every run that was not repeated, the sum would be about 180 CPU-minutes (mismatch400 at 4 min a sample), against 332 in CI and 200 allowed, before the model and power-up benches are added. The design note on the filter bench CPU time gives how the decks were shortened and what was tried.
+The run took 2,240 s (37 minutes) of wall time including the build and the tests, over the plan's 30 minutes on eight cores; that stands in signoff/pending. A two-core machine needs about 100 minutes for it. The design note on the filter bench CPU time gives how the whole-filter decks were shortened.

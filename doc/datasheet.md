@@ -84,7 +84,7 @@ The output stage gm_out compares bank A with bank B on each side in tailed inver
 
 ## Design values
 
-The model bench (measure/model_bench.py) takes the filter's parameters from block runs at each sign-off corner, with the IP's own bias and rail setting vcm and vddgm, and the table gives them from the CI run of commit f092324. R_sw of each bank is a switch as drawn at its bank's own level, g of each bank's cells comes from a ±5 mV sweep, C_d is one pair at code 3, and C_rf is taken on the extracted core with gm_out on its RF nodes.
+The model bench (measure/model_bench.py) takes the filter's parameters from block runs at each sign-off corner, with the IP's own bias and rail setting vcm and vddgm, and the table gives them from the CI run of commit 30985ae. R_sw of each bank is a switch as drawn at its bank's own level, g of each bank's cells comes from a ±5 mV sweep, C_d is one pair at code 3, and C_rf is taken on the extracted core with gm_out on its RF nodes.
 
 | Quantity | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -128,8 +128,8 @@ Further values at tt, from the block testbenches of the same run on the schemati
 | power_1g | ≤ 20 | mW | 10.1 |  |  |
 | rail_stability | ≥ 45 | deg | 66 | 66 | 65.5 |
 | rail_headroom | ≤ 1.04 | V | 0.742 | 0.859 | 0.607 |
-| bias_startup | ≤ 5 | % |  |  |  |
-| model_agreement | ≤ 2 | dB | 0.274 | 1.63 | 0.0433 |
+| bias_startup | ≤ 5 | % | 2.76e-06 | 1.44e-07 | 0.00039 |
+| model_agreement | ≤ 2 | dB | 0.272 | 1.63 | 0.0432 |
 | ctrl_bench | ≤ 0 |  | 0 | 0 | 0 |
 | ctrl_reset | ≤ 0 |  | 0 | 0 | 0 |
 | ctrl_setup_slow | ≥ 0 | ns | 14.9 | 14.9 | 14.9 |
@@ -162,18 +162,18 @@ Further values at tt, from the block testbenches of the same run on the schemati
 | shift_equation | ≤ 10 | % | 0.775 |  |  |
 | model_passband | ≤ 3 | dB | 0.0677 | 2.33 | 0.83 |
 | model_symmetry | ≤ 1.5 | dB | 0.0177 | 0.0114 | 0.0137 |
-| powerup_sequence | ≤ 0 |  |  |  |  |
-| powerup_rail | ≤ 5 | % |  |  |  |
-| powerup_passband | ≥ -10 | dB |  |  |  |
-| powerup_ready | ≤ 0.5 | dB |  |  |  |
+| powerup_sequence | ≤ 0 |  | 0 | 0 | 0 |
+| powerup_rail | ≤ 5 | % | 0.129 | 0.0886 | 0.193 |
+| powerup_passband | ≥ -10 | dB | 2.72 | 4.26 | 0.45 |
+| powerup_ready | ≤ 0.5 | dB | 0.0258 | 0.109 | 0.0199 |
 
-Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, and the power-up rows) run on npath_core extracted from its drawn layout with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the extracted core. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. The other project rows run on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The logic's rows simulate no corner, so the same figure stands in each column. All figures are from the CI run of commit f092324 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME).
+Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, and the power-up rows) run on npath_core extracted from its drawn layout with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the extracted core. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. The other project rows run on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The logic's rows simulate no corner, so the same figure stands in each column. All figures are from the CI run of commit 30985ae on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME).
 
 ## Curves
 
 ![Response at 0.4 and 1.0 GHz](response.png)
 
-The points are the seven grid tones of filter400 and filter1g at tt in the CI run of commit f092324, on the extracted core. The lines are the averaged model of two shifted banks fitted to those points with δ and f_p free, which shows the shape between the tones. They are a model curve, not a simulation. The plot is made by scripts/plot_response.py from the tones.dat files of those runs.
+The points are the seven grid tones of filter400 and filter1g at tt in the CI run of commit 30985ae, on the extracted core. The lines are the averaged model of two shifted banks fitted to those points with δ and f_p free, which shows the shape between the tones. They are a model curve, not a simulation. The plot is made by scripts/plot_response.py from the tones.dat files of those runs.
 
 ![Model over the tuning range](model_sweeps.png)
 
@@ -181,7 +181,7 @@ The real-number model at tt, at codes 0, 3 and 7, over centres from 0.4 to 1.0 G
 
 ![Rejection over mismatch](mismatch.png)
 
-rej50 at 400 MHz of the 20 fixed-seed mismatch samples of mismatch400 in the CI run of commit f092324, on the extracted core, with their mean and mean minus three sigma, made by scripts/plot_mismatch.py.
+rej50 at 400 MHz of the 20 fixed-seed mismatch samples of mismatch400 in the CI run of commit 30985ae, on the extracted core, with their mean and mean minus three sigma, made by scripts/plot_mismatch.py.
 
 ## Model
 
@@ -219,7 +219,7 @@ Offsets on the baseband capacitors (the input offsets of the gm_nauta cells and 
 | power average over the 20 samples | −68.9 dBm |
 | worst sample (seed 12) | −61.5 dBm |
 
-The output at f_lo lay between −24.0 and −4.8 dB below the centre tone's response over the same samples, so a receiver that needs its centre at exactly f_lo sees that tone on top of its signal. The figures are from the 20 mismatch400 samples of the CI run of commit f092324, on the extracted core, read through the ring of the in-band poles (design note on the mismatch400 feedthrough window). The cause is in the design note on the LO leakage at the RF port.
+The output at f_lo lay between −24.0 and −4.8 dB below the centre tone's response over the same samples, so a receiver that needs its centre at exactly f_lo sees that tone on top of its signal. The figures are from the 20 mismatch400 samples of the CI run of commit 30985ae, on the extracted core, read through the ring of the in-band poles (design note on the mismatch400 feedthrough window). The cause is in the design note on the LO leakage at the RF port.
 
 ## Layout
 
@@ -235,7 +235,7 @@ Every row that CI runs is met except those listed here, which stand in signoff/p
 |---|---|---|
 | noise_figure, at most 10 dB at tt (stretch row) | 15.9 dB, an estimate from .noise with the switches held in phase 1, folding ignored | missed; the 268 Ω isolation resistors set most of it, and it gates nothing |
 | gm_out floor leak at the crossings (row cross_floor_leak), at most −50 dB | −41.9 dB at ss with wcs passives, 85 °C and 1.14 V, misses at seven of ten crossings | out of reach after analysis and three recorded attempts (design note on the gm_out floor leak at the crossings); rejection_mismatch is met at tt |
-| CI within 200 CPU-minutes | ⟨CPU⟩ | ⟨CPUSTATUS⟩ |
+| CI within 30 minutes on eight cores (the plan's aim) | 37 minutes in the CI run of commit 30985ae, with 190.5 CPU-minutes against the budget of 200 | the CPU budget is met; the wall time stands in pending |
 
 Other limits of the IP as built:
 - LO leakage at the RF port is −73.8 dBm on average and −51.0 dBm at mean plus three sigma (above). It is no row of the specification.
