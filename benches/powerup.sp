@@ -45,11 +45,15 @@ xb_trim2 cd_trim2 cd_trim2_l vdd 0 sg13g2_buf_2
 xb_ready ready ready_l vdd 0 sg13g2_buf_2
 
 * The LO source starts with en_lo, as the receiver's synthesizer does, so that the run takes no
-* clock edges through the rail wait. It has no breakpoints (a tanh of a sine) and its swing comes
-* up with tone_env, over about 15 ns. Stopped, it rests at clk_p low and clk_n high; with both
-* inputs low the divider took eight times the time points. A swing switched on by a comparison
-* of en_lo stopped ngspice with a time step too small at the start.
-bclk_p cp 0 v = {vdd} * 0.5 * (1 + tanh(6 * sin(2 * pi * 800e6 * time))) * min(max(v(tone_env) / {vdd}, 0), 1)
+* clock edges through the rail wait: a pulse source, as in the filter benches, whose swing comes
+* up with tone_env over about 15 ns. Its corners are breakpoints, so it runs only from a start
+* time a little before en_lo that measure/powerup.py puts in (and it refuses a run whose en_lo
+* comes earlier). Stopped, it rests at clk_p low and clk_n high; with both inputs low the
+* divider took eight times the time points. A swing switched on by a comparison of en_lo
+* stopped ngspice with a time step too small at the start, and an LO with no breakpoints (a tanh
+* of a sine) did so at an LO edge in about one run of three.
+vlo lo_on 0 pulse(0 {vdd} LO_START 62.5p 62.5p {0.5 / 800e6 - 62.5p} {1 / 800e6})
+bclk_p cp 0 v = v(lo_on) * min(max(v(tone_env) / {vdd}, 0), 1)
 bclk_n cn 0 v = {vdd} - v(cp)
 rclk_p cp clk_p 100
 rclk_n cn clk_n 100

@@ -2,14 +2,13 @@
 
 import argparse
 import json
-import os
 import re
 import sys
-from pathlib import Path
 
 from . import model
 from .tones import FILTER_OFFSETS, fitted_gains, response
-from .trim import BENCHES, NOMINAL_CODE, TrimError, run_ngspice, signoff_deck
+from .spice_run import BENCHES, SpiceError, run_environment, run_ngspice
+from .trim import NOMINAL_CODE, signoff_deck
 from .waveform import WaveformError, load
 
 OFFSETS = (0, 50e6, -50e6)
@@ -75,16 +74,14 @@ def main(argv=None):
                         help="run the model alone over the passband and stopband tones, with no transistor run")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+        folder, header, netlist = run_environment()
+    except SpiceError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
 
     try:
         # Take the model's parameters from the blocks at this corner
-        output = run_ngspice(signoff_deck(BENCHES / "model_blocks.sp", header, netlist), folder, "blocks")
+        output = run_ngspice(signoff_deck(BENCHES / "model_blocks.sp", header, netlist), folder, "blocks", "model")
         blocks = parse_blocks(output)
         values = parameters(blocks, args.centre)
         (folder / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
@@ -100,7 +97,7 @@ def main(argv=None):
             return 0
 
         # Run the whole filter on transistors
-        run_ngspice(signoff_deck(BENCHES / "model400.sp", header, netlist), folder, "transistors")
+        run_ngspice(signoff_deck(BENCHES / "model400.sp", header, netlist), folder, "transistors", "model")
         measured = transistor_rejection(folder / "tones.dat", args.centre)
         print(f"transistor_rej50_db = {measured:.6g}", flush=True)
 
@@ -108,7 +105,7 @@ def main(argv=None):
         print("model: running the real-number model", flush=True)
         gain = model.simulate(values, args.centre, OFFSETS, GRID_HZ, emf=EMF, code=NOMINAL_CODE, folder=folder / "model")
         predicted = response(gain)["rej50_db"]
-    except (TrimError, ModelBenchError, WaveformError, model.ModelError) as error:
+    except (SpiceError, ModelBenchError, WaveformError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .trim import BENCHES, TrimError, run_ngspice, signoff_deck
+from .spice_run import BENCHES, SpiceError, bench_deck, run_environment, run_ngspice
 
 ROOT = BENCHES.parent
 # The wrapper goes first, because its timescale must reach the controller; d_cosim passes no
@@ -20,6 +20,10 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 # en rises at 1.5 us and ready about 3.16 us into the run at 50 MHz, so two 25 ns windows fit
 # after ready; a later ready leaves no room and fails the run.
 STOP = "3.23u"
+# The LO's pulse source starts 240 ns before en_lo, so that its breakpoints cost nothing through
+# the rail wait; a run whose en_lo comes before it is refused.
+LO_START = "2.6u"
+LO_START_S = 2.6e-6
 CENTRE_HZ = 400e6
 EMF = 10e-3
 WINDOW_S = 25e-9
@@ -73,13 +77,15 @@ def db(gain):
     return 20 * math.log10(max(gain, 1e-12))
 
 
-def figures(path):
+def figures(path, lo_start=LO_START_S):
     time, column = load_columns(path)
     supply = float(column["supply"][-1])
     half = supply / 2
     bias_at = first_rise(time, column["en_bias"], half, "en_bias")
     lo_at = first_rise(time, column["en_lo"], half, "en_lo")
     ready_at = first_rise(time, column["ready"], half, "ready")
+    if lo_at < lo_start + 10e-9:
+        raise PowerupError(f"en_lo rose at {lo_at * 1e9:.1f} ns, before the LO source runs from {lo_start * 1e9:.0f} ns")
     output = column["out"]
     failures = []
 
@@ -134,27 +140,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Power the whole filter up under pocnpath_ctrl in d_cosim")
     parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"powerup: {missing} is not set", file=sys.stderr)
+        folder, header, netlist = run_environment()
+    except SpiceError as error:
+        print(f"powerup: {error}", file=sys.stderr)
         return 2
     try:
         if not STDCELLS.exists():
             raise PowerupError(f"no standard-cell netlist at {STDCELLS}")
         program = compile_logic(folder)
-        deck = signoff_deck(BENCHES / "powerup.sp", header, netlist)
+        deck = bench_deck(BENCHES / "powerup.sp", header, netlist)
         deck, count = re.subn(r"(?m)^\.include\s+\S*STDCELLS$", f".include {STDCELLS}", deck)
         if count != 1:
             raise PowerupError("benches/powerup.sp must include STDCELLS once")
-        for placeholder, value in (("CTRL_VVP", str(program)), ("STOP", STOP)):
+        for placeholder, value in (("CTRL_VVP", str(program)), ("STOP", STOP), ("LO_START", LO_START)):
             if deck.count(placeholder) != 1:
                 raise PowerupError(f"benches/powerup.sp must name {placeholder} once")
             deck = deck.replace(placeholder, value)
-        run_ngspice(deck, folder, "powerup")
+        run_ngspice(deck, folder, "powerup", "powerup")
         found = figures(folder / "powerup.dat")
-    except (PowerupError, TrimError) as error:
+    except (PowerupError, SpiceError) as error:
         print(f"powerup: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -2,11 +2,12 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from .spice_run import BENCHES, SpiceError, bench_deck, run_environment, run_ngspice
 
 CODES = tuple(range(8))
 NOMINAL_CODE = 3
@@ -17,10 +18,9 @@ NOMINAL_CODE = 3
 TARGET_POLE_HZ = 5.488e6
 
 TRIM_LINE = "xtrim trim0 trim1 trim2 vdd 0 trim_code"
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
-class TrimError(Exception):
+class TrimError(SpiceError):
     pass
 
 
@@ -53,41 +53,13 @@ def choose_code(poles, target=TARGET_POLE_HZ):
     return min(poles, key=lambda code: (abs(math.log(poles[code] / target)), code))
 
 
-def resolve_includes(text, folder):
-    """Make every relative .include of a project deck absolute."""
-    def absolute(match):
-        path = Path(match.group(2))
-        if not path.is_absolute():
-            path = (folder / path).resolve()
-        return f"{match.group(1)}{path}"
-    return re.sub(r"(?im)^(\.include\s+)(\S+)", absolute, text)
-
-
 def signoff_deck(template, header, netlist, code=None, stop=None):
     """A bench deck with the run's models and cells, optionally at another trim code and stop time."""
-    lines = template.read_text().splitlines()
-    body = "\n".join(lines[1:])
-    if stop is not None:
-        body, count = re.subn(r"(?m)^(tran\s+\S+\s+)\S+", lambda match: f"{match.group(1)}{stop}", body)
-        if count != 1:
-            raise TrimError(f"{template} must hold exactly one tran line")
-    if code is not None:
+    def take_code(body):
         if body.count(TRIM_LINE) != 1:
             raise TrimError(f"{template} must hold exactly one line '{TRIM_LINE}'")
-        body = body.replace(TRIM_LINE, f"{TRIM_LINE} code={code}")
-    body = resolve_includes(body, template.parent)
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
-
-
-def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    print(f"trim: running {name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", done.stdout + done.stderr):
-        raise TrimError(f"{name} failed, see {folder / (name + '.log')}")
-    return done.stdout
+        return body.replace(TRIM_LINE, f"{TRIM_LINE} code={code}")
+    return bench_deck(template, header, netlist, stop, take_code if code is not None else None)
 
 
 def main(argv=None):
@@ -97,16 +69,14 @@ def main(argv=None):
     parser.add_argument("measure", nargs=argparse.REMAINDER, help="arguments of measure.tones after --")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"trim: {missing} is not set", file=sys.stderr)
+        folder, header, netlist = run_environment()
+    except SpiceError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
     measure = [word for word in args.measure if word != "--"]
     try:
         # Search the code at 27 C and 1.2 V
-        output = run_ngspice(signoff_deck(BENCHES / "trim_search.sp", header, netlist), folder, "search")
+        output = run_ngspice(signoff_deck(BENCHES / "trim_search.sp", header, netlist), folder, "search", "trim")
         check_operating_point((folder / "search.log").read_text())
         poles = parse_poles(output)
         code = choose_code(poles)
@@ -115,8 +85,8 @@ def main(argv=None):
         print(f"nominal_pole_mhz = {poles[NOMINAL_CODE] / 1e6:.4f}")
 
         # Run the filter at the corner with that code
-        run_ngspice(signoff_deck(Path(args.deck).resolve(), header, netlist, code, args.stop), folder, "filter")
-    except TrimError as error:
+        run_ngspice(signoff_deck(Path(args.deck).resolve(), header, netlist, code, args.stop), folder, "filter", "trim")
+    except SpiceError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     done = subprocess.run([sys.executable, "-m", "measure.tones", *measure], cwd=Path(__file__).resolve().parent.parent)

@@ -52,3 +52,10 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "p.dat").write_text(" time out\n0 1\nabc def\n")
     with pytest.raises(powerup.PowerupError):
         powerup.figures(tmp_path / "p.dat")
+
+
+def test_en_lo_before_the_lo_source_fails(tmp_path):
+    print("an en_lo that rises before the LO source runs must fail the run, not pass it")
+    write_run(tmp_path / "p.dat")
+    with pytest.raises(powerup.PowerupError, match="before the LO source"):
+        powerup.figures(tmp_path / "p.dat", lo_start=5.7e-6)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import trim
+from measure import spice_run, trim
 
 CASES = Path(__file__).parent / "cases"
 BENCHES = Path(__file__).parent.parent / "benches"
@@ -92,5 +92,5 @@ def test_deck_without_tran_fails(tmp_path):
     print("a deck with no transient can't be lengthened")
     plain = tmp_path / "plain.sp"
     plain.write_text(f"plain deck\n{trim.TRIM_LINE}\n.end\n")
-    with pytest.raises(trim.TrimError):
+    with pytest.raises(spice_run.SpiceError):
         trim.signoff_deck(plain, "/h.lib", "/n.spice", code=2, stop="700n")

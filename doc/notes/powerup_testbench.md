@@ -10,3 +10,12 @@
 ## Fixes
 
 The deck keeps the configuration's reltol of 1e-3, each bridge reaches its sg13g2_buf_2 through 1 kΩ and 5 fF, and the LO swing comes up with the RC envelope of en_lo (tone_env, about 15 ns) instead of a comparison. With these the testbench ran through at tt, slow_cold and fast_hot (signoff sim on the extracted core, 2026-12-21, and the CI run of commit 30985ae). The testbench stays sensitive to ngspice's step control, so rerun it at every corner after any change to it.
+
+## The LO with no breakpoints
+
+The CI run of commit a02e792, on another machine, stopped the testbench at tt with a time step too small; it had run through at every corner here. The deck was the same, so the run depends on the last bits of the machine's arithmetic. Scratch runs of that deck at tt on this machine, each with the tone's amplitude changed by a few parts in a million, stopped in 7 of 22 (2 of 8 as it was, 3 of 8 with a smooth step of en_lo in place of the LO's clamp, 2 of 6 with the controller replaced by PWL sources and no XSPICE device at all), each 25 to 300 ns after en_lo at an LO edge, with the time step cut down to 2.5e-21 s. The same deck always stops at the same time. itl4 = 40 in place of 10 stopped at the same time points, so Newton was not short of iterations; the XSPICE devices and the clamp were not the cause either.
+
+Cause, as far as these runs show: the LO. It was a tanh of a sine, smooth but with edges of about 30 ps and no breakpoints, so ngspice found each edge only through its truncation error, with the filter benches' trtol of 10. Every variant with that LO stopped in some runs and none with a pulse source did; the filter benches, whose LO is a pulse source, have never stopped. The exact element whose Newton iteration failed was not found: the node that ngspice names is the first one in its order that failed the test (ibias, en_lo_l or cd_trim2_l), not the cause.
+
+Fix: the LO is a pulse source (62.5 ps edges, as in the filter benches) multiplied by the RC envelope of en_lo, and it runs from 2.6 us, 240 ns before en_lo, so that its breakpoints cost nothing through the rail wait; measure/powerup.py refuses a run whose en_lo comes less than 10 ns after that start. 14 of 14 scratch runs at tt ran through (6 with the pulse source from the start, 8 with the start at 2.6 us), and the analysis time at tt fell from 420 to 440 s to 320 to 355 s.
+
