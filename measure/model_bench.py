@@ -7,8 +7,8 @@ import sys
 
 from . import model
 from .tones import FILTER_OFFSETS, fitted_gains, response
-from .spice_run import BENCHES, SpiceError, run_environment, run_ngspice
-from .trim import NOMINAL_CODE, signoff_deck
+from .spice_run import BENCHES, SpiceError, bench_deck, run_environment, run_ngspice
+from .trim import NOMINAL_CODE
 from .waveform import WaveformError, load
 
 OFFSETS = (0, 50e6, -50e6)
@@ -81,7 +81,7 @@ def main(argv=None):
 
     try:
         # Take the model's parameters from the blocks at this corner
-        output = run_ngspice(signoff_deck(BENCHES / "model_blocks.sp", header, netlist), folder, "blocks", "model")
+        output = run_ngspice(bench_deck(BENCHES / "model_blocks.sp", header, netlist), folder, "blocks", "model")
         blocks = parse_blocks(output)
         values = parameters(blocks, args.centre)
         (folder / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
@@ -97,7 +97,7 @@ def main(argv=None):
             return 0
 
         # Run the whole filter on transistors
-        run_ngspice(signoff_deck(BENCHES / "model400.sp", header, netlist), folder, "transistors", "model")
+        run_ngspice(bench_deck(BENCHES / "model400.sp", header, netlist), folder, "transistors", "model")
         measured = transistor_rejection(folder / "tones.dat", args.centre)
         print(f"transistor_rej50_db = {measured:.6g}", flush=True)
 

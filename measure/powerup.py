@@ -22,8 +22,8 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 STOP = "3.23u"
 # The LO's pulse source starts 240 ns before en_lo, so that its breakpoints cost nothing through
 # the rail wait; a run whose en_lo comes before it is refused.
-LO_START = "2.6u"
 LO_START_S = 2.6e-6
+LO_START = f"{LO_START_S * 1e9:g}n"
 CENTRE_HZ = 400e6
 EMF = 10e-3
 WINDOW_S = 25e-9
