@@ -48,7 +48,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - serious
      - gm_out senses A against B on each side in tailed pairs.
      - mismatch400 (20 seeds, row ``rejection_mismatch``): mean − 3σ 37.1 dB in the CI run of
-       commit 8253344; gm_out bench with 20 samples, row ``gm_out_floor_leak``: −50.7 dB at tt,
+       commit 65377e7; gm_out bench with 20 samples, row ``gm_out_floor_leak``: −50.7 dB at tt,
        and row ``cross_floor_leak`` at the crossings, where it misses by up to 8.1 dB. Three
        attempts with larger input pairs made it worse (design note on the gm_out floor leak at
        the crossings), so it stands in pending as out of reach.
@@ -93,11 +93,14 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - The CPU time of the benches overran the CI budget.
      - serious
      - Budget by devices, simulated time and clock edges, with caps per run.
-     - The CPU table in the README, from the CI run of commit 8253344: 178.8 CPU-minutes in all
-       (332 in the CI run of commit c2f0463), with filter400 about 8 and a mismatch sample
-       3.0 CPU-minutes, and 36 minutes of wall time on eight cores. Three recorded attempts
+     - The CPU table in the README: 214.2 CPU-minutes in the CI run of commit 65377e7 and 178.8
+       with the same decks in that of 8253344 (332 in the CI run of commit c2f0463), with
+       filter400 about 8 to 10 and a mismatch sample 3.0 to 3.9 CPU-minutes, and 41 and 36
+       minutes of wall time on eight cores; open in pending, because the host's load moves
+       each run's CPU by up to 30%. Three recorded attempts
        are in the design note on the filter bench CPU time.
-     - within the CPU budget; over the 30 minutes of wall time (pending ``ci-wall-time``)
+     - within the CPU budget only on an unloaded host, and over the 30 minutes of wall time
+       (pending ``ci-budget``)
    * - DR-9
      - With the switches held, the two banks are alike and a .noise of their difference reads
        about zero.
@@ -141,11 +144,14 @@ the schematic of their cell. The figures of the final CI run are in the README.
        doesn't see the sample's mismatch, and the single-bank reference can't leave filter400.
      - serious
      - A table of every run must sum under 200 CPU-minutes; mismatch400 uses the nominal code.
-     - The CPU table in the README, from the CI run of commit 8253344: 178.8 CPU-minutes in all
-       (332 in the CI run of commit c2f0463), with filter400 about 8 and a mismatch sample
-       3.0 CPU-minutes, and 36 minutes of wall time on eight cores. Three recorded attempts
+     - The CPU table in the README: 214.2 CPU-minutes in the CI run of commit 65377e7 and 178.8
+       with the same decks in that of 8253344 (332 in the CI run of commit c2f0463), with
+       filter400 about 8 to 10 and a mismatch sample 3.0 to 3.9 CPU-minutes, and 41 and 36
+       minutes of wall time on eight cores; open in pending, because the host's load moves
+       each run's CPU by up to 30%. Three recorded attempts
        are in the design note on the filter bench CPU time.
-     - within the CPU budget; over the 30 minutes of wall time (pending ``ci-wall-time``)
+     - within the CPU budget only on an unloaded host, and over the 30 minutes of wall time
+       (pending ``ci-budget``)
    * - DR-15
      - A trimmed transistor run against an untrimmed model C_d puts the model 3 to 4.5 dB off.
      - serious
@@ -154,7 +160,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - The model bench (``model``, row ``model_agreement``) at tt, slow_cold and fast_hot prints
        ``code = 3`` and uses it in its C_d block run, the model and the transistor run: the model
        is 0.27, 1.63 and 0.04 dB from the transistors at tt, slow_cold and fast_hot in the CI run of commit
-       8253344.
+       65377e7.
      - closed on the extracted core
    * - DR-16
      - At the top code C_d exceeds the capacitor budget.
@@ -202,7 +208,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - minor
      - g about 2.3 mS for δ near 1.7, the margin stated.
      - gm_nauta bench (g 2.29 mS, δ 1.68 at tt); filter400 at every corner in the CI run of
-       commit 8253344: rej50 38.2, 38.7 and 35.5 dB at tt, slow_cold and fast_hot, 0.5 dB of
+       commit 65377e7: rej50 38.2, 38.7 and 35.5 dB at tt, slow_cold and fast_hot, 0.5 dB of
        margin at fast_hot.
      - closed on the extracted core
    * - R2-1
@@ -214,7 +220,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - ``tests/test_layout_routes.py`` holds A against B within 1% in squares;
        signoff/npath_core_rc.toml simulates the core from signoff's extraction with wire
        resistance, and its row ``core_floor_leak`` holds the floor that the subtraction leaves,
-       each phase held, at most −45 dB: −54.2, −61.2 and −52.9 dB at tt, slow_cold and fast_hot in the CI run of commit 8253344 (design note on
+       each phase held, at most −45 dB: −54.4, −61.6 and −53.1 dB at tt, slow_cold and fast_hot in the CI run of commit 65377e7 (design note on
        the wire resistance). The whole-filter rows still run on the capacitance-only extraction.
      - closed on the extracted core
    * - R2-2

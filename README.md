@@ -18,7 +18,7 @@ A plain 4-path filter can't reject beyond the divider of its switch resistance a
 
 ## Results
 
-Every figure below is from the CI run of commit 8253344 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME). Every row of the whole filter runs on npath_core extracted from its drawn layout (capacitance only), with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with parameters from block runs at the corner, against a short transistor run of the whole filter. The control-logic rows come from Icarus and from the routed pocnpath_ctrl in OpenSTA; they simulate no corner, so signoff prints the same figure at each. The limits are the specification's, and the datasheet (doc/datasheet.md) has the project's own rows as well. Rows with one figure run at tt alone, as the specification gives them.
+Every figure below is from the CI run of commit 65377e7 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME). Every row of the whole filter runs on npath_core extracted from its drawn layout (capacitance only), with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with parameters from block runs at the corner, against a short transistor run of the whole filter. The control-logic rows come from Icarus and from the routed pocnpath_ctrl in OpenSTA; they simulate no corner, so signoff prints the same figure at each. The limits are the specification's, and the datasheet (doc/datasheet.md) has the project's own rows as well. Rows with one figure run at tt alone, as the specification gives them.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -51,11 +51,11 @@ Every figure below is from the CI run of commit 8253344 on 2026-12-21 (`bash .ci
 
 `signoff run signoff/pocnpath.toml` ended SIGNOFF PASS: every row is met, with the three planted faults caught (the start-up kick, a slipped width in bank B's shift cell that the model's rows catch, and a rail wait reloaded with the filter count in pocnpath_ctrl). rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. The stretch row noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its limit (15.9 dB against 10 dB); stretch rows gate nothing.
 
-`signoff run signoff/npath_core.toml` ended SIGNOFF PASS: DRC with MIM.gR, LVS, the extraction check, the planted layout fault, and core_rejection of 38.8, 39.0 and 36.1 dB at tt, slow_cold and fast_hot (limit 35 dB). `signoff run signoff/npath_core_rc.toml` ended SIGNOFF PASS, with the floor left after the subtraction on signoff's RC extraction at −54.2, −61.2 and −52.9 dB (row core_floor_leak, at most −45 dB).
+`signoff run signoff/npath_core.toml` ended SIGNOFF PASS: DRC with MIM.gR, LVS, the extraction check, the planted layout fault, and core_rejection of 38.8, 39.0 and 36.1 dB at tt, slow_cold and fast_hot (limit 35 dB). `signoff run signoff/npath_core_rc.toml` ended SIGNOFF PASS, with the floor left after the subtraction on signoff's RC extraction at −54.4, −61.6 and −53.1 dB (row core_floor_leak, at most −45 dB).
 
 `signoff run signoff/crossings.toml` ended SIGNOFF OPEN. Every trimmed filter row at the crossings is met (the datasheet gives them), and so are vcm, δ, the phase edges and the start-up there. The gm_out floor leak misses −50 dB at seven crossings, worst −41.9 dB, and stands in signoff/pending as out of reach after three recorded attempts.
 
-The whole CI run took 2,164 s (36 minutes) of wall time on eight cores, against the plan's 30, and its runs summed to 178.8 CPU-minutes against the budget of 200 (166.3 minutes of ngspice analysis time, and 12.5 minutes of wall time for the runs that print no analysis time). The design note on the filter bench CPU time gives how the decks were shortened.
+The whole CI run took 2,474 s (41 minutes) of wall time on eight cores, against the plan's 30, and its runs summed to 214.2 CPU-minutes, over the budget of 200 (200.2 minutes of ngspice analysis time, and 14.0 minutes of wall time for the runs that print no analysis time). The same decks summed to 178.8 CPU-minutes in the CI run of commit 8253344 an hour earlier on the same machine: each run's CPU time moves by up to 30% with the load of the host, so the budget is met only on an unloaded host, and that stands in signoff/pending. The design note on the filter bench CPU time gives how the decks were shortened.
 
 ## Ports
 
@@ -98,20 +98,20 @@ There are four configurations. signoff/pocnpath.toml holds every row of the spec
 
 ## CPU time
 
-Every run that the four `signoff run` commands of CI made in the CI run of commit 8253344 (eight cores, every core busy for most of the run), with ngspice's own analysis time. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included.
+Every run that the four `signoff run` commands of CI made in the CI run of commit 65377e7 (eight cores, every core busy for most of the run), with ngspice's own analysis time, and beside it the same runs in the CI run of commit 8253344, whose decks were the same. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included.
 
-| Run | Runs | CPU in all |
-|---|---|---|
-| mismatch400, 20 samples at tt | 20 | 59.5 min |
-| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 23.0 min |
-| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 20.4 min |
-| filter1g, tt, slow_cold, fast_hot | 3 | 19.6 min |
-| trim1g and trim400 (search and filter) at their crossings | 4 | 18.9 min |
-| iip3 (two filters), tt | 1 | 10.6 min |
-| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 10.4 min |
-| core400, tt, slow_cold, fast_hot | 3 | 4.0 min |
-| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 5.3 min |
-| every block testbench, model_response, ctrl_sim, core_floor and the fault reruns, wall time | | 7.2 min |
-| all | | 178.8 min, against 200 |
+| Run | Runs | CPU, 65377e7 | CPU, 8253344 |
+|---|---|---|---|
+| mismatch400, 20 samples at tt | 20 | 77.6 min | 59.5 min |
+| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 29.6 min | 23.0 min |
+| filter1g, tt, slow_cold, fast_hot | 3 | 23.1 min | 19.6 min |
+| trim1g and trim400 (search and filter) at their crossings | 4 | 21.0 min | 18.9 min |
+| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 20.9 min | 20.4 min |
+| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 13.1 min | 10.4 min |
+| iip3 (two filters), tt | 1 | 10.4 min | 10.6 min |
+| core400, tt, slow_cold, fast_hot | 3 | 4.5 min | 4.0 min |
+| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 6.6 min | 5.3 min |
+| every block testbench, model_response, ctrl_sim, core_floor and the fault reruns, wall time | | 7.4 min | 7.2 min |
+| all | | 214.2 min | 178.8 min |
 
-The run took 2,164 s (36 minutes) of wall time including the build and the tests, over the plan's 30 minutes on eight cores; that stands in signoff/pending. A two-core machine needs about 90 minutes for the 178.8 CPU-minutes. The design note on the filter bench CPU time gives how the whole-filter decks were shortened.
+The budget is 200 CPU-minutes. The runs of 65377e7 took up to 30% more CPU than the same decks an hour earlier, from the host's load, so the budget holds only on an unloaded host; it stands in signoff/pending. The run of 65377e7 took 2,474 s (41 minutes) of wall time including the build and the tests, and that of 8253344 2,164 s (36 minutes), both over the plan's 30 minutes on eight cores. A two-core machine needs about 90 to 110 minutes for the CPU-minutes above. The design note on the filter bench CPU time gives how the whole-filter decks were shortened.
