@@ -14,7 +14,8 @@ xtrim trim0 trim1 trim2 vdd 0 trim_code
 * two strong tones, -10 dBm available each, whose third-order product falls on the centre
 * They are ramped on over 40 ns. An abrupt start rings in the passband, on the product's own
 * bin, and kept the product moving for more than 400 ns. The measurement cancels what is left of
-* that ring, so the run ends at 280 ns.
+* that ring with three 20 ns windows 20 ns apart, read twice a window apart, so the run ends at
+* 240 ns.
 bstrong s0 s2 v = 0.2 * (sin(2 * pi * 450e6 * time) + sin(2 * pi * 500e6 * time)) * onset(time / 40e-9)
 rsp s0 rf_p 25
 rsn s2 rf_n 25
@@ -36,7 +37,7 @@ xload2 smo_p smo_n smlnta_p smlnta_n smtrip vdd_lnta 0 lnta_pair
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(smo_p) v(smo_n)
-tran 10p 280n 0 25p
+tran 10p 240n 0 25p
 rusage time
 let out = v(out_p) - v(out_n)
 let small = v(smo_p) - v(smo_n)

@@ -247,6 +247,22 @@ def test_mismatch_removes_feedthrough_and_ring():
     assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.2) + 1.0, abs=0.02)
 
 
+def test_mismatch_with_the_bench_timing():
+    """The timing of benches/mismatch400.sp: centre tone at 120 ns, windows 20 ns apart, 280 ns run."""
+    time, columns = mismatch_case(start=120e-9, stop=280e-9)
+    path = write("mismatch_bench.dat", time, columns)
+    figures = tones.mismatch_figures(path, CENTRE, MISMATCH_GRID, EMF, list(RING), DECAY, 20e-9)
+    assert figures["rej50_db"] == pytest.approx(39.0, abs=0.02)
+    assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.2) + 1.0, abs=0.02)
+
+
+def test_bench_timing_run_too_short_fails():
+    time, columns = mismatch_case(start=120e-9, stop=250e-9)
+    path = write("mismatch_bench_short.dat", time, columns)
+    with pytest.raises(WaveformError, match="too soon"):
+        tones.mismatch_figures(path, CENTRE, MISMATCH_GRID, EMF, list(RING), DECAY, 20e-9)
+
+
 def test_plain_windows_would_read_the_ring():
     time, columns = mismatch_case()
     output = columns["out"]

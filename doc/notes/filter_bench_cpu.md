@@ -18,7 +18,7 @@ Most of the simulated time used to be settling. Every tone that starts rings wit
 
 Because the ring is one pole pair, the benches now read the tones with that ring removed instead of waiting for it.
 
-mismatch400 and iip3 run at tt alone, so their measurement is given the pair (+4.33 and −4.44 MHz, 55 ns). A sum of three DFT windows 40 ns apart, weighted from the two poles, passes a steady tone and cancels the ring exactly. Each reading is repeated 20 ns earlier, and a pair that does not match the circuit leaves a ring that moves between the two, which the measurement refuses once it moves the figures by more than about 0.1 dB. The design note on the mismatch400 feedthrough window gives the windows, the tolerances and how wrong a pair it catches. The pair must be fitted again whenever the banks' shift or bandwidth changes.
+mismatch400 and iip3 run at tt alone, so their measurement is given the pair (first +4.33 and −4.44 MHz with 55 ns, now +4.44 and −4.53 MHz with 54 ns after the banks' shift moved). A sum of three DFT windows 20 ns apart (40 ns before the last change), weighted from the two poles, passes a steady tone and cancels the ring exactly. Each reading is repeated 20 ns earlier, and a pair that does not match the circuit leaves a ring that moves between the two, which the measurement refuses once it moves the figures by more than about 0.1 dB. The design note on the mismatch400 feedthrough window gives the windows, the tolerances and how wrong a pair it catches. The pair must be fitted again whenever the banks' shift or bandwidth changes.
 
 filter400 and filter1g run at three corners, where the pair moves by about 20%. Their measurement (`--fit`) fits the pair itself. It takes the complex envelope of the output at the centre, filtered over one centre period twice and sampled every nanosecond, and fits it with the seven steady tones and two decaying poles (variable projection, scipy's least_squares over the two poles, with the tones and ring amplitudes solved linearly). A pole may decay no slower than half the fitted span, so it can't stand in for a tone. The fit is made from 60 ns and from 110 ns to the end of the run, and the run is refused when:
 - the fit leaves more than 5% of the centre tone unexplained,
@@ -35,6 +35,8 @@ The ±50 MHz tones are read with a Hann window over the last grid period and che
 | filter400, filter1g | in-band tones fitted with the ring (`--fit`), runs of 400 ns instead of 640 ns | at tt, slow_cold and fast_hot every in-band figure within 0.022 dB and rej50_db within 0.080 dB of the 640 ns runs (tables below) |
 | iip3 | product and centre gain read with the ring cancelled, product held within 2% between the last two readings, runs of 280 ns instead of 420 ns | oob_iip3_dbm +0.057 dB and centre_gain_db +0.001 dB against the 420 ns run read plainly |
 | every filter reading | ±50 MHz tones read with a Hann window, every tone also checked against a window half a grid period earlier | design note on the settling check |
+| mismatch400 (later) | the ring-cancelling windows 20 ns apart instead of 40 ns, the centre tone at 120 ns, the f_lo output, port leakage and ±50 MHz tones read from 40 to 120 ns and the centre tone from 200 to 280 ns, runs of 280 ns instead of 340 ns | on all 20 samples rej50_db within 0.050 dB, feedthrough_db within 0.10 dB and lo_leakage_dbm within 0.37 dB of the 340 ns deck, three sigma 37.045 against 37.067 dB (design note on the mismatch400 feedthrough window) |
+| iip3 (later) | the ring-cancelling windows 20 ns apart instead of 40 ns, runs of 240 ns instead of 280 ns | oob_iip3_dbm 22.195 against 22.178 dBm and centre_gain_db 2.6797 against 2.6798 dB, from runs of both decks |
 | trim400, trim1g | in-band tones fitted, the filter run after the trim search ends at 400 ns instead of 620 ns | at all four crossing corners, every figure of the 620 ns runs read to 400 ns within 0.029 dB of the 620 ns reading (table below) |
 | trim400, trim1g (earlier) | the filter run after the trim search ends at 620 ns instead of 740 ns | at all four crossing corners, every figure of the 740 ns waveforms read at 620 ns was within 0.03 dB, with at most 0.7% in the settling check |
 | core400 | 720 ns instead of 800 ns, and the filter benches' step control (reltol 2e-3, trtol 10, TMAX 25 ps); then 460 ns with the centre fitted | rej50_db within 0.02 dB at tt, settled at slow_cold; within 0.017 dB at every corner |
@@ -54,12 +56,16 @@ The iip3 measurement also stops when the centre gain of the small-signal filter 
 | filter1g | slow_cold | 756 s (12.6 min) | 408 s (6.8 min) | 6 min |
 | filter1g | fast_hot | 762 s (12.7 min) | 393 s (6.6 min) | 6 min |
 | iip3 (two filters) | tt | 1,018 s (17.0 min) | 744 s (12.4 min) | 8 min |
+| mismatch400, 20 samples (later change) | tt | 1,663 s (27.7 min) with the 340 ns deck | 1,416 s (23.6 min) with the 280 ns deck | 70 min |
+| iip3 (two filters, later change) | tt | 238 s (4.0 min) with the 280 ns deck | 201 s (3.3 min) with the 240 ns deck | 8 min |
 | trim400 (search and filter) | ss_wcs_hot | 466 s (7.8 min) | about 280 s (4.7 min) | 6 min |
 | trim400 (search and filter) | ff_bcs_cold | 550 s (9.2 min) | 279 s (4.6 min) | 6 min |
 | trim1g (search and filter) | ss_wcs_hot | 640 s (10.7 min) | about 380 s (6.3 min) | 6 min |
 | trim1g (search and filter) | ff_wcs_hot | 812 s (13.5 min) | 476 s (7.9 min) | 6 min |
 
 The before runs of mismatch400 samples 1 and 2 and of iip3 are `signoff sim` runs of the unchanged decks of commit 334eb26 (the circuit of c2f0463). Sample 3 was stopped to free its core for the iip3 run. The before runs of filter400 and filter1g are those of the CI run of c2f0463 (README). The after runs are `signoff sim` runs of commits 1f27c79 (mismatch400), a9a2b7a (filter400, filter1g) and d1c6e73 (iip3), all on the extracted core, on 2026-12-21 with five to nine simulations on the eight cores. The mismatch400 after runs took 75,364, 78,102 and 77,549 iterations over 20,133, 20,949 and 21,083 time points. The decks' step control is unchanged. CPU fell by 43 to 58%, more than the simulated time (48% for mismatch400, 37.5% for the filter benches), partly because the machine was less loaded than in CI.
+
+The runs of the later change are `signoff sim` runs on the extracted core on 2026-12-21, the before decks from commit 3b19c69 and the after decks from the commit that brought them: mismatch400 with eight jobs on the eight cores, iip3 alone. The machine was far less loaded than in the CI runs before (where the 340 ns samples took 59.5 and 77.6 CPU-minutes in all), so compare the two columns with each other only: both fell by 15 to 16%, a little less than the simulated time (18% and 14%).
 
 The trim rows' before runs are `signoff sim` runs of the 620 ns filter runs with the windowed reading of commit d1c6e73. The 400 ns trim runs of commit 221067d were made at ff_bcs_cold and ff_wcs_hot, and their figures are exactly those of the 620 ns waveforms read to 400 ns with `--fit` (table below). At ss_wcs_hot they were not run: the figures are the 620 ns waveforms read to 400 ns, and the CPU is the 620 ns run's scaled by 0.59, the ratio that the two other corners showed. The trim search adds a few seconds.
 
@@ -138,6 +144,9 @@ The 620 ns trim runs passed the stronger settling check at all four corners, and
 | fit with a third free pole | the same, to 400 ns | a third pole in synthetic runs moved the figures by 0.05 dB at most, but the two fits of filter400 at fast_hot differed by 2.2%; not kept |
 | fit with runs of 320 to 380 ns | the same | refused at 340 ns at every corner of filter400 and at 360 ns for filter1g at slow_cold; 380 ns passes, 400 ns kept for margin |
 | iip3 with the ring cancelled, 240 to 320 ns | the 420 ns run of the unchanged deck, read offline | oob_iip3_dbm within +0.030 to +0.057 dB and centre_gain_db within 0.001 dB; refused below 240 ns; 280 ns kept |
+| mismatch400 with windows 20 ns apart and the centre tone at 120 ns, ending at 260 ns | the 20 samples at tt, `signoff sim` | every figure within 0.05 dB of the 340 ns deck, but the centre response moved by up to 0.89% between the two readings against the 1% allowed; 280 ns kept |
+| mismatch400 on a 50 MHz grid (20 ns windows) | the 340 ns samples of the CI run of 65377e7, offline | the far tones leaked into the centre bin; the 25 MHz grid kept |
+| iip3 with windows 20 ns apart, read to 220 and 240 ns | the 280 ns run of the CI run of 65377e7, offline | both passed the check; at 240 ns oob_iip3_dbm 22.195 against 22.178 dBm and centre_gain_db within 0.001 dB; 240 ns kept for margin |
 | a two-step centre tone onset in mismatch400 that cancels the ring in the circuit | not run | the ring-cancelling reading made it unnecessary |
 | step control (gear against trap, reltol, trtol, TMAX, chgtol, abstol, vntol, the clock's shape) | not run this time | the earlier trials stand (below) |
 

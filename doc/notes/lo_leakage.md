@@ -1,6 +1,6 @@
 # LO leakage at the RF port
 
-mismatch400 prints lo_leakage_dbm for every sample: the differential RF port voltage at f_lo, read before the centre tone starts (40 to 160 ns, with the in-band ring cancelled as described in the design note on the mismatch400 feedthrough window), as power into the 50 Ω source. Only the ±50 MHz tones are on then, and they fall in other bins. For scale, one test tone of 10 mV EMF offers −36 dBm.
+mismatch400 prints lo_leakage_dbm for every sample: the differential RF port voltage at f_lo, read before the centre tone starts (40 to 120 ns, with the in-band ring cancelled as described in the design note on the mismatch400 feedthrough window), as power into the 50 Ω source. Only the ±50 MHz tones are on then, and they fall in other bins. For scale, one test tone of 10 mV EMF offers −36 dBm.
 
 ## Cause
 
