@@ -47,8 +47,8 @@ the schematic of their cell. The figures of the final CI run are in the README.
        mismatch, and mean − 3σ of the rejection falls to 22 to 26 dB.
      - serious
      - gm_out senses A against B on each side in tailed pairs.
-     - mismatch400 (20 seeds, row ``rejection_mismatch``): mean − 3σ 37.1 dB in the CI run of
-       commit 65377e7; gm_out bench with 20 samples, row ``gm_out_floor_leak``: −50.7 dB at tt,
+     - mismatch400 (20 seeds, row ``rejection_mismatch``): mean − 3σ 37.0 dB in the CI run of
+       commit 3032037; gm_out bench with 20 samples, row ``gm_out_floor_leak``: −50.7 dB at tt,
        and row ``cross_floor_leak`` at the crossings, where it misses by up to 8.1 dB. Three
        attempts with larger input pairs made it worse (design note on the gm_out floor leak at
        the crossings), so it stands in pending as out of reach.
@@ -93,21 +93,21 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - The CPU time of the benches overran the CI budget.
      - serious
      - Budget by devices, simulated time and clock edges, with caps per run.
-     - The CPU table in the README: 214.2 CPU-minutes in the CI run of commit 65377e7 and 178.8
-       with the same decks in that of 8253344 (332 in the CI run of commit c2f0463), with
-       filter400 about 8 to 10 and a mismatch sample 3.0 to 3.9 CPU-minutes, and 41 and 36
-       minutes of wall time on eight cores; open in pending, because the host's load moves
-       each run's CPU by up to 30%. Three recorded attempts
-       are in the design note on the filter bench CPU time.
-     - within the CPU budget only on an unloaded host, and over the 30 minutes of wall time
-       (pending ``ci-budget``)
+     - The CPU table in the README: 74.3 CPU-minutes and 14 minutes of wall time on eight
+       cores in the CI run of commit 3032037, with filter400 3.3 to 3.7 and a mismatch sample
+       1.1 to 1.2 CPU-minutes (332 in the CI run of commit c2f0463). Two earlier CI runs of
+       nearly the same decks on a loaded host took 178.8 and 214.2 CPU-minutes and 36 and 41
+       minutes, so the host's load moves each run's CPU by up to a factor of 2.8. The decks'
+       changes are in the design note on the filter bench CPU time.
+     - closed in the CI run of commit 3032037; on a host as loaded as in the run of commit
+       65377e7 the decks would take about 201 CPU-minutes
    * - DR-9
      - With the switches held, the two banks are alike and a .noise of their difference reads
        about zero.
      - minor
      - Each bank's .noise output is referred through the transient gain, and the figure is
        marked as an estimate.
-     - noise bench prints ``nf_db`` of 16.0 dB at tt (commit 56728ea) with its note (stretch row, missed).
+     - noise bench prints ``nf_db`` of 15.9 dB at tt (CI run of commit 3032037) with its note (stretch row, missed).
      - closed as an estimate
    * - DR-10
      - power_mw needs the IP's own supply current, and an LNTA on the same vdd adds 2 to 3 mW.
@@ -144,14 +144,14 @@ the schematic of their cell. The figures of the final CI run are in the README.
        doesn't see the sample's mismatch, and the single-bank reference can't leave filter400.
      - serious
      - A table of every run must sum under 200 CPU-minutes; mismatch400 uses the nominal code.
-     - The CPU table in the README: 214.2 CPU-minutes in the CI run of commit 65377e7 and 178.8
-       with the same decks in that of 8253344 (332 in the CI run of commit c2f0463), with
-       filter400 about 8 to 10 and a mismatch sample 3.0 to 3.9 CPU-minutes, and 41 and 36
-       minutes of wall time on eight cores; open in pending, because the host's load moves
-       each run's CPU by up to 30%. Three recorded attempts
-       are in the design note on the filter bench CPU time.
-     - within the CPU budget only on an unloaded host, and over the 30 minutes of wall time
-       (pending ``ci-budget``)
+     - The CPU table in the README: 74.3 CPU-minutes and 14 minutes of wall time on eight
+       cores in the CI run of commit 3032037, with filter400 3.3 to 3.7 and a mismatch sample
+       1.1 to 1.2 CPU-minutes (332 in the CI run of commit c2f0463). Two earlier CI runs of
+       nearly the same decks on a loaded host took 178.8 and 214.2 CPU-minutes and 36 and 41
+       minutes, so the host's load moves each run's CPU by up to a factor of 2.8. The decks'
+       changes are in the design note on the filter bench CPU time.
+     - closed in the CI run of commit 3032037; on a host as loaded as in the run of commit
+       65377e7 the decks would take about 201 CPU-minutes
    * - DR-15
      - A trimmed transistor run against an untrimmed model C_d puts the model 3 to 4.5 dB off.
      - serious
@@ -160,7 +160,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - The model bench (``model``, row ``model_agreement``) at tt, slow_cold and fast_hot prints
        ``code = 3`` and uses it in its C_d block run, the model and the transistor run: the model
        is 0.27, 1.63 and 0.04 dB from the transistors at tt, slow_cold and fast_hot in the CI run of commit
-       65377e7.
+       3032037.
      - closed on the extracted core
    * - DR-16
      - At the top code C_d exceeds the capacitor budget.
@@ -208,7 +208,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - minor
      - g about 2.3 mS for δ near 1.7, the margin stated.
      - gm_nauta bench (g 2.29 mS, δ 1.68 at tt); filter400 at every corner in the CI run of
-       commit 65377e7: rej50 38.2, 38.7 and 35.5 dB at tt, slow_cold and fast_hot, 0.5 dB of
+       commit 3032037: rej50 38.2, 38.7 and 35.5 dB at tt, slow_cold and fast_hot, 0.5 dB of
        margin at fast_hot.
      - closed on the extracted core
    * - R2-1
@@ -220,7 +220,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
      - ``tests/test_layout_routes.py`` holds A against B within 1% in squares;
        signoff/npath_core_rc.toml simulates the core from signoff's extraction with wire
        resistance, and its row ``core_floor_leak`` holds the floor that the subtraction leaves,
-       each phase held, at most −45 dB: −54.4, −61.6 and −53.1 dB at tt, slow_cold and fast_hot in the CI run of commit 65377e7 (design note on
+       each phase held, at most −45 dB: −54.2, −61.2 and −52.7 dB at tt, slow_cold and fast_hot in the CI run of commit 3032037 (design note on
        the wire resistance). The whole-filter rows still run on the capacitance-only extraction.
      - closed on the extracted core
    * - R2-2

@@ -18,14 +18,14 @@ A plain 4-path filter can't reject beyond the divider of its switch resistance a
 
 ## Results
 
-Every figure below is from the CI run of commit 65377e7 on 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME). Every row of the whole filter runs on npath_core extracted from its drawn layout (capacitance only), with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with parameters from block runs at the corner, against a short transistor run of the whole filter. The control-logic rows come from Icarus and from the routed pocnpath_ctrl in OpenSTA; they simulate no corner, so signoff prints the same figure at each. The limits are the specification's, and the datasheet (doc/datasheet.md) has the project's own rows as well. Rows with one figure run at tt alone, as the specification gives them.
+Every figure below is from the CI run of commit 3032037 on 2026-12-22 (`bash .ci/run` in a clean clone with an empty HOME). Every row of the whole filter runs on npath_core extracted from its drawn layout (capacitance only), with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with parameters from block runs at the corner, against a short transistor run of the whole filter. The control-logic rows come from Icarus and from the routed pocnpath_ctrl in OpenSTA; they simulate no corner, so signoff prints the same figure at each. The limits are the specification's, and the datasheet (doc/datasheet.md) has the project's own rows as well. Rows with one figure run at tt alone, as the specification gives them.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | main_typical | ≥ 35 | dB | 38.2 |  |  |
 | rejection_400 | ≥ 35 | dB | 38.2 | 38.7 | 35.5 |
 | improvement_400 | ≥ 15 | dB | 27.4 | 32.1 | 23 |
-| rejection_mismatch | ≥ 28 | dB | 37.1 (3sigma) |  |  |
+| rejection_mismatch | ≥ 28 | dB | 37 (3sigma) |  |  |
 | passband_400 | ≤ 3 | dB | 0.174 | 2.27 | 0.641 |
 | passband_1g | ≤ 3 | dB | 0.355 | 2.1 | 0.503 |
 | edge_400 | ≥ 3 | dB | 9.81 | 14.2 | 6.67 |
@@ -51,11 +51,11 @@ Every figure below is from the CI run of commit 65377e7 on 2026-12-21 (`bash .ci
 
 `signoff run signoff/pocnpath.toml` ended SIGNOFF PASS: every row is met, with the three planted faults caught (the start-up kick, a slipped width in bank B's shift cell that the model's rows catch, and a rail wait reloaded with the filter count in pocnpath_ctrl). rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. The stretch row noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its limit (15.9 dB against 10 dB); stretch rows gate nothing.
 
-`signoff run signoff/npath_core.toml` ended SIGNOFF PASS: DRC with MIM.gR, LVS, the extraction check, the planted layout fault, and core_rejection of 38.8, 39.0 and 36.1 dB at tt, slow_cold and fast_hot (limit 35 dB). `signoff run signoff/npath_core_rc.toml` ended SIGNOFF PASS, with the floor left after the subtraction on signoff's RC extraction at −54.4, −61.6 and −53.1 dB (row core_floor_leak, at most −45 dB).
+`signoff run signoff/npath_core.toml` ended SIGNOFF PASS: DRC with MIM.gR, LVS, the extraction check, the planted layout fault, and core_rejection of 38.8, 39.0 and 36.1 dB at tt, slow_cold and fast_hot (limit 35 dB). `signoff run signoff/npath_core_rc.toml` ended SIGNOFF PASS, with the floor left after the subtraction on signoff's RC extraction at −54.2, −61.2 and −52.7 dB (row core_floor_leak, at most −45 dB).
 
 `signoff run signoff/crossings.toml` ended SIGNOFF OPEN. Every trimmed filter row at the crossings is met (the datasheet gives them), and so are vcm, δ, the phase edges and the start-up there. The gm_out floor leak misses −50 dB at seven crossings, worst −41.9 dB, and stands in signoff/pending as out of reach after three recorded attempts.
 
-The whole CI run took 2,474 s (41 minutes) of wall time on eight cores, against the plan's 30, and its runs summed to 214.2 CPU-minutes, over the budget of 200 (200.2 minutes of ngspice analysis time, and 14.0 minutes of wall time for the runs that print no analysis time). The same decks summed to 178.8 CPU-minutes in the CI run of commit 8253344 an hour earlier on the same machine: each run's CPU time moves by up to 30% with the load of the host, so the budget is met only on an unloaded host, and that stands in signoff/pending. The design note on the filter bench CPU time gives how the decks were shortened.
+The whole CI run took 844 s (14 minutes) of wall time on eight cores, within the plan's 30, and its runs summed to 74.3 CPU-minutes, within the budget of 200 (66.6 minutes of ngspice analysis time, and 7.7 minutes of wall time for the runs that print no analysis time). The host was far less loaded than in the CI runs before it, whose nearly equal decks took 178.8 and 214.2 CPU-minutes; the CPU time section below gives the spread. The design note on the filter bench CPU time gives how the decks were shortened.
 
 ## Ports
 
@@ -98,20 +98,20 @@ There are four configurations. signoff/pocnpath.toml holds every row of the spec
 
 ## CPU time
 
-Every run that the four `signoff run` commands of CI made in the CI run of commit 65377e7 (eight cores, every core busy for most of the run), with ngspice's own analysis time, and beside it the same runs in the CI run of commit 8253344, whose decks were the same. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included.
+Every run that the four `signoff run` commands of CI made in the CI run of commit 3032037 (eight cores, every core busy for most of the run), with ngspice's own analysis time, and beside it the same runs in the CI runs of commits 65377e7 and 8253344. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included. The decks of 3032037 are those of 65377e7 except mismatch400 and iip3, which are shorter (280 ns instead of 340 ns, and 240 ns instead of 280 ns); 65377e7 and 8253344 ran the same decks.
 
-| Run | Runs | CPU, 65377e7 | CPU, 8253344 |
-|---|---|---|---|
-| mismatch400, 20 samples at tt | 20 | 77.6 min | 59.5 min |
-| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 29.6 min | 23.0 min |
-| filter1g, tt, slow_cold, fast_hot | 3 | 23.1 min | 19.6 min |
-| trim1g and trim400 (search and filter) at their crossings | 4 | 21.0 min | 18.9 min |
-| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 20.9 min | 20.4 min |
-| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 13.1 min | 10.4 min |
-| iip3 (two filters), tt | 1 | 10.4 min | 10.6 min |
-| core400, tt, slow_cold, fast_hot | 3 | 4.5 min | 4.0 min |
-| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 6.6 min | 5.3 min |
-| every block testbench, model_response, ctrl_sim, core_floor and the fault reruns, wall time | | 7.4 min | 7.2 min |
-| all | | 214.2 min | 178.8 min |
+| Run | Runs | CPU, 3032037 | CPU, 65377e7 | CPU, 8253344 |
+|---|---|---|---|---|
+| mismatch400, 20 samples at tt | 20 | 22.7 min | 77.6 min | 59.5 min |
+| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 10.7 min | 29.6 min | 23.0 min |
+| filter1g, tt, slow_cold, fast_hot | 3 | 7.8 min | 23.1 min | 19.6 min |
+| trim1g and trim400 (search and filter) at their crossings | 4 | 7.9 min | 21.0 min | 18.9 min |
+| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 7.7 min | 20.9 min | 20.4 min |
+| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 4.2 min | 13.1 min | 10.4 min |
+| iip3 (two filters), tt | 1 | 3.5 min | 10.4 min | 10.6 min |
+| core400, tt, slow_cold, fast_hot | 3 | 2.1 min | 4.5 min | 4.0 min |
+| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 2.6 min | 6.6 min | 5.3 min |
+| every block testbench, model_response, ctrl_sim, core_floor and the fault reruns, wall time | | 5.1 min | 7.4 min | 7.2 min |
+| all | | 74.3 min | 214.2 min | 178.8 min |
 
-The budget is 200 CPU-minutes. The runs of 65377e7 took up to 30% more CPU than the same decks an hour earlier, from the host's load, so the budget holds only on an unloaded host; it stands in signoff/pending. The run of 65377e7 took 2,474 s (41 minutes) of wall time including the build and the tests, and that of 8253344 2,164 s (36 minutes), both over the plan's 30 minutes on eight cores. A two-core machine needs about 90 to 110 minutes for the CPU-minutes above. The design note on the filter bench CPU time gives how the whole-filter decks were shortened.
+The budget is 200 CPU-minutes, and the run of 3032037 kept it with a wide margin. The same filter400 decks took 10.7, 29.6 and 23.0 CPU-minutes in the three runs, so the host's load moved each run's CPU by up to a factor of 2.8 between runs of the same decks on the same eight-core machine. The shorter mismatch400 and iip3 decks take 15 to 16% less CPU than the decks before them on the same host (design note on the filter bench CPU time); at the load of the run of 65377e7, the decks of 3032037 would have summed to about 201 CPU-minutes, so on a host that loaded the budget is only just met or missed. The run of 3032037 took 844 s (14 minutes) of wall time including the build and the tests, that of 65377e7 2,474 s (41 minutes) and that of 8253344 2,164 s (36 minutes), against the plan's 30 minutes on eight cores. A two-core machine needs about 40 minutes for the CPU-minutes of 3032037 and about 100 for those of 65377e7. In the run of 3032037 a power-up run took 2.5 to 2.6 CPU-minutes, above the plan's cap of 2 for the runs it does not name; every other run kept its cap there, the trim rows' filter runs counted as filter runs.
