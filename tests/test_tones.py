@@ -239,28 +239,18 @@ def test_ring_weights_pass_a_steady_phasor_and_cancel_the_poles():
             assert abs(sum(weight * turn ** index for index, weight in enumerate(weights))) < 1e-12
 
 
-def test_mismatch_removes_feedthrough_and_ring():
-    time, columns = mismatch_case()
-    figures = mismatch(write("mismatch.dat", time, columns))
+# The first timing, and that of benches/mismatch400.sp: centre tone start, run end, window spacing
+TIMINGS = [(160e-9, 340e-9, SPACING), (120e-9, 280e-9, 20e-9)]
+
+
+@pytest.mark.parametrize("start, stop, spacing", TIMINGS)
+def test_mismatch_removes_feedthrough_and_ring(start, stop, spacing):
+    time, columns = mismatch_case(start=start, stop=stop)
+    path = write("mismatch.dat", time, columns)
+    figures = tones.mismatch_figures(path, CENTRE, MISMATCH_GRID, EMF, list(RING), DECAY, spacing)
     print(figures)
     assert figures["rej50_db"] == pytest.approx(39.0, abs=0.02)
     assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.2) + 1.0, abs=0.02)
-
-
-def test_mismatch_with_the_bench_timing():
-    """The timing of benches/mismatch400.sp: centre tone at 120 ns, windows 20 ns apart, 280 ns run."""
-    time, columns = mismatch_case(start=120e-9, stop=280e-9)
-    path = write("mismatch_bench.dat", time, columns)
-    figures = tones.mismatch_figures(path, CENTRE, MISMATCH_GRID, EMF, list(RING), DECAY, 20e-9)
-    assert figures["rej50_db"] == pytest.approx(39.0, abs=0.02)
-    assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.2) + 1.0, abs=0.02)
-
-
-def test_bench_timing_run_too_short_fails():
-    time, columns = mismatch_case(start=120e-9, stop=250e-9)
-    path = write("mismatch_bench_short.dat", time, columns)
-    with pytest.raises(WaveformError, match="too soon"):
-        tones.mismatch_figures(path, CENTRE, MISMATCH_GRID, EMF, list(RING), DECAY, 20e-9)
 
 
 def test_plain_windows_would_read_the_ring():
@@ -294,10 +284,12 @@ def test_wrong_poles_fail(ring_frequencies, decay):
         mismatch(write("wrongpoles.dat", time, columns), ring_frequencies, decay)
 
 
-def test_run_too_short_after_the_centre_tone_fails():
-    time, columns = mismatch_case(stop=300e-9)
+@pytest.mark.parametrize("start, stop, spacing", [(160e-9, 300e-9, SPACING), (120e-9, 250e-9, 20e-9)])
+def test_run_too_short_after_the_centre_tone_fails(start, stop, spacing):
+    time, columns = mismatch_case(start=start, stop=stop)
+    path = write("short_run.dat", time, columns)
     with pytest.raises(WaveformError, match="too soon"):
-        mismatch(write("short_run.dat", time, columns))
+        tones.mismatch_figures(path, CENTRE, MISMATCH_GRID, EMF, list(RING), DECAY, spacing)
 
 
 def test_centre_tone_on_from_the_start_fails():

@@ -111,7 +111,7 @@ Every run that the four `signoff run` commands of CI made in the CI run of commi
 | iip3 (two filters), tt | 1 | 3.5 min | 10.4 min | 10.6 min |
 | core400, tt, slow_cold, fast_hot | 3 | 2.1 min | 4.5 min | 4.0 min |
 | ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 2.6 min | 6.6 min | 5.3 min |
-| every block testbench, model_response, ctrl_sim, core_floor and the fault reruns, wall time | | 5.1 min | 7.4 min | 7.2 min |
+| every block testbench, model_response, ctrl_sim, core_floor, the fault reruns, DRC, LVS and extraction, wall time | | 5.1 min | 7.4 min | 7.2 min |
 | all | | 74.3 min | 214.2 min | 178.8 min |
 
 The budget is 200 CPU-minutes, and the run of 3032037 kept it with a wide margin. The same filter400 decks took 10.7, 29.6 and 23.0 CPU-minutes in the three runs, so the host's load moved each run's CPU by up to a factor of 2.8 between runs of the same decks on the same eight-core machine. The shorter mismatch400 and iip3 decks take 15 to 16% less CPU than the decks before them on the same host (design note on the filter bench CPU time); at the load of the run of 65377e7, the decks of 3032037 would have summed to about 201 CPU-minutes, so on a host that loaded the budget is only just met or missed. The run of 3032037 took 844 s (14 minutes) of wall time including the build and the tests, that of 65377e7 2,474 s (41 minutes) and that of 8253344 2,164 s (36 minutes), against the plan's 30 minutes on eight cores. A two-core machine needs about 40 minutes for the CPU-minutes of 3032037 and about 100 for those of 65377e7. In the run of 3032037 a power-up run took 2.5 to 2.6 CPU-minutes, above the plan's cap of 2 for the runs it does not name; every other run kept its cap there, the trim rows' filter runs counted as filter runs.

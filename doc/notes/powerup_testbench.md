@@ -19,7 +19,6 @@ Cause, as far as these runs show: the LO. It was a tanh of a sine, smooth but wi
 
 Fix: the LO is a pulse source (62.5 ps edges, as in the filter benches) multiplied by the RC envelope of en_lo, and it runs from 2.6 us, 240 ns before en_lo, so that its breakpoints cost nothing through the rail wait; measure/powerup.py refuses a run whose en_lo comes less than 10 ns after that start. 14 of 14 scratch runs at tt ran through (6 with the pulse source from the start, 8 with the start at 2.6 us), and the analysis time at tt fell from 420 to 440 s to 320 to 355 s.
 
-
 ## Where the run's CPU goes
 
 A power-up run took 2.5 to 2.6 CPU-minutes in the CI run of commit 3032037, above the plan's cap of 2 for a run it does not name. Plain ngspice copies of that run's tt deck, four at once on the eight cores (2026-12-22), took 170 s to the end at 3.23 µs, 15.8 s to 2.6 µs (the supply ramp and the rail wait, phases off) and 26.6 s to 2.84 µs (with the LO's breakpoints from 2.6 µs). So 84% of the run is the 390 ns in which the phases switch: the controller's filter wait of 320 ns and the two windows after ready. Starting the LO at 2.78 µs instead of 2.6 µs saved 5% (161.5 s) at tt; it was not kept, because 5% of three runs is well inside the spread that the host's load puts on the CI's CPU time, and it was not run at the other corners. The run can't be much shorter while ready waits the filter count.
