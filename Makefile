@@ -10,7 +10,7 @@ CONFIG := signoff/pocnpath.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists layout test filters model-parameters model-sweeps rtl ctrl-sim ctrl-flow signoff clean
+.PHONY: all deps netlists layout test filters crossings model-parameters model-sweeps rtl ctrl-sim ctrl-flow signoff clean
 
 all: netlists
 
@@ -22,7 +22,7 @@ build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lo_gen.spice build/gm_out.spice build/bias_rail.spice
 
 # Netlist each leaf cell as a subcircuit
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -42,12 +42,30 @@ build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice
 
 # Capacitance-only extraction with the fingers merged, for the benches. Magic gives a
 # merged device its node's whole diffusion, which the multiplier would count again.
-build/layout/npath_core_extracted.spice: build/layout/npath_core.gds layout/extract.tcl layout/junctions.py
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || (cat extract.log; exit 1)
+build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl layout/junctions.py
+	cd $(@D) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > $*_extract.log 2>&1 || (cat $*_extract.log; exit 1)
 	$(PYTHON) layout/junctions.py $@ || (rm -f $@; exit 1)
 	@test -s $@
 
+# Draw one of the other blocks, which reads its leaf netlists
+build/layout/%.gds: layout/%.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1 || (cat $*.log; exit 1)
+	@grep -E '^($*|route|pair) ' $(@D)/$*.log > $(@D)/$*.txt
+	@cat $(@D)/$*.txt
+	@test -s $@
+
 build/npath_core.spice: build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice spice/npath_core.spice
+	grep -hv '^\.include' $^ > $@
+
+# Flat schematics of the drawn blocks for LVS
+build/lo_gen.spice: build/xschem/lo_div2.spice build/xschem/lo_phase.spice spice/lo_gen.spice
+	grep -hv '^\.include' $^ > $@
+
+build/gm_out.spice: build/xschem/gm_out.spice
+	cp $< $@
+
+build/bias_rail.spice: build/xschem/bias_cgm.spice build/xschem/rail_reg.spice spice/bias_rail.spice
 	grep -hv '^\.include' $^ > $@
 
 test: deps netlists
@@ -56,6 +74,15 @@ test: deps netlists
 # Run the filter benches at the typical corner
 filters: deps netlists
 	signoff sim $(CONFIG) filter400 filter1g --corner tt
+
+# Run the block testbenches at every crossing of the specification's ranges (about 15 CPU-minutes)
+CROSSINGS := ss_wcs_hot ff_bcs_cold ff_wcs_hot ff_bcs_hot ss_bcs_hot ff_wcs_cold tt_hot ss_bcs_cold_high ss_bcs_cold tt_cold
+crossings: deps netlists
+	@mkdir -p build
+	for corner in $(CROSSINGS); do \
+	    signoff sim scripts/crossing_blocks.toml switch lo_gen lo_toggle gm_nauta bank_shift gm_out regulator startup --corner $$corner || exit 1; \
+	    signoff sim scripts/crossing_blocks.toml gm_out --corner $$corner --samples 20 || exit 1; \
+	done 2>&1 | tee build/crossings.log
 
 # Take the model's tt parameters from block runs
 model-parameters: deps netlists layout

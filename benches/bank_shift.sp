@@ -8,7 +8,7 @@ iib 0 ibias 10u
 ven_bias en_bias 0 {vdd}
 xtrim trim0 trim1 trim2 vdd 0 trim_code
 xcgm en_bias icgm vdd 0 bias_cgm
-xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
+xreg icgm ibias en_bias vddgm 0 nbias vddgm vcm vdd 0 rail_reg
 
 * bank A with its two cells, switches held in phase 1
 vph1 ph1 0 {vdd}

@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 ven en_bias 0 {vdd}
 iib 0 ibias 10u
 xcgm en_bias icgm vdd 0 bias_cgm
-xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
+xreg icgm ibias en_bias vsense gsense nbias vddgm vcm vdd 0 rail_reg
 
 * trim code 011
 vtrim0 cd_trim0 0 {vdd}
@@ -35,7 +35,7 @@ btones t_p t_n v = 0.5 * (1 - cos(3.14159265 * min(time / 30n, 1))) * 10m *
 rsp t_p rf_p 25
 rsn t_n rf_n 25
 
-xdut rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm 0 npath_core
+xdut rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm vsense gsense 0 npath_core
 
 * Loosen the step control to save CPU, as in the filter benches
 .option reltol=2e-3 trtol=10

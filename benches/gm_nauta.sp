@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 ven en_bias 0 {vdd}
 ibias 0 ibias 10u
 xbias en_bias icgm vdd 0 bias_cgm
-xrail icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
+xrail icgm ibias en_bias vddgm 0 nbias vddgm vcm vdd 0 rail_reg
 
 * Drive the cell under test differentially about vcm
 vinp inp vcm dc 0

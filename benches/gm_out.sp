@@ -21,7 +21,7 @@ Ra_n sa_n ina_n 20
 Rb_p sb_p inb_p 20
 Rb_n sb_n inb_n 20
 
-Xdut ina_p ina_n inb_p inb_n out_p out_n nbias vdd 0 gm_out
+Xdut ina_p ina_n inb_p inb_n out_p out_n nbias vdd vdd 0 gm_out
 
 * load each output with an LNTA and keep an unloaded copy for the trip point
 Xlp out_p lo_p vdd_lnta 0 lnta

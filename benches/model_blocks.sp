@@ -8,7 +8,7 @@ iib 0 ibias 10u
 ven_bias en_bias 0 {vdd}
 xtrim trim0 trim1 trim2 vdd 0 trim_code
 xcgm en_bias icgm vdd 0 bias_cgm
-xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
+xreg icgm ibias en_bias vsense gsense nbias vddgm vcm vdd 0 rail_reg
 ecm cm 0 vcm 0 1
 
 * Each bank's baseband sits at the level of its own pair of shift cells, and bank A's cells are
@@ -69,8 +69,8 @@ vrfa_p rfa_p cm dc 0 ac 0.5
 vrfa_n rfa_n cm dc 0 ac -0.5
 vrfb_p rfb_p cm dc 0
 vrfb_n rfb_n cm dc 0
-xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 trim0 trim1 trim2 vddgm 0 npath_core
-xout rfa_p rfa_n rfb_p rfb_n out_p out_n nbias vdd 0 gm_out
+xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 trim0 trim1 trim2 vddgm vsense gsense 0 npath_core
+xout rfa_p rfa_n rfb_p rfb_n out_p out_n nbias en_bias vdd 0 gm_out
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 
 * gm_out's difference gain into the next stage, A against B
@@ -78,7 +78,7 @@ vga_p ga_p cm dc 0 ac 0.25
 vga_n ga_n cm dc 0 ac -0.25
 vgb_p gb_p cm dc 0 ac -0.25
 vgb_n gb_n cm dc 0 ac 0.25
-xgain ga_p ga_n gb_p gb_n go_p go_n nbias vdd 0 gm_out
+xgain ga_p ga_n gb_p gb_n go_p go_n nbias en_bias vdd 0 gm_out
 xgload go_p go_n gl_p gl_n gtrip vdd_lnta 0 lnta_pair
 
 * one R_iso as drawn, 1 mV across it

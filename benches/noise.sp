@@ -19,10 +19,10 @@ rsp s_p rf_p 25
 rsn s_n rf_n 25
 
 * core, output stage, bias and port common mode as in pocnpath
-xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 trim0 trim1 trim2 vddgm 0 npath_core
-xout rfa_p rfa_n rfb_p rfb_n out_p out_n nbias vdd 0 gm_out
+xcore rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 trim0 trim1 trim2 vddgm vsense gsense 0 npath_core
+xout rfa_p rfa_n rfb_p rfb_n out_p out_n nbias en_bias vdd 0 gm_out
 xcgm en_bias icgm vdd 0 bias_cgm
-xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
+xreg icgm ibias en_bias vsense gsense nbias vddgm vcm vdd 0 rail_reg
 xrcm_p rf_p vcm 0 rppd w=0.5e-6 l=38.65e-6 m=1 b=0
 xrcm_n rf_n vcm 0 rppd w=0.5e-6 l=38.65e-6 m=1 b=0
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair

@@ -13,9 +13,8 @@ xgm_qi vcm vcm ai_n ai_p vddgm vss gm_nauta_down
 xwires ph1 ph2 ph3 ph4 rfa_p rfa_n vcm vcm vddgm vss npath_core_wires
 
 * B inputs held at their bias
-xout rfa_p rfa_n vcm vcm out_p out_n nbias vdd vss gm_out
-xcgm en_bias icgm vdd vss bias_cgm
-xreg icgm ibias en_bias vddgm nbias vddgm vcm vdd vss rail_reg
+xout rfa_p rfa_n vcm vcm out_p out_n nbias en_bias vdd vss gm_out
+xbias ibias en_bias vddgm vss nbias vddgm vcm vdd vss bias_rail
 xrcm_p rf_p vcm vss rppd w=0.5e-6 l=38.65e-6 m=1 b=0
 xrcm_n rf_n vcm vss rppd w=0.5e-6 l=38.65e-6 m=1 b=0
 .ends

@@ -4,7 +4,7 @@ bias and rail start-up bench
 .subckt rail_system vdd en_bias ibias vddgm vcm
 vmeas icgm_out icgm 0
 xbias en_bias icgm_out vdd 0 bias_cgm
-xrail icgm ibias en_bias vddgm nbias vddgm vcm vdd 0 rail_reg
+xrail icgm ibias en_bias vddgm 0 nbias vddgm vcm vdd 0 rail_reg
 xgm1 vcm vcm out1 out1 vddgm 0 gm_nauta
 xgm2 vcm vcm out2 out2 vddgm 0 gm_nauta
 xgm3 vcm vcm out3 out3 vddgm 0 gm_nauta
@@ -47,10 +47,17 @@ ren en_step en_in 1k
 ienab 0 ibenab 10u
 xenab denab en_in ibenab genab cenab rail_system
 
+* Bring ibias 20 us after the enable, as a reference that starts late would
+vlate slate 0 {vdd}
+rlate slate dlate 1
+clate_dec dlate 0 1n
+ilate 0 iblate pwl(0 0 20u 0 20.1u 10u)
+xlate dlate dlate iblate glate clate rail_system
+
 * Run all cases at once, coarse steps for the slow ramp
 .control
-save i(v.xref.vmeas) i(v.xfast.vmeas) i(v.xmid.vmeas) i(v.xslow.vmeas) i(v.xenab.vmeas)
-+ gref gfast gmid gslow genab cref cfast cmid cslow cenab
+save i(v.xref.vmeas) i(v.xfast.vmeas) i(v.xmid.vmeas) i(v.xslow.vmeas) i(v.xenab.vmeas) i(v.xlate.vmeas)
++ gref gfast gmid gslow genab glate cref cfast cmid cslow cenab clate
 tran 1u 1.1m 0 5u
 echo "transient done"
 
@@ -98,6 +105,15 @@ let ierr = 100 * abs(iwave[last] / iref - 1)
 let gerr = 100 * abs(v(genab)[last] / gref_end - 1)
 let cerr = 100 * abs(v(cenab)[last] / cref_end - 1)
 echo "case enab: icgm error $&ierr %, vddgm error $&gerr %, vcm error $&cerr %"
+let worst = worst + (ierr - worst) * (ierr gt worst)
+let worst = worst + (gerr - worst) * (gerr gt worst)
+let worst = worst + (cerr - worst) * (cerr gt worst)
+
+let iwave = i(v.xlate.vmeas)
+let ierr = 100 * abs(iwave[last] / iref - 1)
+let gerr = 100 * abs(v(glate)[last] / gref_end - 1)
+let cerr = 100 * abs(v(clate)[last] / cref_end - 1)
+echo "case late: icgm error $&ierr %, vddgm error $&gerr %, vcm error $&cerr %"
 let worst = worst + (ierr - worst) * (ierr gt worst)
 let worst = worst + (gerr - worst) * (gerr gt worst)
 let worst = worst + (cerr - worst) * (cerr gt worst)

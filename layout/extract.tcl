@@ -1,10 +1,11 @@
-# npath_core extraction for simulation
+# Block extraction
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set cell $::env(CELL)
 crashbackups stop
 drc off
-gds read [file join $root build layout npath_core.gds]
-load npath_core
+gds read [file join $root build layout $cell.gds]
+load $cell
 select top cell
 expand
 
@@ -17,5 +18,5 @@ ext2spice cthresh 0
 ext2spice merge aggressive
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice -o [file join $root build layout npath_core_extracted.spice]
+ext2spice -o [file join $root build layout ${cell}_extracted.spice]
 quit -noprompt

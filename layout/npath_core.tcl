@@ -163,7 +163,7 @@ proc ptap {x1 y1 x2 y2} {
 }
 
 # ports numbered in the schematic's order, which the extracted netlist keeps
-set port_order {rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm vss}
+set port_order {rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm vsense gsense vss}
 
 proc port_label {name metal x1 y1 x2 y2} {
     global port_order
@@ -693,6 +693,33 @@ foreach y [list $vss_y $vdd_y] {
 }
 port_label vss 3 $left_edge [expr {$vss_y - 0.75}] [expr {$left_edge + 2.0}] [expr {$vss_y + 0.75}]
 port_label vddgm 3 $left_edge [expr {$vdd_y - 0.75}] [expr {$left_edge + 2.0}] [expr {$vdd_y + 0.75}]
+
+# ---------------------------------------------------------------- Kelvin sense
+
+# Take both rails off where bank A's metal3 meets the metal5 crossing, between the two banks'
+# cells, and bring them back on topmetal1 over bank A to a resistor and a pin beside the rail
+# pins. The sense lines carry no current, so the route drop between the rail regulator and the
+# core stays out of the regulated voltage.
+set sense_tap [expr {$left_edge + 2 * $gm_width + $gm_gap - 1.0}]
+set sense_x [expr {$left_edge - 12.0}]
+set sense_res [device rsil w 1 l 1 bar 0 guard 0]
+foreach {port rail dir} [list vsense $vdd_y -1 gsense $vss_y 1] {
+    stack $sense_tap $rail 5 6 1.2
+    rect metal6 $sense_x [expr {$rail - 1.0}] $sense_tap [expr {$rail + 1.0}]
+    stack $sense_x $rail 2 6 1.2
+
+    # sense resistor, then the pin
+    set ry [expr {$rail + $dir * 3.0}]
+    place $sense_res r_$port $sense_x $ry
+    set near [expr {$ry - $dir * 0.6}]
+    set far [expr {$ry + $dir * 0.6}]
+    rect metal2 [expr {$sense_x - 0.5}] [expr {min($rail, $near)}] [expr {$sense_x + 0.5}] [expr {max($rail, $near)}]
+    set py [expr {$rail + $dir * 6.0}]
+    rect metal2 [expr {$sense_x - 0.5}] [expr {min($py, $far)}] [expr {$sense_x + 0.5}] [expr {max($py, $far)}]
+    stack $sense_x $py 2 3 0.6
+    rect metal3 [expr {$sense_x - 1.0}] [expr {$py - 1.0}] [expr {$sense_x + 1.0}] [expr {$py + 1.0}]
+    port_label $port 3 [expr {$sense_x - 1.0}] [expr {$py - 1.0}] [expr {$sense_x + 1.0}] [expr {$py + 1.0}]
+}
 
 # ---------------------------------------------------------------- report
 

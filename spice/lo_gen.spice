@@ -1,6 +1,4 @@
 * Phase generator
-.include lo_gen_wires.spice
-
 .subckt lo_gen clk_p clk_n en_lo ph1 ph2 ph3 ph4 vdd vss
 * Divide the clock into quadrature
 xdiv clk_p clk_n i ib q qb vdd vss lo_div2
@@ -10,7 +8,4 @@ xph1 i q en_lo ph1 vdd vss lo_phase
 xph2 q ib en_lo ph2 vdd vss lo_phase
 xph3 ib qb en_lo ph3 vdd vss lo_phase
 xph4 qb i en_lo ph4 vdd vss lo_phase
-
-* Route I and Q to the phase cells
-xwires i ib q qb vss lo_gen_wires
 .ends

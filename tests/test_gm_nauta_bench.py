@@ -14,7 +14,7 @@ STAND_INS = """
 .param vdd=1.2
 .subckt bias_cgm en_bias icgm vdd vss
 .ends
-.subckt rail_reg icgm ibias en_bias vsense nbias vddgm vcm vdd vss
+.subckt rail_reg icgm ibias en_bias vsense gsense nbias vddgm vcm vdd vss
 vrail vddgm vss 0.75
 vmid vcm vss 0.3
 .ends

@@ -22,7 +22,7 @@ C {lab_pin.sym} 580 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vss}
 T {logic inverter} 650 -20 0 0 0.2 0.2 {}
 T {Beta multiplier} -40 240 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mz l=8u w=1024u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mz l=8u w=1024u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 340 0 0 {name=l9 lab=z}
 C {lab_pin.sym} 20 310 0 1 {name=l10 lab=z}
 C {lab_pin.sym} 20 370 0 1 {name=l11 lab=vss}
@@ -86,11 +86,11 @@ C {lab_pin.sym} 0 1090 0 0 {name=l45 lab=ri4}
 C {lab_pin.sym} 0 1150 0 0 {name=l46 lab=rs}
 T {one R_iso} 60 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1120 0 0 {name=Msw l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1120 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 540 1120 0 0 {name=l47 lab=en_bias}
 C {lab_pin.sym} 580 1090 0 1 {name=l48 lab=rs}
 C {lab_pin.sym} 580 1150 0 1 {name=l49 lab=z}
 C {lab_pin.sym} 580 1120 0 1 {name=l50 lab=vss}
-T {one finger of a bank switch, gate at vdd like a switch that is on} 650 1100 0 0 0.2 0.2 {}
+T {one finger of a bank switch, on at vdd as a switch is; its gate on en_bias opens the chain in standby} 650 1100 0 0 0.2 0.2 {}
 T {Power-down} -40 1360 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=Mpoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1460 0 0 {name=l51 lab=en_bias}

@@ -11,6 +11,7 @@ C {ipin.sym} -700 -510 0 0 {name=p4 lab=inb_n}
 C {opin.sym} -700 -480 0 0 {name=p5 lab=out_p}
 C {opin.sym} -700 -450 0 0 {name=p6 lab=out_n}
 C {ipin.sym} -700 -420 0 0 {name=p7 lab=nbias}
+C {ipin.sym} -700 -330 0 0 {name=p10 lab=en_bias}
 C {iopin.sym} -700 -390 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -700 -360 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -400 -500 0 0 {name=CN1a model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
@@ -218,11 +219,11 @@ C {sg13g2_pr/rppd.sym} -250 350 0 0 {name=RLN w=1e-6 l=80e-6 model=rppd body=vss
 C {lab_pin.sym} -250 320 0 1 {name=l123 lab=xn}
 C {lab_pin.sym} -250 380 0 1 {name=l124 lab=cm}
 T {as RLP} -220 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 350 0 0 {name=COP model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 350 0 0 {name=COP model=cap_cmim w=28.85e-6 l=28.85e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} -100 320 0 1 {name=l125 lab=xp}
 C {lab_pin.sym} -100 380 0 1 {name=l126 lab=out_p}
-T {5 pF to the LNTA input} -70 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 50 350 0 0 {name=CON model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+T {5 pF to the LNTA input, in four units because the drawn cap_cmim stops at 30 um} -70 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 50 350 0 0 {name=CON model=cap_cmim w=28.85e-6 l=28.85e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 50 320 0 1 {name=l127 lab=xn}
 C {lab_pin.sym} 50 380 0 1 {name=l128 lab=out_n}
 T {as COP} 80 310 0 0 0.2 0.2 {}
@@ -294,3 +295,10 @@ C {lab_pin.sym} 1370 370 0 1 {name=l1014 lab=vss}
 C {lab_pin.sym} 1370 430 0 1 {name=l1015 lab=vss}
 C {lab_pin.sym} 1370 400 0 1 {name=l1016 lab=vss}
 T {about 0.8 pF of MOS gate, quiet gate bias} 1420 360 0 0 0.2 0.2 {}
+T {Power-down} 400 700 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 800 0 0 {name=l1101 lab=en_bias}
+C {lab_pin.sym} 420 770 0 1 {name=l1102 lab=vdd}
+C {lab_pin.sym} 420 830 0 1 {name=l1103 lab=pb}
+C {lab_pin.sym} 420 800 0 1 {name=l1104 lab=vdd}
+T {holds pb at vdd while disabled, so the 105:1 tail mirrors can't multiply the leakage of MR1} 490 780 0 0 0.2 0.2 {}

@@ -29,6 +29,9 @@ T {out_n} 75 -26 0 1 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=nbias dir=in}
 L 4 -100 40 -80 40 {}
 T {nbias} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=en_bias dir=in}
+L 4 -100 60 -80 60 {}
+T {en_bias} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 L 4 80 0 100 0 {}
 T {vdd} 75 -6 0 1 0.2 0.2 {}

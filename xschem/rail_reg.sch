@@ -8,6 +8,7 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=icgm}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=ibias}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=en_bias}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=vsense}
+C {ipin.sym} -400 140 0 0 {name=p10 lab=gsense}
 C {opin.sym} -400 160 0 0 {name=p5 lab=nbias}
 C {opin.sym} -400 200 0 0 {name=p6 lab=vddgm}
 C {opin.sym} -400 240 0 0 {name=p7 lab=vcm}
@@ -71,9 +72,9 @@ T {2 fingers of the transconductor inverter, half a main inverter} 90 880 0 0 0.
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 900 0 0 {name=Mnrep l=0.5u w=18.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 900 0 0 {name=l35 lab=vcm}
 C {lab_pin.sym} 580 870 0 1 {name=l36 lab=vcm}
-C {lab_pin.sym} 580 930 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 580 930 0 1 {name=l37 lab=gsense}
 C {lab_pin.sym} 580 900 0 1 {name=l38 lab=vss}
-T {self-biased at its trip point, gives vcm} 650 880 0 0 0.2 0.2 {}
+T {self-biased at its trip point, gives vcm; its source is the ground sensed at the cells} 650 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 900 0 0 {name=Mcvcm l=20u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 900 0 0 {name=l39 lab=vcm}
 C {lab_pin.sym} 1140 870 0 1 {name=l40 lab=vss}
@@ -87,13 +88,13 @@ C {lab_pin.sym} 20 1210 0 1 {name=l44 lab=tail}
 C {lab_pin.sym} 20 1270 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 20 1240 0 1 {name=l46 lab=vss}
 T {copy of ibias, 10 uA tail} 90 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1240 0 0 {name=Mnfb l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1240 0 0 {name=Mnfb l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1240 0 0 {name=l47 lab=vsense}
 C {lab_pin.sym} 580 1210 0 1 {name=l48 lab=ead}
 C {lab_pin.sym} 580 1270 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 580 1240 0 1 {name=l50 lab=vss}
-T {senses vddgm, W/L 0.5 keeps the tail above 0.2 V} 650 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1240 0 0 {name=Mnref l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {senses vddgm at the cells, W/L 0.5 keeps the tail above 0.2 V} 650 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1240 0 0 {name=Mnref l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1240 0 0 {name=l51 lab=vrep}
 C {lab_pin.sym} 1140 1210 0 1 {name=l52 lab=pg}
 C {lab_pin.sym} 1140 1270 0 1 {name=l53 lab=tail}
@@ -130,3 +131,22 @@ C {lab_pin.sym} 580 1770 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 580 1830 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 580 1800 0 1 {name=l74 lab=vss}
 T {MOS capacitor, 9.6 pF, keeps the vddgm pole well above the 15 MHz crossover} 650 1780 0 0 0.2 0.2 {}
+T {Bias pin clamp} -40 2040 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2140 0 0 {name=Mpinv l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2140 0 0 {name=l75 lab=en_bias}
+C {lab_pin.sym} 20 2110 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 20 2170 0 1 {name=l77 lab=enb}
+C {lab_pin.sym} 20 2140 0 1 {name=l78 lab=vdd}
+T {logic inverter} 90 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2140 0 0 {name=Mninv l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2140 0 0 {name=l79 lab=en_bias}
+C {lab_pin.sym} 580 2110 0 1 {name=l80 lab=enb}
+C {lab_pin.sym} 580 2170 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 580 2140 0 1 {name=l82 lab=vss}
+T {logic inverter} 650 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2140 0 0 {name=Mclamp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2140 0 0 {name=l83 lab=enb}
+C {lab_pin.sym} 1140 2110 0 1 {name=l84 lab=ibias}
+C {lab_pin.sym} 1140 2170 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1140 2140 0 1 {name=l86 lab=vss}
+T {holds ibias at vss while disabled, so a reference left on can't lift the pin into a junction} 1210 2120 0 0 0.2 0.2 {}
