@@ -30,8 +30,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# Draw the core and write its flat schematic for LVS
-layout: build/layout/npath_core.gds build/layout/npath_core_extracted.spice build/npath_core.spice
+# Draw the blocks, extract them and write their flat schematics for LVS
+DRAWN := npath_core bias_rail
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_extracted.spice) $(DRAWN:%=build/%.spice)
 
 build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice
 	@mkdir -p $(@D)
