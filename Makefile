@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@
 
 # Draw the blocks, extract them and write their flat schematics for LVS
-DRAWN := npath_core bias_rail
+DRAWN := npath_core bias_rail gm_out
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_extracted.spice) $(DRAWN:%=build/%.spice)
 
 build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice
@@ -42,10 +42,12 @@ build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice
 	@test -s $@
 
 # Capacitance-only extraction with the fingers merged, for the benches. Magic gives a
-# merged device its node's whole diffusion, which the multiplier would count again.
+# merged device its node's whole diffusion, which the multiplier would count again, and on
+# some nodes of the other blocks one finger's share instead, so those devices are rebuilt
+# with their finger count and the kit's model computes their junctions.
 build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl layout/junctions.py
 	cd $(@D) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > $*_extract.log 2>&1 || (cat $*_extract.log; exit 1)
-	$(PYTHON) layout/junctions.py $@ || (rm -f $@; exit 1)
+	$(PYTHON) layout/junctions.py $(if $(filter npath_core,$*),,--kit-areas) $@ || (rm -f $@; exit 1)
 	@test -s $@
 
 # Draw one of the other blocks, which reads its leaf netlists

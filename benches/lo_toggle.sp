@@ -43,13 +43,14 @@ cw4 ph4 0 100f
 save xdut.i vdd
 
 echo lo_toggle: running the transient
-tran 2p 11n
+tran 2p 12n
 
-* Time eight periods of I after start-up
+* Time eight periods of I after start-up. The first edge after 3.5 ns is skipped, because at
+* slow_cold the divider can still be locking there (one period 12 ps short).
 meas tran vsup find v(vdd) at=3.5n
 let mid = 0.5 * vsup
-meas tran first when v(xdut.i)=$&mid rise=1 td=3.5n
-meas tran last when v(xdut.i)=$&mid rise=9 td=3.5n
+meas tran first when v(xdut.i)=$&mid rise=2 td=3.5n
+meas tran last when v(xdut.i)=$&mid rise=10 td=3.5n
 
 let div_ratio = 2.5e9 * (last - first) / 8
 print div_ratio

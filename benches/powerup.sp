@@ -79,10 +79,11 @@ xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 set xtrtol=10
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(en_bias) v(en_lo) v(ready) v(cd_trim0) v(cd_trim1) v(cd_trim2) v(vdd) v(xdut.vddgm) v(xdut.ph1)
+save v(en_a) v(out_p) v(out_n) v(en_bias) v(en_lo) v(ready) v(cd_trim0) v(cd_trim1) v(cd_trim2) v(vdd) v(xdut.vddgm) v(xdut.ph1)
 tran 100p STOP 0 2n
 rusage time
 let out = v(out_p) - v(out_n)
+let request = v(en_a)
 let en_bias = v(en_bias)
 let en_lo = v(en_lo)
 let ready = v(ready)
@@ -92,7 +93,7 @@ let cd_trim2 = v(cd_trim2)
 let supply = v(vdd)
 let rail = v(xdut.vddgm)
 let ph1 = v(xdut.ph1)
-linearize out en_bias en_lo ready cd_trim0 cd_trim1 cd_trim2 supply rail ph1
-wrdata powerup.dat out en_bias en_lo ready cd_trim0 cd_trim1 cd_trim2 supply rail ph1
+linearize out request en_bias en_lo ready cd_trim0 cd_trim1 cd_trim2 supply rail ph1
+wrdata powerup.dat out request en_bias en_lo ready cd_trim0 cd_trim1 cd_trim2 supply rail ph1
 .endc
 .end

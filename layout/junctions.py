@@ -48,16 +48,43 @@ def scale_line(line):
     return " ".join(words)
 
 
+def kit_line(line):
+    """One device line rebuilt as a single device of its fingers, whose junctions the kit's model computes."""
+    if not MOS.match(line):
+        return line
+    words = line.split()
+    kept = []
+    fields = {}
+    for word in words:
+        key, _, text = word.partition("=")
+        if text:
+            fields[key.lower()] = text
+        if key.lower() not in JUNCTION_KEYS + ("w", "m"):
+            kept.append(word)
+    missing = [key for key in JUNCTION_KEYS + ("w",) if key not in fields]
+    if missing:
+        raise JunctionError(f"no {', '.join(missing)} on: {line}")
+    count = value(fields["m"]) if "m" in fields else 1.0
+    if count < 1 or count != int(count):
+        raise JunctionError(f"multiplier {count} on: {line}")
+    width = value(fields["w"]) * count
+    return " ".join(kept + [f"w={width:.6g}", f"ng={int(count)}"])
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    rewrite = scale_line
+    if argv and argv[0] == "--kit-areas":
+        rewrite = kit_line
+        argv = argv[1:]
     if len(argv) != 1:
-        print("usage: junctions.py EXTRACTED_NETLIST", file=sys.stderr)
+        print("usage: junctions.py [--kit-areas] EXTRACTED_NETLIST", file=sys.stderr)
         return 2
     path = argv[0]
     with open(path) as stream:
         lines = stream.read().splitlines()
     try:
-        scaled = [scale_line(line) for line in lines]
+        scaled = [rewrite(line) for line in lines]
     except JunctionError as error:
         print(f"junctions: {error}", file=sys.stderr)
         return 1
@@ -67,7 +94,7 @@ def main(argv=None):
         return 1
     with open(path, "w") as stream:
         stream.write("\n".join(scaled) + "\n")
-    print(f"junctions: {changed} devices scaled per finger")
+    print(f"junctions: {changed} devices rewritten")
     return 0
 
 

@@ -28,6 +28,10 @@ CENTRE_HZ = 400e6
 EMF = 10e-3
 WINDOW_S = 25e-9
 NOMINAL_CODE = (1, 1, 0)
+# The controller counts its waits in clock periods, so the time from en to ready at the
+# operating clock is the run's time scaled by the ratio of the two clocks.
+BENCH_CLOCK_HZ = 50e6
+OPERATING_CLOCK_HZ = 32e6
 
 
 class PowerupError(Exception):
@@ -81,6 +85,9 @@ def figures(path, lo_start=LO_START_S):
     time, column = load_columns(path)
     supply = float(column["supply"][-1])
     half = supply / 2
+    if "request" not in column:
+        raise PowerupError(f"{path} has no request column")
+    request_at = first_rise(time, column["request"], half, "en")
     bias_at = first_rise(time, column["en_bias"], half, "en_bias")
     lo_at = first_rise(time, column["en_lo"], half, "en_lo")
     ready_at = first_rise(time, column["ready"], half, "ready")
@@ -118,6 +125,7 @@ def figures(path, lo_start=LO_START_S):
     return {
         "sequence_failures": len(failures),
         "ready_us": ready_at * 1e6,
+        "ready_after_en_32mhz_us": (ready_at - request_at) * BENCH_CLOCK_HZ / OPERATING_CLOCK_HZ * 1e6,
         "lo_after_bias_us": (lo_at - bias_at) * 1e6,
         "ready_after_lo_ns": (ready_at - lo_at) * 1e9,
         "rail_error_pct": rail_error,

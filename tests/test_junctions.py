@@ -34,3 +34,22 @@ def test_empty_netlist_fails(tmp_path):
     path = tmp_path / "empty.spice"
     path.write_text("* nothing\n.end\n")
     assert junctions.main([str(path)]) == 1
+
+
+def test_kit_areas_rebuild_the_fingers():
+    print("a merged device becomes one device of its fingers, with no junction areas of its own")
+    line = "X16 ph1 g vdd vdd sg13_lv_pmos ad=0.3743p pd=2.35u as=0.3743p ps=2.35u w=1.97u l=0.13u M=60"
+    words = junctions.kit_line(line).split()
+    fields = dict(word.split("=") for word in words if "=" in word)
+    assert words[:6] == ["X16", "ph1", "g", "vdd", "vdd", "sg13_lv_pmos"]
+    assert float(fields["w"]) == pytest.approx(118.2e-6)
+    assert fields["ng"] == "60"
+    assert not {"ad", "as", "pd", "ps", "M", "m"} & set(fields)
+
+
+def test_kit_areas_refuse_a_broken_device():
+    print("a device with a fractional multiplier or no width must fail")
+    with pytest.raises(junctions.JunctionError):
+        junctions.kit_line("X1 a g b vss sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=4u l=0.13u M=2.5")
+    with pytest.raises(junctions.JunctionError):
+        junctions.kit_line("X1 a g b vss sg13_lv_nmos ad=0 pd=0 as=0 ps=0 l=0.13u M=2")

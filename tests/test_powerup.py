@@ -15,9 +15,9 @@ def write_run(path, lo_at=5.6e-6, ready_at=5.95e-6, gain=1.3, rail_late=False, e
     rail = 0.9 * (1 - np.exp(-np.clip(time - (lo_at - 0.05e-6 if rail_late else 1.6e-6), 0, None) / 0.1e-6))
     tone = np.where(time > lo_at, gain * powerup.EMF / 2, 0.0) * np.sin(2 * math.pi * powerup.CENTRE_HZ * time)
     phase = np.where(time > lo_at, 1.2 * (np.sin(2 * math.pi * 400e6 * time) > 0.7), 0.0)
-    columns = [time, tone, step(1.6e-6), step(lo_at), step(ready_at), step(0), step(0), np.zeros_like(time),
+    columns = [time, tone, step(1.5e-6), step(1.6e-6), step(lo_at), step(ready_at), step(0), step(0), np.zeros_like(time),
                np.clip(time / 1e-6, 0, 1) * 1.2, rail, phase]
-    names = "time out en_bias en_lo ready cd_trim0 cd_trim1 cd_trim2 supply rail ph1"
+    names = "time out request en_bias en_lo ready cd_trim0 cd_trim1 cd_trim2 supply rail ph1"
     np.savetxt(path, np.column_stack(columns), header=names, comments=" ")
 
 
@@ -30,6 +30,16 @@ def test_clean_power_up(tmp_path):
     assert found["ready_settling_db"] < 0.05
     assert found["rail_error_pct"] < 1
     assert found["ready_after_lo_ns"] == pytest.approx(350, abs=1)
+    assert found["ready_after_en_32mhz_us"] == pytest.approx((5.95 - 1.5) * 50 / 32, abs=0.01)
+
+
+def test_missing_request_fails(tmp_path):
+    print("a waveform without the en request must fail, not give a time from en to ready")
+    write_run(tmp_path / "p.dat")
+    text = (tmp_path / "p.dat").read_text().replace("request", "spare", 1)
+    (tmp_path / "p.dat").write_text(text)
+    with pytest.raises(powerup.PowerupError, match="request"):
+        powerup.figures(tmp_path / "p.dat")
 
 
 def test_early_phases_and_late_rail_are_caught(tmp_path):

@@ -302,3 +302,21 @@ C {lab_pin.sym} 420 770 0 1 {name=l1102 lab=vdd}
 C {lab_pin.sym} 420 830 0 1 {name=l1103 lab=pb}
 C {lab_pin.sym} 420 800 0 1 {name=l1104 lab=vdd}
 T {holds pb at vdd while disabled, so the 105:1 tail mirrors can't multiply the leakage of MR1} 490 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 950 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 950 0 0 {name=l1105 lab=en_bias}
+C {lab_pin.sym} 420 920 0 1 {name=l1106 lab=vdd}
+C {lab_pin.sym} 420 980 0 1 {name=l1107 lab=enb}
+C {lab_pin.sym} 420 950 0 1 {name=l1108 lab=vdd}
+T {logic inverter} 490 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1100 0 0 {name=l1109 lab=en_bias}
+C {lab_pin.sym} 420 1070 0 1 {name=l1110 lab=enb}
+C {lab_pin.sym} 420 1130 0 1 {name=l1111 lab=vss}
+C {lab_pin.sym} 420 1100 0 1 {name=l1112 lab=vss}
+T {logic inverter} 490 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MNOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1250 0 0 {name=l1113 lab=enb}
+C {lab_pin.sym} 420 1220 0 1 {name=l1114 lab=vbn}
+C {lab_pin.sym} 420 1280 0 1 {name=l1115 lab=vss}
+C {lab_pin.sym} 420 1250 0 1 {name=l1116 lab=vss}
+T {pulls the nmos input bias to vss while disabled; left floating it settles near 70 mV at fast_hot and the input pairs leak through the off tails} 490 1230 0 0 0.2 0.2 {}
