@@ -78,13 +78,13 @@ test: deps netlists
 filters: deps netlists
 	signoff sim $(CONFIG) filter400 filter1g --corner tt
 
-# Run the block testbenches at every crossing of the specification's ranges (about 15 CPU-minutes)
+# Run the block testbenches at every crossing of the specification's ranges (about 6 CPU-minutes)
 CROSSINGS := ss_wcs_hot ff_bcs_cold ff_wcs_hot ff_bcs_hot ss_bcs_hot ff_wcs_cold tt_hot ss_bcs_cold_high ss_bcs_cold tt_cold
 crossings: deps netlists
 	@mkdir -p build
 	for corner in $(CROSSINGS); do \
 	    signoff sim scripts/crossing_blocks.toml switch lo_gen lo_toggle gm_nauta bank_shift gm_out regulator startup --corner $$corner || exit 1; \
-	    signoff sim scripts/crossing_blocks.toml gm_out --corner $$corner --samples 20 || exit 1; \
+	    signoff sim scripts/crossing_blocks.toml gm_out --corner $$corner --samples 20 --out build/signoff/crossing_samples || exit 1; \
 	done 2>&1 | tee build/crossings.log
 
 # Take the model's tt parameters from block runs
