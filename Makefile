@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@
 
 # Draw the blocks, extract them and write their flat schematics for LVS
-DRAWN := npath_core bias_rail gm_out
+DRAWN := npath_core lo_gen gm_out bias_rail
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_extracted.spice) $(DRAWN:%=build/%.spice)
 
 build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice

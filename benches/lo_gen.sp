@@ -16,28 +16,29 @@ rclkn clk_n_src clk_n 100
 
 xdut clk_p clk_n en_lo ph1 ph2 ph3 ph4 vdd 0 lo_gen
 
-* Load each phase with 4 switch gates and its wire
+* Load each phase with its four switch gates, the core's extracted phase wiring (41.2, 43.4,
+* 41.2 and 41.8 fF) and 20 fF for the route from lo_gen to the core (about 100 um of metal4)
 vcm vcm 0 {vcm}
 xs1a vcm ph1 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs1b vcm ph1 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs1c vcm ph1 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs1d vcm ph1 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
-cw1 ph1 0 100f
+cw1 ph1 0 61.2f
 xs2a vcm ph2 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs2b vcm ph2 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs2c vcm ph2 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs2d vcm ph2 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
-cw2 ph2 0 100f
+cw2 ph2 0 63.4f
 xs3a vcm ph3 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs3b vcm ph3 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs3c vcm ph3 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs3d vcm ph3 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
-cw3 ph3 0 100f
+cw3 ph3 0 61.2f
 xs4a vcm ph4 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs4b vcm ph4 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs4c vcm ph4 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xs4d vcm ph4 vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4
-cw4 ph4 0 100f
+cw4 ph4 0 61.8f
 
 * Bias one switch alone at vcm to read its threshold
 vgth gth 0 0.9
@@ -69,9 +70,11 @@ foreach k 1 2 3 4
   end
 end
 
-* Find the slowest edge and the gaps over three LO periods
-echo lo_gen: measuring edges and gaps
+* Find the slowest edge, the gaps and the rising-edge spacing over three LO periods
+echo lo_gen: measuring edges, gaps and skew
 let period = 1e-9
+let mid = 0.5 * vsup
+let skew = 0
 let edge = 0
 let gap_least = 1
 let gap_most = -1
@@ -98,6 +101,13 @@ foreach start 7e-9 8e-9 9e-9
     if gap > gap_most
       let gap_most = gap
     end
+    meas tran this_mid when v(ph$k)=$&mid rise=1 td=$start
+    let look = this_mid + period / 8
+    meas tran next_mid when v(ph$&following)=$&mid rise=1 td=$&look
+    let spacing = abs(next_mid - this_mid - period / 4)
+    if spacing > skew
+      let skew = spacing
+    end
   end
 end
 
@@ -108,6 +118,7 @@ let edge_ps = edge * 1e12
 let gap_ps = gap_least * 1e12
 let gap_pct = gap_most / period * 100
 let power_mw = -isup * vsup * 1e3
+let skew_ps = skew * 1e12
 let idle_mv = idle_v * 1e3
 let on_v = $on_v
 print on_v
@@ -116,5 +127,6 @@ print edge_ps
 print gap_ps
 print gap_pct
 print power_mw
+print skew_ps
 .endc
 .end

@@ -48,39 +48,39 @@ C {lab_pin.sym} 20 1130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1100 0 1 {name=l24 lab=vss}
 T {static enable at the bottom of the stack} 90 1080 0 0 0.2 0.2 {}
 T {Tapered driver} 660 -320 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=Md1p l=0.13u w=21.6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=Md1p l=0.13u w=28.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -200 0 0 {name=l25 lab=nd}
 C {lab_pin.sym} 720 -230 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 720 -170 0 1 {name=l27 lab=d1}
 C {lab_pin.sym} 720 -200 0 1 {name=l28 lab=vdd}
-T {2.2x nmos} 790 -220 0 0 0.2 0.2 {}
+T {2.8x nmos, a fast rising path keeps the gap between phases under 5% at slow_cold} 790 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=Md1n l=0.13u w=10.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 60 0 0 {name=l29 lab=nd}
 C {lab_pin.sym} 720 30 0 1 {name=l30 lab=d1}
 C {lab_pin.sym} 720 90 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 60 0 1 {name=l32 lab=vss}
 T {taper of about 3} 790 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 320 0 0 {name=Md2p l=0.13u w=77u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 320 0 0 {name=Md2p l=0.13u w=73.15u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 320 0 0 {name=l33 lab=d1}
 C {lab_pin.sym} 720 290 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 720 350 0 1 {name=l35 lab=d2}
 C {lab_pin.sym} 720 320 0 1 {name=l36 lab=vdd}
-T {2.3x nmos} 790 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 580 0 0 {name=Md2n l=0.13u w=33u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2x nmos, the phase falls a little later to close the gap} 790 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 580 0 0 {name=Md2n l=0.13u w=37.08u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 580 0 0 {name=l37 lab=d1}
 C {lab_pin.sym} 720 550 0 1 {name=l38 lab=d2}
 C {lab_pin.sym} 720 610 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 580 0 1 {name=l40 lab=vss}
-T {taper of about 3} 790 560 0 0 0.2 0.2 {}
+T {taper of about 3.6 from d1} 790 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 840 0 0 {name=Md3p l=0.13u w=118u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 840 0 0 {name=l41 lab=d2}
 C {lab_pin.sym} 720 810 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 720 870 0 1 {name=l43 lab=ph}
 C {lab_pin.sym} 720 840 0 1 {name=l44 lab=vdd}
-T {40 ps rise at slow_cold into the same load} 790 820 0 0 0.2 0.2 {}
+T {rise under 40 ps at ss, 85 C, 1.14 V into the same load, drawn} 790 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1100 0 0 {name=Md3n l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1100 0 0 {name=l45 lab=d2}
 C {lab_pin.sym} 720 1070 0 1 {name=l46 lab=ph}
 C {lab_pin.sym} 720 1130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 720 1100 0 1 {name=l48 lab=vss}
-T {40 ps fall at slow_cold into 4 switch gates and 100 fF} 790 1080 0 0 0.2 0.2 {}
+T {fall under 40 ps at ss, 85 C, 1.14 V into 4 switch gates, the core's phase wiring and the route, drawn} 790 1080 0 0 0.2 0.2 {}
