@@ -708,8 +708,8 @@ foreach {group names} $groups {
     }
     foreach key [lsort [dict keys $halves *,west]] {
         set net [lindex [split $key ,] 0]
-        puts [format "pair %s %s west %.2f east %.2f" $group $net \
-            [lindex [dict get $halves $net,west] 1] [lindex [dict get $halves $net,east] 1]]
+        puts [format "pair %s_%s %s_west squares %.2f %s_east squares %.2f" $group $net $net \
+            [lindex [dict get $halves $net,west] 1] $net [lindex [dict get $halves $net,east] 1]]
     }
 }
 

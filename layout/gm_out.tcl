@@ -864,11 +864,11 @@ foreach {net rail_list spine_from} [list vss $vss_rails 0.0 vdd $vdd_rails $rows
     }
 }
 foreach side {p n} {
-    puts [format "pair %s ina_%s squares %.2f inb_%s squares %.2f" $side \
+    puts [format "pair input_%s ina_%s squares %.2f inb_%s squares %.2f" $side \
         $side [dict get $pair_squares ina_$side] $side [dict get $pair_squares inb_$side]]
 }
 foreach {a b} {gn1a gn1b gp1a gp1b gn2a gn2b gp2a gp2b} {
-    puts [format "gm_out gate %s wire_um %.1f %s wire_um %.1f" $a [dict get $gate_wire $a] $b [dict get $gate_wire $b]]
+    puts [format "pair gate_%s %s wire_um %.1f %s wire_um %.1f" [string range $a 0 2] $a [dict get $gate_wire $a] $b [dict get $gate_wire $b]]
 }
 dict for {net y} $pin_y { puts [format "gm_out pin %s x 0.0 y %.2f" $net $y] }
 

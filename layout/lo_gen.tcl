@@ -926,9 +926,9 @@ foreach net {vdd vss} {
             [expr {$cell_current($kind) * 1e3}] [expr {$drop * 1e3}]]
     }
 }
-foreach name {ph1 ph2 ph3 ph4} {
-    puts [format "pair %s squares %.3f ohm %.4f" $name $squares($name) [expr {$squares($name) * $sheet(4)}]]
-}
+set members {}
+foreach name {ph1 ph2 ph3 ph4} { append members [format " %s squares %.3f" $name $squares($name)] }
+puts "pair phase$members"
 
 paint_vias
 gds write [file join $out lo_gen.gds]

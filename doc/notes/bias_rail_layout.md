@@ -14,7 +14,7 @@ The matched groups are drawn from single devices or generator fingers in mirrore
 | Mpld against Mplo | one 4-finger device, drains Mpld Mplo Mpld |
 | Mprep and Mnrep | Mnrep, Mprep (2 fingers), Mnrep |
 
-The script prints a `route` line for each supply route (squares, resistance, current and drop) and a `pair` line for each net of a matched group, with the squares from the outermost column of the west and the east half to the group's centre. tests/test_bias_rail_routes.py holds every drop under 1 mV and every pair equal within 1%.
+The script prints a `route` line for each supply route (squares, resistance, current and drop) and a `pair` line for each net of a matched group, with the squares from the outermost column of the west and the east half to the group's centre. tests/test_block_routes.py holds every drop under 1 mV and every pair equal within 1%.
 
 ## Device forms
 

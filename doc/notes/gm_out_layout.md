@@ -23,7 +23,7 @@ The RF pins follow the core's order and 3.5 µm pitch (rfa_p 112.5, rfb_p 109.0,
 
 ## Checking the match
 
-`python3 -m pytest -q -s tests/test_gm_out_routes.py` prints the supply drops, the RF route squares and the gate wire of every A and B gate node from the route report, and the total extracted capacitance of every gate node and input net from build/layout/gm_out_extracted.spice. It fails when a pair differs by more than 1 % in length or 1 fF in capacitance. The final drawing gives:
+`python3 -m pytest -q -s tests/test_block_routes.py tests/test_gm_out_nodes.py` prints the supply drops, the RF route squares and the gate wire of every A and B gate node from the route report, and the total extracted capacitance of every gate node and input net from build/layout/gm_out_extracted.spice. It fails when a pair differs by more than 1 % in length or 1 fF in capacitance. The final drawing gives:
 
 | Pair | A (fF) | B (fF) |
 |---|---|---|

@@ -4,7 +4,7 @@ layout/lo_gen.tcl draws lo_gen as four phase cells and one divider. Each cell is
 
 The divider is drawn as two latch cells and a clock receiver. The master and the slave come from one column plan with their nets renamed, and the slave is the master's mirror image above it, so both latches carry the same wiring. In each latch the clocked stack sits next to its data stack, and the node between them is bridged on metal3 in the device row instead of taking a track in the channel. Four metal5 lines cross both latches over their pull-down columns and join each latch node to the other latch's input. The two clock lines run east of the latches to the receiver, and the clock pins are on the east edge. The quadrature lines between the phase cells and the divider are 4 µm apart, are stretched to one common length, and have no spine above them.
 
-`make build/layout/lo_gen.gds` prints the route report into build/layout/lo_gen.txt, and tests/test_lo_gen_routes.py holds it.
+`make build/layout/lo_gen.gds` prints the route report into build/layout/lo_gen.txt, and tests/test_block_routes.py holds it.
 
 | Route | Squares | Drop at the cell's average current |
 |---|---|---|
