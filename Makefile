@@ -34,7 +34,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 DRAWN := npath_core lo_gen gm_out bias_rail
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_extracted.spice) $(DRAWN:%=build/%.spice)
 
-build/layout/npath_core.gds: layout/npath_core.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice
+build/layout/npath_core.gds: layout/npath_core.tcl layout/draw.tcl build/xschem/npath_bank.spice build/xschem/gm_nauta_up.spice build/xschem/gm_nauta_down.spice
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/npath_core.tcl > npath_core.log 2>&1 || (cat npath_core.log; exit 1)
 	@grep -E '^(npath_core|route) ' $(@D)/npath_core.log > $(@D)/npath_core.txt
@@ -51,7 +51,7 @@ build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl layout/jun
 	@test -s $@
 
 # Draw one of the other blocks, which reads its leaf netlists
-build/layout/%.gds: layout/%.tcl $(NETLISTS)
+build/layout/%.gds: layout/%.tcl layout/draw.tcl $(NETLISTS)
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1 || (cat $*.log; exit 1)
 	@grep -E '^($*|route|pair) ' $(@D)/$*.log > $(@D)/$*.txt

@@ -1,6 +1,7 @@
 # bias_rail layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout draw.tcl]
 set out [file join $root build layout]
 file mkdir $out
 
@@ -28,10 +29,6 @@ set strap_width 12.0
 
 # ---------------------------------------------------------------- helpers
 
-proc um {value} { return [format %.3fum $value] }
-
-proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
-
 # Vias and poly contacts are held back and painted last, because metal painted
 # over a contact in Magic replaces it.
 proc rect {layer x1 y1 x2 y2} {
@@ -47,15 +44,6 @@ proc rect {layer x1 y1 x2 y2} {
 }
 set held_vias {}
 
-proc paint_vias {} {
-    global held_vias
-    foreach via $held_vias {
-        lassign $via layer x1 y1 x2 y2
-        box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
-        paint $layer
-    }
-    set held_vias {}
-}
 
 # stack of vias from one metal to another, with landing pads
 proc stack {x y low high {size 0.3}} {
@@ -76,22 +64,6 @@ proc supply_joint {x1 y1 x2 y2} {
     rect via5 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
-# make one kit device cell and remember its name
-proc device {type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {[info exists devices($key)]} { return $devices($key) }
-    set edit [cellname list self]
-    load scratch
-    box 0 0 0 0
-    magic::gencell sg13g2::$type scratch_inst {*}$args
-    set name [instance list celldef scratch_inst]
-    select cell scratch_inst
-    delete
-    load $edit
-    set devices($key) $name
-    return $name
-}
 
 # place a cell with its centre at x y and return its bounding box
 proc place {cell name x y} {

@@ -1,6 +1,7 @@
 # gm_out layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout draw.tcl]
 set out [file join $root build layout]
 file mkdir $out
 
@@ -16,10 +17,6 @@ set bias_current 0.069
 set supply_current [expr {2 * $tail_current + $bias_current}]
 
 # ---------------------------------------------------------------- helpers
-
-proc um {value} { return [format %.3fum $value] }
-
-proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
 
 # Every shape goes through rect and place, which mirror it about the side's axis
 # while a B half is drawn.
@@ -48,15 +45,6 @@ proc rect {layer x1 y1 x2 y2} {
 }
 set held_vias {}
 
-proc paint_vias {} {
-    global held_vias
-    foreach via $held_vias {
-        lassign $via layer x1 y1 x2 y2
-        box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
-        paint $layer
-    }
-    set held_vias {}
-}
 
 # stack of vias from one metal to another, with landing pads; TopMetal1 needs
 # a wide pad
@@ -76,22 +64,6 @@ proc stack {x y low high {size 0.6}} {
     }
 }
 
-# make one kit device cell and remember its name
-proc device {type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {[info exists devices($key)]} { return $devices($key) }
-    set edit [cellname list self]
-    load scratch
-    box 0 0 0 0
-    magic::gencell sg13g2::$type scratch_inst {*}$args
-    set name [instance list celldef scratch_inst]
-    select cell scratch_inst
-    delete
-    load $edit
-    set devices($key) $name
-    return $name
-}
 
 # Kit cells are mirrored by their position only, because they are the same
 # upside down.

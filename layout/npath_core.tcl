@@ -1,6 +1,7 @@
 # npath_core layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout draw.tcl]
 set out [file join $root build layout]
 file mkdir $out
 
@@ -32,10 +33,6 @@ set gm_inverters {
 
 # ---------------------------------------------------------------- helpers
 
-proc um {value} { return [format %.3fum $value] }
-
-proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
-
 # Vias are held back and painted last in each cell, because metal painted
 # over a via in Magic replaces it.
 proc rect {layer x1 y1 x2 y2} {
@@ -50,15 +47,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc paint_vias {} {
-    global held_vias
-    foreach via $held_vias {
-        lassign $via layer x1 y1 x2 y2
-        box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
-        paint $layer
-    }
-    set held_vias {}
-}
 set held_vias {}
 
 # paint a wire; a named route keeps its squares under the kind of piece
@@ -94,22 +82,6 @@ proc stack {x y low high {size 0.6}} {
     }
 }
 
-# make one kit device cell and remember its name
-proc device {type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {[info exists devices($key)]} { return $devices($key) }
-    set edit [cellname list self]
-    load scratch
-    box 0 0 0 0
-    magic::gencell sg13g2::$type scratch_inst {*}$args
-    set name [instance list celldef scratch_inst]
-    select cell scratch_inst
-    delete
-    load $edit
-    set devices($key) $name
-    return $name
-}
 
 proc place {cell name x y} {
     box values 0 0 0 0

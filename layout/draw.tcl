@@ -1,0 +1,38 @@
+# Drawing helpers of the layout scripts
+
+proc um {value} { return [format %.3fum $value] }
+
+proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+# Vias are held back and painted last in each cell, because metal painted over a via in
+# Magic replaces it. Each script's rect procedure appends them to held_vias.
+proc paint_vias {} {
+    global held_vias
+    foreach via $held_vias {
+        lassign $via layer x1 y1 x2 y2
+        box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
+        paint $layer
+    }
+    set held_vias {}
+}
+set held_vias {}
+
+# make one kit device cell and remember its name
+proc device {type args} {
+    global devices
+    set key [list $type {*}$args]
+    if {[info exists devices($key)]} { return $devices($key) }
+
+    # Take the cell shown in the window: "self" names the selected cell, which
+    # is the last device placed.
+    set edit [cellname list window]
+    load scratch
+    box 0 0 0 0
+    magic::gencell sg13g2::$type scratch_inst {*}$args
+    set name [instance list celldef scratch_inst]
+    select cell scratch_inst
+    delete
+    load $edit
+    set devices($key) $name
+    return $name
+}
