@@ -109,3 +109,25 @@ The driver chain of xschem/lo_phase.sch was resized for the drawn wiring, with t
 | d3 | 130 µm, ng 66 / 52 µm, ng 26 | 118 µm, ng 60 / 44 µm, ng 22 |
 
 With en_lo low and the clock parked, the off-state current at fast_hot is set by the devices that are off: the d3 pmos, the d2 nmos and the d1 pmos. It falls from 2.61 µA to 2.55 µA on the schematic, because the 12 µm taken from each d3 pmos outweighs the larger d2 nmos and d1 pmos. The d2 pmos and the d1 nmos are on in that state, so their growth costs no leakage. The ratio of the d1 nmos to the d2 pmos sets the gap between phases, and a smaller d1 nmos or d2 pmos than listed makes adjacent phases overlap at tt.
+
+## Gap between phases on the drawn block
+
+Once lo_gen ran drawn inside signoff/pocnpath.toml, the row phase_gap (at most 5% of the LO period) read 6.79% at slow_cold, because the drawn wiring slows the rising path of each phase more than its falling path. The rising path (NAND stack, d1 pmos, d2 nmos, d3 pmos) was made faster and the falling path's d2 pmos a little weaker:
+
+| Stage | Before (pmos / nmos) | After (pmos / nmos) |
+|---|---|---|
+| d1 | 21.6 µm, ng 12 / 10.2 µm, ng 6 | 28.8 µm, ng 16 / 10.2 µm, ng 6 |
+| d2 | 77 µm, ng 40 / 33 µm, ng 16 | 73.15 µm, ng 38 / 37.08 µm, ng 18 |
+
+A 10% larger last stage (130 µm / 48 µm) gained nothing on the edges, and a chain scaled up by 15% in every stage opened the gap to 6.7% again, so neither was kept.
+
+At the same time the lo_gen testbench took the load that the drawn core gives: four switch gates, the core's extracted wiring of each phase net (41.2, 43.4, 41.2 and 41.8 fF) and 20 fF for the route between lo_gen and the core, in place of the 100 fF estimate it carried while the core was a schematic. The same testbench now serves signoff/lo_gen.toml, signoff/pocnpath.toml and signoff/crossings.toml. Extracted, with `signoff sim` at commit bcae5d9:
+
+| Corner | edge_ps | gap_pct | skew_ps | power_mw |
+|---|---|---|---|---|
+| tt | 29.2 | 1.63 | 1.5 | 8.39 |
+| slow_cold | 35.8 | 4.49 | 3.6 | 7.21 |
+| fast_hot | 26.1 | 1.32 | 0.9 | 9.81 |
+| ss, wcs, 85 °C, 1.14 V (signoff/crossings.toml) | 39.6 | 5.26 | | |
+
+Note that the crossing ss, wcs, 85 °C, 1.14 V meets its 40 ps row (cross_phase_edges) by 0.4 ps only. Its gap of 5.26% has no row at the crossings. The route between lo_gen and the core that the macro draws must stay within the 20 fF allowed for it here.
