@@ -4,8 +4,9 @@ Design review
 The plan of pocnpath was reviewed before design work by reviewers who had no part in it and
 who read only the specification and the plan. They worked concrete cases by hand and in small
 numpy models of the plan's own equations. Later readings added the cases R2-1 to R2-3, the
-review of the bandwidth trim and the CPU plan (DR-11 to DR-16) and the review of the MIM area
-(DR-17 to DR-21). Each case that held is listed below with the fix that went into the plan, the
+review of the bandwidth trim and the CPU plan (DR-11 to DR-16), the review of the MIM area
+(DR-17 to DR-21) and the review of the offsets, the trim range, the drawn macro and standby
+(DR-22 to DR-28). Each case that held is listed below with the fix that went into the plan, the
 test or run that covers it, and its status in this tree.
 
 The figures are from ``signoff sim`` runs on the extracted core at commit f381f51 on 2026-12-21
@@ -241,3 +242,76 @@ the schematic of their cell. The figures of the final CI run are in the README.
        ``cross_startup`` at ss with bcs passives, −20 °C and 1.26 V, where the enable case now
        has a decoupled supply (design note on the start-up testbench's time step).
      - closed on the schematic
+   * - DR-22
+     - The LO emission row took mean + 3σ of values in dBm, whose spread does not shrink with the
+       offsets, so four times the gm_nauta area still misses and a better best sample raises the
+       figure.
+     - blocking
+     - The emission and the output spur are printed and judged as linear amplitudes (µV) at
+       mean + 3σ, the limit being −66 dBm into 50 Ω (158 µV).
+     - mismatch400 at tt printing lo_emission_uv and spur_uv for its 20 samples; row
+       ``lo_emission``.
+     - open: the row is part of the offset and LO emission work, listed in signoff/pending
+       (lo-emission)
+   * - DR-23
+     - 20 emission samples at three corners and two centres take 177 to 270 CPU-minutes, against
+       117 left in CI.
+     - blocking
+     - One 20-sample row at tt in CI, read from mismatch400's own samples; the corners and
+       1 GHz as a make target whose results are recorded.
+     - the CPU table in the README; ``make emission`` and its record.
+     - open: part of the offset and LO emission work (lo-emission)
+   * - DR-24
+     - Standby stops the bias, the phases and the clock but not the 10 µA ibias source, which
+       either adds its own current or lifts the pin into a junction and reads negative.
+     - serious
+     - The standby row reads the IP's vdd current with ibias at zero; rail_reg clamps the ibias
+       pin to vss while en_bias is low (Mclamp); the start-up testbench gains ibias arriving
+       after en_bias.
+     - bench ``standby`` at tt and fast_hot, which voids a run whose supply current flows
+       backwards (rows ``standby_current`` and ``standby_current_hot``); the ``late`` case of
+       bench ``startup`` (row ``bias_startup``). The standby leakage was cut at its causes first
+       (design note on the standby leakage).
+     - closed on the drawn blocks
+   * - DR-25
+     - rail_reg regulated vddgm at its own output, so the drop on the route to the four cells
+       in the core, which a capacitance-only extraction does not simulate, moves g and δ.
+     - serious
+     - rail_reg senses vddgm and the cells' ground through a Kelvin pair that the core brings out
+       (npath_core ports vsense and gsense, each through one square of rsil from the cells'
+       rails); every supply route's squares, current and drop are printed by the layout scripts
+       and held under 1 mV.
+     - bench ``regulator`` with 0.25 Ω in each rail and the sweep to none and to four times
+       (row ``rail_sense``, vddgm at the cells moves less than 0.5 mV); the route reports of
+       lo_gen, gm_out and bias_rail held by ``tests/test_block_routes.py``. The routes between
+       the blocks come with the macro's assembly.
+     - closed on the drawn blocks; the macro's routes open with the macro (pocnpath-macro)
+   * - DR-26
+     - At the measured R_iso the parasitic-shift budget allows 105 fF on an RF node, and the
+       switches and gm_out's input take 110 fF already; a gm_out away from the core adds its
+       route.
+     - serious
+     - gm_out's input coupling capacitors sit on its edge that faces the core's RF-node pins,
+       in the core's order and pitch, with equal A and B routes; the symmetry rows run on the
+       drawn blocks and later on the extracted macro.
+     - row ``gm_out_input_drawn`` of signoff/gm_out.toml and ``gm_out_input`` of
+       signoff/pocnpath.toml; ``symmetry_1g`` and ``cross_symmetry_1g`` with gm_out extracted.
+     - open: the drawn gm_out adds 115 fF to each RF node at tt (signoff/pending), while the
+       symmetry rows stay met with it; the macro's routes come with the macro
+   * - DR-27
+     - At 550 and 850 MHz the trim search reached code 0 at ss with wcs passives, 85 °C and
+       1.14 V, and code 7 at ff with bcs passives, −20 °C and 1.26 V, with no step to spare.
+     - serious
+     - The trim range covers every crossing with at least one step to spare at each end,
+       inside the MIM budget at the top code.
+     - the trim search at the two crossings, with a row holding its code within 1 to 6.
+     - open: part of the trim range work, listed in signoff/pending (trim-range)
+   * - DR-28
+     - Under mismatch the f_lo spur at the output reaches −4.7 dB re the centre response, and a
+       bench that reads the centre tone without subtracting it swings the centre gain by ±4 dB.
+     - minor
+     - Every bench that reads the centre tone under mismatch subtracts the f_lo output measured
+       before the centre tone starts, as mismatch400 does, and the datasheet states the spur.
+     - mismatch400 (the only bench that reads the centre tone under mismatch); the emission
+       record of the offset work.
+     - open: the spur's record and table come with the offset work (lo-emission)

@@ -11,7 +11,7 @@ array set sheet {1 0.135 2 0.103 3 0.103 4 0.103 5 0.103 6 0.021 7 0.015}
 # Supply currents at the gm_out testbench operating point, tt (mA). Each tail is
 # drawn as two mirrored halves, so a tail row carries half of MNT, or half of MPT
 # plus MTR. The bias branches are MR1, MR3, MRN from vss and MPD, MR2, MRP from vdd.
-set tail_current 1.152
+set tail_current 1.275
 set half_tail_current [expr {$tail_current / 2.0}]
 set bias_current 0.069
 set supply_current [expr {2 * $tail_current + $bias_current}]
@@ -202,11 +202,11 @@ proc half_rows {side bank} {
         lappend rows pair_${type}${side}_$bank $row $order
     }
     lappend rows tail_n${side}_$bank [list \
-        [list MNT${side}_[expr {2 * $copy - 1}] sg13_lv_nmos 62 1 31 nbias tn$side vss vss] \
-        [list MNT${side}_[expr {2 * $copy}] sg13_lv_nmos 62 1 31 nbias tn$side vss vss]] \
+        [list MNT${side}_[expr {2 * $copy - 1}] sg13_lv_nmos 68.2 1 31 nbias tn$side vss vss] \
+        [list MNT${side}_[expr {2 * $copy}] sg13_lv_nmos 68.2 1 31 nbias tn$side vss vss]] \
         [list tn$side nbias]
     lappend rows tail_p${side}_$bank [list \
-        [list MPT${side}_$copy sg13_lv_pmos 105 0.25 13 pb tp$side vdd vdd] \
+        [list MPT${side}_$copy sg13_lv_pmos 115.5 0.25 13 pb tp$side vdd vdd] \
         [list MTR${side}_$copy sg13_lv_pmos 15 0.5 3 cm tp$side vdd vdd]] \
         [list tp$side pb cm]
     return $rows

@@ -94,18 +94,18 @@ C {lab_pin.sym} 520 -150 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 520 -180 0 1 {name=l47 lab=xn}
 C {lab_pin.sym} 520 -120 0 1 {name=l48 lab=xn}
 T {as DN1a} 570 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 20 0 0 {name=MNT1 l=1u w=248u ng=124 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 20 0 0 {name=MNT1 l=1u w=272.8u ng=124 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -270 20 0 0 {name=l49 lab=nbias}
 C {lab_pin.sym} -230 20 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} -230 -10 0 1 {name=l51 lab=tn1}
 C {lab_pin.sym} -230 50 0 1 {name=l52 lab=vss}
-T {1.1 mA, 124 x nbias, 2 um fingers like the diode} -180 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 -420 0 0 {name=MPT1 l=0.25u w=210u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.27 mA, 136 x nbias, 2.2 um fingers; 10% over the first cut so the drawn stage keeps 0 dB of gain at fast_hot} -180 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 -420 0 0 {name=MPT1 l=0.25u w=231u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -270 -420 0 0 {name=l53 lab=pb}
 C {lab_pin.sym} -230 -420 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} -230 -450 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} -230 -390 0 1 {name=l56 lab=tp1}
-T {0.97 mA, 105 x MPD, short and narrow: 0.13 pF on tp1, not 0.76 pF} -180 -460 0 0 0.2 0.2 {}
+T {1.07 mA, 115 x MPD, short and narrow to keep tp1 light} -180 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 50 -420 0 0 {name=MTR1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 30 -420 0 0 {name=l57 lab=cm}
 C {lab_pin.sym} 70 -420 0 1 {name=l58 lab=vdd}
@@ -192,13 +192,13 @@ C {lab_pin.sym} 1820 -150 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1820 -180 0 1 {name=l107 lab=xp}
 C {lab_pin.sym} 1820 -120 0 1 {name=l108 lab=xp}
 T {as DN1a} 1870 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 20 0 0 {name=MNT2 l=1u w=248u ng=124 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 20 0 0 {name=MNT2 l=1u w=272.8u ng=124 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1030 20 0 0 {name=l109 lab=nbias}
 C {lab_pin.sym} 1070 20 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 1070 -10 0 1 {name=l111 lab=tn2}
 C {lab_pin.sym} 1070 50 0 1 {name=l112 lab=vss}
 T {as MNT1} 1120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -420 0 0 {name=MPT2 l=0.25u w=210u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -420 0 0 {name=MPT2 l=0.25u w=231u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1030 -420 0 0 {name=l113 lab=pb}
 C {lab_pin.sym} 1070 -420 0 1 {name=l114 lab=vdd}
 C {lab_pin.sym} 1070 -450 0 1 {name=l115 lab=vdd}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 380 800 0 0 {name=l1101 lab=en_bias}
 C {lab_pin.sym} 420 770 0 1 {name=l1102 lab=vdd}
 C {lab_pin.sym} 420 830 0 1 {name=l1103 lab=pb}
 C {lab_pin.sym} 420 800 0 1 {name=l1104 lab=vdd}
-T {holds pb at vdd while disabled, so the 105:1 tail mirrors can't multiply the leakage of MR1} 490 780 0 0 0.2 0.2 {}
+T {holds pb at vdd while disabled, so the 115:1 tail mirrors can't multiply the leakage of MR1} 490 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 950 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 950 0 0 {name=l1105 lab=en_bias}
 C {lab_pin.sym} 420 920 0 1 {name=l1106 lab=vdd}

@@ -80,3 +80,15 @@ Kit cells are placed upright in both halves, because they are the same upside do
 - **Substrate ties.** The tie above each NMOS row was 0.18 µm from the upper gate bar (M1.b). It now sits 0.58 µm above it.
 - **MRN and MRP.** On their narrow fingers the kit's diffusion Metal2 was too short for the strap vias (V2.c1), and the lone upper gate pad was under the Metal2 area rule (M2.d). Both are covered with Metal2.
 - **Supply drop.** With the sides stacked, the lowest PMOS tail drew 1.09 mV from the vdd pin. Both straps are now 20 µm wide, and the worst drop is 0.84 mV.
+
+## Gain at fast_hot on the drawn block
+
+With the mirrored drawing in place, signoff/pocnpath.toml read the row gm_out_gain (difference gain into the LNTA at 400 MHz, at least 0 dB) at −0.23 dB at fast_hot, against 0.49 dB on the schematic. The wiring of the gate nodes takes part of the signal from the coupling divider, and the output nodes carry more capacitance than the schematic, so the stage lost about 0.7 dB. Both tails were made 10% wider (MNT 248 to 272.8 µm, MPT 210 to 231 µm, the fingers 10% wider in the same rows), which raises gm at an unchanged output network. `signoff run signoff/gm_out.toml` then gave:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gain_db | 2.71 dB | 5.75 dB | 0.35 dB |
+| c_in_ff | 112.2 fF | 87.3 fF | 129.5 fF |
+| power_mw | 3.14 mW | 2.87 mW | 3.41 mW |
+
+The floor leak at tt is −69.0 dB with no mismatch. Over the 20 samples every leak lies between −83.0 and −51.3 dB, and mean plus three sigma taken in dB is −42.9 dB, against −47.1 dB before the change. The statistic in dB rises with the spread of the samples, and one sample near a null (−83.0 dB) sets most of that spread. The row stands in signoff/pending with both figures.
