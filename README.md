@@ -68,30 +68,31 @@ You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice with d_co
 | Command | What it does |
 |---|---|
 | `make filters` | installs the Python packages, netlists the schematics and runs the filter benches (filter400 and filter1g) at the typical corner |
-| `make layout` | draws npath_core with Magic (build/layout/npath_core.gds), extracts its capacitance and writes its flat schematic |
+| `make layout` | draws npath_core, lo_gen, gm_out and bias_rail with Magic (build/layout/NAME.gds), extracts their capacitance and writes their flat schematics |
 | `make test` | installs the Python packages, netlists the schematics and runs the pytest tests of the measurement, model, control-logic and layout scripts |
 | `make rtl` | lints pocnpath_ctrl with Icarus and with Yosys |
 | `make ctrl-sim` | runs the self-checking testbench of pocnpath_ctrl around the filter model and the reset test |
 | `make ctrl-flow` | takes pocnpath_ctrl through the stock OpenROAD flow and reports its slacks |
+| `make crossings` | runs the block testbenches at every crossing of the specification's ranges (scripts/crossing_blocks.toml) into build/crossings.log |
 | `make model-parameters` | takes the model's tt parameters from block runs (model/tt_parameters.json) |
 | `make model-sweeps` | sweeps the model over the tuning range, the trim ends and the LO harmonics into doc/model_sweeps.md |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
-There are four configurations. signoff/pocnpath.toml holds every row of the specification and the project's block rows, on the whole filter with the extracted core, with the model bench, the control logic's testbench and flow, and the power-up testbench. signoff/npath_core.toml signs off the drawn core alone (DRC, LVS, extraction and its rejection row). signoff/npath_core_rc.toml simulates the drawn core from signoff's own extraction with wire resistance. signoff/crossings.toml runs the corners that the specification's ranges allow but the sign-off corners never reach, with the production trim. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, the list of rows not met yet and of parts not built yet, which CI prints.
+There are seven configurations. signoff/pocnpath.toml holds every row of the specification and the project's block rows, on the whole filter with its four drawn blocks extracted, with the model bench, the control logic's testbench and flow, the power-up and the standby testbenches. signoff/npath_core.toml signs off the drawn core alone (DRC, LVS, extraction and its rejection row), and signoff/lo_gen.toml, signoff/gm_out.toml and signoff/bias_rail.toml do the same for the other drawn blocks, each with its own rows. signoff/npath_core_rc.toml simulates the drawn core from signoff's own extraction with wire resistance. signoff/crossings.toml runs the corners that the specification's ranges allow but the sign-off corners never reach, with the production trim. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, the list of rows not met yet and of parts not built yet, which CI prints.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (lo_div2, lo_phase, npath_bank, gm_nauta and its bank variants gm_nauta_up and gm_nauta_down, gm_out, bias_cgm, rail_reg) |
-| spice/ | lo_gen, npath_core and the top level pocnpath, and the wire estimate of a schematic bank |
-| layout/ | the Magic script that draws npath_core, its extraction script and the junction-area fix of the merged extraction |
+| spice/ | lo_gen, npath_core, bias_rail and the top level pocnpath, and the wire estimate of a schematic bank |
+| layout/ | the Magic scripts that draw npath_core, lo_gen, gm_out and bias_rail with their shared drawing helpers, the extraction script, the junction-area fix of the merged extraction and the reader of the blocks' route reports |
 | rtl/ | pocnpath_ctrl, the power-up sequencer (SystemVerilog) |
 | flow/ | the OpenROAD flow configuration and constraints of pocnpath_ctrl |
 | model/ | the real-number model of the filter (SystemVerilog) and its tt parameters |
 | benches/ | ngspice testbenches, the LNTA load, the bench sources, the trim search and the model's block runs |
 | measure/ | tone measurement, design equations, shape fit, trim search, MIM area, model runner and bench, power-up, control-logic bench and flow (Python) |
-| scripts/ | datasheet tables and plots, the layout picture, the model parameters and sweeps |
+| scripts/ | datasheet tables and plots, the layout pictures, the model parameters and sweeps, and the configuration of the block testbenches at the crossings |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases, the control-logic testbenches and the planted faults |
 | doc/ | datasheet, design review, block descriptions, model sweeps and design notes |
