@@ -46,24 +46,6 @@ proc rect {layer x1 y1 x2 y2} {
 set held_vias {}
 
 
-# stack of vias from one metal to another, with landing pads; TopMetal1 needs
-# a wide pad
-proc stack {x y low high {size 0.6}} {
-    set half [expr {$size / 2.0}]
-    set pad [expr {$half + 0.15}]
-    for {set m $low} {$m <= $high} {incr m} {
-        set p $pad
-        if {$m == 5 && $high > 5} { set p [expr {max($pad, 0.4)}] }
-        if {$m == 6} { set p [expr {max($pad, 0.9)}] }
-        rect metal$m [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    }
-    for {set m $low} {$m < $high} {incr m} {
-        set h $half
-        if {$m == 5} { set h [expr {max($half, 0.35)}] }
-        rect via$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-}
-
 
 # Kit cells are mirrored by their position only, because they are the same
 # upside down.

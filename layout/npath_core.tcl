@@ -66,22 +66,6 @@ proc tap {route end x} {
     lappend taps($route,$end) $x
 }
 
-# stack of vias from one metal to another, with landing pads
-proc stack {x y low high {size 0.6}} {
-    set half [expr {$size / 2.0}]
-    set pad [expr {$half + 0.15}]
-    for {set m $low} {$m <= $high} {incr m} {
-        set p $pad
-        if {$m == 6} { set p [expr {max($pad, 0.9)}] }
-        rect metal$m [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    }
-    for {set m $low} {$m < $high} {incr m} {
-        set h $half
-        if {$m == 5} { set h [expr {max($half, 0.35)}] }
-        rect via$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-}
-
 
 proc place {cell name x y} {
     box values 0 0 0 0
