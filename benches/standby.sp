@@ -1,8 +1,9 @@
 standby current of the IP, clock parked and clock running
 .include ../spice/pocnpath.spice
 
-* Ramp both supplies in 10 ns so that the dividers start from a known state
-vsup sup 0 pwl(0 0 10n {vdd})
+* Ramp both supplies in 50 ns so that the dividers start from a known state. With a 10 ns ramp
+* ngspice stopped with a time step too small at the parked clock pin at fast_hot.
+vsup sup 0 pwl(0 0 50n {vdd})
 vparked sup vdd_parked dc 0
 vclocked sup vdd_clocked dc 0
 vlogic logic 0 0
@@ -11,7 +12,7 @@ ibias_clocked 0 ibias_clocked 0
 
 * Park the first clock with clk_p low and clk_n high, through 100 ohm per side as in the filter benches
 vpark_p park_p 0 0
-vpark_n park_n 0 pwl(0 0 10n {vdd})
+vpark_n park_n 0 pwl(0 0 50n {vdd})
 rpark_p park_p parked_p 100
 rpark_n park_n parked_n 100
 xparked rf_p rf_n parked_p parked_n out_p out_n ibias_parked logic logic logic logic logic vdd_parked 0 pocnpath

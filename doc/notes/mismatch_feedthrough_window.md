@@ -43,3 +43,7 @@ The centre windows begin 60 ns after the centre tone starts, 40 ns after its ram
 Against the 340 ns deck with d = 40 ns, both run as `signoff sim` of mismatch400 on the extracted core at tt on 2026-12-21 (the 340 ns deck from commit 3b19c69), the 280 ns deck gave rej50_db within 0.050 dB, feedthrough_db within 0.10 dB and lo_leakage_dbm within 0.37 dB (at −91 dBm) on every one of the 20 samples, and the mean minus three sigma 37.045 dB against 37.067 dB.
 
 Closer windows are more sensitive to a wrong pair. On samples 1 to 3 of the 280 ns run, poles at ±4.2 MHz with 50 ns, ±4.0 MHz, ±4.5 MHz with 60 ns, or the given frequencies with decays of 45, 50, 60 or 65 ns were refused on 14 of 21 trials. Those that passed read rej50_db −0.20 to +0.15 dB off (±4.7 MHz: −0.06 to +0.06 dB; ±4.5 MHz with 60 ns on sample 3: −0.20 dB), against 0.02 to 0.11 dB with d = 40 ns. Fit the pair again whenever the banks' shift or bandwidth changes.
+
+## On the drawn blocks
+
+With lo_gen, gm_out and bias_rail drawn, the RF nodes carry about 60 fF more, and the CI run of commit 7f85ecb refused two of the 20 samples: in sample 4 the −50 MHz tone moved by 2.7% between its two readings, and in sample 7 the f_lo output moved by 0.57% of the centre response. A fit of the centre tone's start in samples 1 to 3 put the pole pair at +4.54 to +4.74 MHz and −4.43 to −4.69 MHz with decay times of 51.0 to 51.6 ns, and the measurement now takes their mean (+4.62 MHz, −4.54 MHz, 51.4 ns). Read again with that pair, the 20 runs of that CI run passed but sample 4, whose −50 MHz tone still moved by 2.8%, because its far tones had not settled by the first window. The centre tone now starts at 160 ns and the run ends at 320 ns, which puts the readings 40 ns later. A copy of sample 4's deck with that timing gave rej50_db 37.10 dB and passed every check.

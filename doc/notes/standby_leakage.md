@@ -20,3 +20,7 @@ With nbias at zero, pb was set only by the leakage balance of MR1 against the di
 ## What remains
 
 lo_gen's share is the off-state leakage of its last driver stages at a gate voltage of zero (four 130 µm pmos and the 58 µm and 18 µm stages before them), and rail_reg's is the 320 µm pass device, which leaks into the transconductor cells. Both are plain subthreshold leakage of devices that must stay as wide as they are, and they fit inside the 5 µA at fast_hot once bias_cgm and gm_out are cut.
+
+## Testbench time step
+
+The standby testbench first ramped its supply and the parked clk_n in 10 ns. In the CI run of commit 7f85ecb, with every block drawn and the divider's latches doubled, ngspice stopped at fast_hot 7.5 ns into that ramp with a time step too small at the parked clk_p pin, although the same deck had run before the gm_out tails were widened. Both ramps now take 50 ns. The standby current at tt moved from 0.249 to 0.254 µA, and fast_hot ran through with 4.55 µA (copies of that CI run's decks, run by hand).
