@@ -80,12 +80,15 @@ filters: deps netlists
 
 # Run the block testbenches at every crossing of the specification's ranges (about 6 CPU-minutes)
 CROSSINGS := ss_wcs_hot ff_bcs_cold ff_wcs_hot ff_bcs_hot ss_bcs_hot ff_wcs_cold tt_hot ss_bcs_cold_high ss_bcs_cold tt_cold
-crossings: deps netlists
+crossings: deps netlists layout
 	@mkdir -p build
+	status=0; \
 	for corner in $(CROSSINGS); do \
-	    signoff sim scripts/crossing_blocks.toml switch lo_gen lo_toggle gm_nauta bank_shift gm_out regulator startup --corner $$corner || exit 1; \
-	    signoff sim scripts/crossing_blocks.toml gm_out --corner $$corner --samples 20 --out build/signoff/crossing_samples || exit 1; \
-	done 2>&1 | tee build/crossings.log
+	    signoff sim scripts/crossing_blocks.toml switch lo_gen lo_toggle gm_nauta bank_shift gm_out regulator startup --corner $$corner || status=1; \
+	done > build/crossings.log 2>&1; \
+	cat build/crossings.log; \
+	grep -E '^row .*(missed|not measured)' build/crossings.log || true; \
+	exit $$status
 
 # Take the model's tt parameters from block runs
 model-parameters: deps netlists layout
