@@ -18,27 +18,27 @@ A plain 4-path filter can't reject beyond the divider of its switch resistance a
 
 ## Results
 
-Every figure below is from the CI run of commit 3032037 on 2026-12-22 (`bash .ci/run` in a clean clone with an empty HOME). Every row of the whole filter runs on npath_core extracted from its drawn layout (capacitance only), with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with parameters from block runs at the corner, against a short transistor run of the whole filter. The control-logic rows come from Icarus and from the routed pocnpath_ctrl in OpenSTA; they simulate no corner, so signoff prints the same figure at each. The limits are the specification's, and the datasheet (doc/datasheet.md) has the project's own rows as well. Rows with one figure run at tt alone, as the specification gives them.
+Every figure below is from the CI run of commit c4df412 on 2026-12-22 (`bash .ci/run` in a clean clone with an empty HOME). Every row of the whole filter runs with each analog block simulated from the capacitance-only extraction of its drawn layout: npath_core, lo_gen, gm_out and bias_rail (bias_cgm and rail_reg in one cell). The blocks are not yet assembled into one macro, so the wires between them are not in these runs. model_agreement compares the real-number model, with parameters from block runs at the corner, against a short transistor run of the whole filter. The control-logic rows come from Icarus and from the routed pocnpath_ctrl in OpenSTA; they simulate no corner, so signoff prints the same figure at each. The limits are the specification's, and the datasheet (doc/datasheet.md) has the project's own rows as well. Rows with one figure run at tt alone, as the specification gives them.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| main_typical | ≥ 35 | dB | 38.2 |  |  |
-| rejection_400 | ≥ 35 | dB | 38.2 | 38.7 | 35.5 |
-| improvement_400 | ≥ 15 | dB | 27.4 | 32.1 | 23 |
-| rejection_mismatch | ≥ 28 | dB | 37 (3sigma) |  |  |
-| passband_400 | ≤ 3 | dB | 0.174 | 2.27 | 0.641 |
-| passband_1g | ≤ 3 | dB | 0.355 | 2.1 | 0.503 |
-| edge_400 | ≥ 3 | dB | 9.81 | 14.2 | 6.67 |
-| edge_1g | ≥ 3 | dB | 9.76 | 14.3 | 6.46 |
-| symmetry_400 | ≤ 1.5 | dB | 0.144 | 0.341 | 0.0369 |
-| symmetry_1g | ≤ 1.5 | dB | 0.205 | 0.112 | 0.185 |
-| loss_400 | ≥ -10 | dB | 2.66 | 4.32 | 0.476 |
-| loss_1g | ≥ -10 | dB | 3.51 | 5.36 | 0.469 |
-| power_1g | ≤ 20 | mW | 10.1 |  |  |
-| rail_stability | ≥ 45 | deg | 66 | 66 | 65.5 |
-| rail_headroom | ≤ 1.04 | V | 0.742 | 0.859 | 0.607 |
-| bias_startup | ≤ 5 | % | 2.76e-06 | 1.44e-07 | 0.00039 |
-| model_agreement | ≤ 2 | dB | 0.272 | 1.63 | 0.0432 |
+| main_typical | ≥ 35 | dB | 38 |  |  |
+| rejection_400 | ≥ 35 | dB | 38 | 38.4 | 35.3 |
+| improvement_400 | ≥ 15 | dB | 27.2 | 31.7 | 22.9 |
+| rejection_mismatch | ≥ 28 | dB | 36.3 (3sigma) |  |  |
+| passband_400 | ≤ 3 | dB | 0.23 | 2.29 | 0.558 |
+| passband_1g | ≤ 3 | dB | 0.656 | 2.15 | 0.401 |
+| edge_400 | ≥ 3 | dB | 9.88 | 14.3 | 6.74 |
+| edge_1g | ≥ 3 | dB | 9.4 | 14.7 | 6.08 |
+| symmetry_400 | ≤ 1.5 | dB | 0.0302 | 0.13 | 0.0347 |
+| symmetry_1g | ≤ 1.5 | dB | 0.54 | 0.179 | 0.364 |
+| loss_400 | ≥ -10 | dB | 2.32 | 3.36 | 0.203 |
+| loss_1g | ≥ -10 | dB | 2.62 | 2.44 | -0.221 |
+| power_1g | ≤ 20 | mW | 13.2 |  |  |
+| rail_stability | ≥ 45 | deg | 67.3 | 67.2 | 67 |
+| rail_headroom | ≤ 1.04 | V | 0.741 | 0.858 | 0.606 |
+| bias_startup | ≤ 5 | % | 0.0428 | 0.0705 | 0.0297 |
+| model_agreement | ≤ 2 | dB | 0.176 | 1.35 | 0.0203 |
 | ctrl_bench | ≤ 0 |  | 0 | 0 | 0 |
 | ctrl_reset | ≤ 0 |  | 0 | 0 | 0 |
 | ctrl_setup_slow | ≥ 0 | ns | 14.9 | 14.9 | 14.9 |
@@ -46,16 +46,16 @@ Every figure below is from the CI run of commit 3032037 on 2026-12-22 (`bash .ci
 | ctrl_setup_fast | ≥ 0 | ns | 15.4 | 15.4 | 15.4 |
 | ctrl_hold_fast | ≥ 0 | ns | 0.148 | 0.148 | 0.148 |
 | ctrl_route | ≤ 0 |  | 0 | 0 | 0 |
-| iip3_oob (stretch) | ≥ 15 | dBm | 22.2 |  |  |
+| iip3_oob (stretch) | ≥ 15 | dBm | 22.1 |  |  |
 | noise_figure (stretch) | ≤ 10 | dB | 15.9 |  |  |
 
-`signoff run signoff/pocnpath.toml` ended SIGNOFF PASS: every row is met, with the three planted faults caught (the start-up kick, a slipped width in bank B's shift cell that the model's rows catch, and a rail wait reloaded with the filter count in pocnpath_ctrl). rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. The stretch row noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its limit (15.9 dB against 10 dB); stretch rows gate nothing.
+`signoff run signoff/pocnpath.toml` ended SIGNOFF OPEN: every row of the specification is met, with the three planted faults caught, and the project rows that miss stand in signoff/pending. Those are gm_out's input capacitance through its coupling (112 fF at tt against 50 fF) and its floor leak under mismatch (−42.9 dB at mean plus three sigma in dB against −50 dB, every sample at −51.3 dB or below), both on the drawn gm_out, where the schematic had met them. rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. The stretch row noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its limit (15.9 dB against 10 dB); stretch rows gate nothing. Standby, with the clock parked and ibias at zero, draws 0.254 µA at tt and 4.55 µA at fast_hot (rows at most 1 and 5 µA).
 
-`signoff run signoff/npath_core.toml` ended SIGNOFF PASS: DRC with MIM.gR, LVS, the extraction check, the planted layout fault, and core_rejection of 38.8, 39.0 and 36.1 dB at tt, slow_cold and fast_hot (limit 35 dB). `signoff run signoff/npath_core_rc.toml` ended SIGNOFF PASS, with the floor left after the subtraction on signoff's RC extraction at −54.2, −61.2 and −52.7 dB (row core_floor_leak, at most −45 dB).
+Each drawn block has a configuration of its own. signoff/npath_core.toml ended SIGNOFF PASS (DRC with MIM.gR, LVS, extraction, the planted layout fault, and core_rejection of 38.9, 39.0 and 36.1 dB at tt, slow_cold and fast_hot against 35 dB), and signoff/npath_core_rc.toml SIGNOFF PASS, with the floor left after the subtraction on signoff's RC extraction at −54.9, −62.8 and −53.2 dB (row core_floor_leak, at most −45 dB). signoff/lo_gen.toml ended SIGNOFF PASS (slowest phase edge 29.2, 35.8 and 26.1 ps against 40 ps, the divider halving a 2.5 GHz clock at every corner) and signoff/bias_rail.toml SIGNOFF PASS (phase margin of the rail 67.3, 67.2 and 67.0° against 45°). signoff/gm_out.toml ended SIGNOFF OPEN with DRC, LVS and extraction passed and both of its rows in signoff/pending: input capacitance 112, 87 and 130 fF against 50 fF, floor leak −42.9 dB against −50 dB.
 
-`signoff run signoff/crossings.toml` ended SIGNOFF OPEN. Every trimmed filter row at the crossings is met (the datasheet gives them), and so are vcm, δ, the phase edges and the start-up there. The gm_out floor leak misses −50 dB at seven crossings, worst −41.9 dB, and stands in signoff/pending as out of reach after three recorded attempts.
+`signoff run signoff/crossings.toml` ended SIGNOFF OPEN. Every trimmed filter row at the crossings is met (the datasheet gives them), and so are vcm, δ, the phase edges and the start-up there. The gm_out floor leak misses −50 dB at seven crossings, worst −37.2 dB, and stands in signoff/pending as out of reach after three recorded attempts.
 
-The whole CI run took 844 s (14 minutes) of wall time on eight cores, within the plan's 30, and its runs summed to 74.3 CPU-minutes, within the budget of 200 (66.6 minutes of ngspice analysis time, and 7.7 minutes of wall time for the runs that print no analysis time). The host was far less loaded than in the CI runs before it, whose nearly equal decks took 178.8 and 214.2 CPU-minutes; the CPU time section below gives the spread. The design note on the filter bench CPU time gives how the decks were shortened.
+The whole CI run took 1,301 s (22 minutes) of wall time on eight cores, within the plan's 30, and its runs summed to 123.4 CPU-minutes, within the budget of 200 (110.1 minutes of ngspice analysis time, and 13.3 minutes of wall time for the runs that print none).
 
 ## Ports
 
@@ -99,20 +99,21 @@ There are seven configurations. signoff/pocnpath.toml holds every row of the spe
 
 ## CPU time
 
-Every run that the four `signoff run` commands of CI made in the CI run of commit 3032037 (eight cores, every core busy for most of the run), with ngspice's own analysis time, and beside it the same runs in the CI runs of commits 65377e7 and 8253344. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included. The decks of 3032037 are those of 65377e7 except mismatch400 and iip3, which are shorter (280 ns instead of 340 ns, and 240 ns instead of 280 ns); 65377e7 and 8253344 ran the same decks.
+Every run that the seven `signoff run` commands of CI made in the CI run of commit c4df412 (eight cores, every core busy for most of the run), with ngspice's own analysis time, and beside it the same kind of runs in the CI run of commit 3032037, when only the core was drawn. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included. The figures were summed from the runs' logs in build/signoff.
 
-| Run | Runs | CPU, 3032037 | CPU, 65377e7 | CPU, 8253344 |
-|---|---|---|---|---|
-| mismatch400, 20 samples at tt | 20 | 22.7 min | 77.6 min | 59.5 min |
-| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 10.7 min | 29.6 min | 23.0 min |
-| filter1g, tt, slow_cold, fast_hot | 3 | 7.8 min | 23.1 min | 19.6 min |
-| trim1g and trim400 (search and filter) at their crossings | 4 | 7.9 min | 21.0 min | 18.9 min |
-| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 7.7 min | 20.9 min | 20.4 min |
-| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 4.2 min | 13.1 min | 10.4 min |
-| iip3 (two filters), tt | 1 | 3.5 min | 10.4 min | 10.6 min |
-| core400, tt, slow_cold, fast_hot | 3 | 2.1 min | 4.5 min | 4.0 min |
-| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 2.6 min | 6.6 min | 5.3 min |
-| every block testbench, model_response, ctrl_sim, core_floor, the fault reruns, DRC, LVS and extraction, wall time | | 5.1 min | 7.4 min | 7.2 min |
-| all | | 74.3 min | 214.2 min | 178.8 min |
+| Run | Runs | CPU, c4df412 | CPU, 3032037 |
+|---|---|---|---|
+| mismatch400, 20 samples at tt | 20 | 45.5 min | 22.7 min |
+| filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 20.0 min | 10.7 min |
+| filter1g, tt, slow_cold, fast_hot | 3 | 12.4 min | 7.8 min |
+| trim1g and trim400 (search and filter) at their crossings | 4 | 9.6 min | 7.9 min |
+| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 9.6 min | 7.7 min |
+| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 6.4 min | 4.2 min |
+| iip3 (two filters), tt | 1 | 4.3 min | 3.5 min |
+| core400, tt, slow_cold, fast_hot | 3 | 2.3 min | 2.1 min |
+| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 3.4 min | 2.6 min |
+| standby (two IPs, one clock running), tt and fast_hot, wall time | 2 | 2.7 min | |
+| every block testbench, the block configurations of lo_gen, gm_out and bias_rail, model_response, ctrl_sim, core_floor, the fault reruns, DRC, LVS and extraction, wall time | | 7.2 min | 5.1 min |
+| all | | 123.4 min | 74.3 min |
 
-The budget is 200 CPU-minutes, and the run of 3032037 kept it with a wide margin. The same filter400 decks took 10.7, 29.6 and 23.0 CPU-minutes in the three runs, so the host's load moved each run's CPU by up to a factor of 2.8 between runs of the same decks on the same eight-core machine. The shorter mismatch400 and iip3 decks take 15 to 16% less CPU than the decks before them on the same host (design note on the filter bench CPU time); at the load of the run of 65377e7, the decks of 3032037 would have summed to about 201 CPU-minutes, so on a host that loaded the budget is only just met or missed. The run of 3032037 took 844 s (14 minutes) of wall time including the build and the tests, that of 65377e7 2,474 s (41 minutes) and that of 8253344 2,164 s (36 minutes), against the plan's 30 minutes on eight cores. A two-core machine needs about 40 minutes for the CPU-minutes of 3032037 and about 100 for those of 65377e7. In the run of 3032037 a power-up run took 2.5 to 2.6 CPU-minutes, above the plan's cap of 2 for the runs it does not name; every other run kept its cap there, the trim rows' filter runs counted as filter runs.
+The budget is 200 CPU-minutes, and the run of c4df412 kept it. The drawn blocks and the longer mismatch400 deck (320 ns instead of 280 ns) add to every whole-filter run, but part of the rise is the host's load: the earlier CI run of commit 9c164a6, with the same decks but for the cell lists of the command benches and the mismatch400 timing, took 14.5 CPU-minutes for filter400 where c4df412 took 20.0. Two CI runs of nearly the same decks before 3032037 took 2.4 and 2.9 times its CPU, so on a host loaded like those the present decks could pass 200 CPU-minutes. The run of c4df412 took 1,301 s (22 minutes) of wall time including the build and the tests, against the plan's 30 minutes on eight cores; a two-core machine needs about 62 minutes for its CPU-minutes. Every bench's time-out, its minutes times the patience of 2, is at least four times its longest run there (filter400 6.7 minutes against 40, powerup 3.3 against 40, mismatch400 2.7 against 20).

@@ -14,12 +14,13 @@ pocnpath is a fourth-order N-path band-pass filter for receive centres from 0.4 
           +----/\/\/---> rfb_p/n   2 x gm_nauta_up (+Δ) ----------^                   |
                           cd_trim[2:0] switches C_d units in both banks               |
                                                                                       |
- ibias, en_bias --> bias_cgm --> rail_reg (replica inverter, pass device) --> vddgm, vcm
+ ibias, en_bias --> bias_rail: bias_cgm --> rail_reg (replica inverter, pass device) --> vddgm, vcm
+                                             ^-- vsense, gsense: Kelvin pair from the cells in the core
                                                                                       |
  clk_ctrl, rst_n, en, trim[2:0] --> pocnpath_ctrl --> en_bias, en_lo, cd_trim[2:0], ready
 ```
 
-npath_core (both banks, their C_d arrays and trim units, and the four gm_nauta cells) is drawn and extracted. lo_gen, gm_out, bias_cgm and rail_reg are schematics with estimated wire loads. pocnpath_ctrl is synthesised and placed and routed with the kit's stock OpenROAD flow.
+Every analog block is drawn: npath_core (both banks, their C_d arrays and trim units, and the four gm_nauta cells), lo_gen, gm_out, and bias_rail (bias_cgm and rail_reg in one cell). Each is simulated from its capacitance-only extraction in every whole-filter run. The blocks are not yet assembled into one macro, so the wires between them and the two 20 kΩ resistors that set the port's common mode are not drawn. pocnpath_ctrl is synthesised and placed and routed with the kit's stock OpenROAD flow.
 
 ## Ports
 
@@ -64,6 +65,17 @@ You start the filter by raising en after rst_n has been released. pocnpath_ctrl 
 
 The rail settles within 1% in 0.27 µs after en_bias at slow_cold, and the centre gain is within 0.22 dB of its settled value 300 ns after the phases start at slow_cold, so both waits hold at any clock up to 50 MHz. When en falls, ready, en_lo and en_bias fall in that order on three successive edges. A request withdrawn during either wait drops what has been raised, in the same order, and a request that returns during the shutdown waits for the rail again. Treat the output as valid only while ready is high.
 
+### Standby
+
+With en_bias and en_lo low, the clock parked (clk_p low, clk_n high) and no current into ibias, the bias, the rail and the phases are off and the IP draws only leakage. A wearable receiver spends most of its time in this state. The standby testbench reads the IP's vdd current, averaged over the last 0.5 µs of a 2 µs transient, and, beside it, the current of a second copy whose clock runs at 2 GHz with en_lo low.
+
+| Condition | tt | fast_hot | Limit |
+|---|---|---|---|
+| standby, clock parked, ibias at zero | 0.254 µA | 4.55 µA | 1 µA at tt, 5 µA at fast_hot |
+| clock running at 2 GHz, en_lo low | 1259 µA | 1397 µA | |
+
+While the clock runs with en_lo low, the divider keeps toggling and draws the current in the second row, so park the clock to reach standby. From a request on en to ready, pocnpath_ctrl takes 2.59 µs at a 32 MHz control clock (power-up testbench at tt, scaled from its 50 MHz clock by the cycle count). The leakage that remains is the off-state current of lo_gen's last driver stages and of rail_reg's pass device (design note on the standby leakage). The figures are from the CI run of commit c4df412, with every analog block extracted.
+
 ### Clock and RF port
 
 The clock is a rail-to-rail differential square wave at twice the centre frequency. lo_gen divides it by two into quadrature and decodes four 25% phases, which drive all sixteen switches over shared phase wires, so the eight paths of both banks see the same edges. The divider has no reset and starts from any supply ramp. While en_lo is low every phase is held low. When you stop the clock, park it with clk_p low and clk_n high: with both inputs low the divider keeps switching internally.
@@ -73,6 +85,8 @@ Drive the RF port from a floating or AC-coupled 50 Ω differential source (for e
 ### Bias and rail
 
 The bias pin takes 10 µA into the pin. bias_cgm is a constant-gm beta multiplier with a start-up kick, whose resistor is a scaled replica of a bank's Thevenin resistance R_th (rsil for R_iso, an on-switch replica for R_sw and an rppd part for the port's share). rail_reg regulates the transconductor rail vddgm so that a replica of the gm_nauta inverter, held at its own trip point, draws the constant-gm current. The transconductance g of the shift cells therefore follows 1/R_th, and the shape factor δ = 2·g·R_th stays between 1.65 and 1.78 over every corner and crossing. Bank B's cells have 8% more g than nominal and bank A's 8% less, which holds the composite centre on f_lo against the capacitance of the RF nodes. The same replica gives vcm.
+
+rail_reg senses the rail and the cells' ground at the transconductor cells, through a Kelvin pair (vsense and gsense) that the core brings out beside its rail pins. The drop on the supply routes between bias_rail and the core therefore leaves vddgm at the cells, g and δ alone. While en_bias is low, the ibias pin is clamped to vss inside the IP, so a reference that stays on through standby can't lift the pin into a junction.
 
 ### Bandwidth trim
 
@@ -84,52 +98,52 @@ The output stage gm_out compares bank A with bank B on each side in tailed inver
 
 ## Design values
 
-The model bench (measure/model_bench.py) takes the filter's parameters from block runs at each sign-off corner, with the IP's own bias and rail setting vcm and vddgm, and the table gives them from the CI run of commit 3032037. R_sw of each bank is a switch as drawn at its bank's own level, g of each bank's cells comes from a ±5 mV sweep, C_d is one pair at code 3, and C_rf is taken on the extracted core with gm_out on its RF nodes.
+The model bench (measure/model_bench.py) takes the filter's parameters from block runs at each sign-off corner, with the IP's own bias and rail setting vcm and vddgm, and the table gives them from the CI run of commit c4df412. R_sw of each bank is a switch as drawn at its bank's own level, g of each bank's cells comes from a ±5 mV sweep, C_d is one pair at code 3, and C_rf is taken on the extracted core with the extracted gm_out on its RF nodes.
 
 | Quantity | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| R_sw, bank A | 75.6 Ω | 155.5 Ω | 56.8 Ω |
-| R_sw, bank B | 74.7 Ω | 152.0 Ω | 56.4 Ω |
+| R_sw, bank A | 75.6 Ω | 155.3 Ω | 56.8 Ω |
+| R_sw, bank B | 74.7 Ω | 151.8 Ω | 56.5 Ω |
 | R_iso | 267.9 Ω | 260.5 Ω | 272.8 Ω |
-| vcm | 0.301 V | 0.359 V | 0.240 V |
+| vcm | 0.302 V | 0.359 V | 0.241 V |
 | g of bank A's cells (gm_nauta_down) | 2.14 mS | 1.86 mS | 2.30 mS |
-| g of bank B's cells (gm_nauta_up) | 2.30 mS | 1.97 mS | 2.50 mS |
+| g of bank B's cells (gm_nauta_up) | 2.30 mS | 1.96 mS | 2.51 mS |
 | C_d at code 3, one I or Q pair | 38.6 pF | 42.4 pF | 34.8 pF |
-| C_rf on each RF node | 212 fF | 182 fF | 205 fF |
-| gm_out difference gain into the LNTA at 400 MHz | 1.41 | 2.18 | 1.06 |
+| C_rf on each RF node | 269 fF | 240 fF | 260 fF |
+| gm_out difference gain into the LNTA at 400 MHz | 1.37 | 1.94 | 1.04 |
 
-Further values at tt, from the block testbenches of the same run on the schematic of each block:
+Further values at tt, from the block testbenches of the same run (gm_nauta and bank_shift on the schematic of their block, the regulator on the extracted bias_rail, power on the whole filter with every block extracted):
 
 | Quantity | Value | Source |
 |---|---|---|
-| R_th per side | 366 Ω (437 Ω at slow_cold, 352 Ω at fast_hot) | gm_nauta testbench |
-| δ = 2·g·R_th | 1.68 (1.76 at slow_cold, 1.74 at fast_hot) | gm_nauta testbench |
-| shift Δ = g/(4π·C_d), held resonance of bank A | 4.76 MHz, held resonance 4.80 MHz | bank_shift testbench |
-| vddgm | 0.742 V (0.859 V at slow_cold, 0.607 V at fast_hot) | regulator testbench |
+| R_th per side | 366 Ω (436 Ω at slow_cold, 352 Ω at fast_hot) | gm_nauta testbench |
+| δ = 2·g·R_th | 1.67 (1.74 at slow_cold, 1.73 at fast_hot) | gm_nauta testbench |
+| shift Δ = g/(4π·C_d), held resonance of bank A | 4.74 MHz, held resonance 4.77 MHz | bank_shift testbench |
+| vddgm at the cells | 0.741 V (0.858 V at slow_cold, 0.606 V at fast_hot) | regulator testbench |
 | MIM of the whole IP | 138,852 µm², under the 160,000 µm² budget | mim testbench |
-| supply power at a 1.0 GHz centre | 10.1 mW | filter1g, extracted core |
+| supply power at a 1.0 GHz centre | 13.2 mW | filter1g |
 
 ## Performance
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| main_typical | ≥ 35 | dB | 38.2 |  |  |
-| rejection_400 | ≥ 35 | dB | 38.2 | 38.7 | 35.5 |
-| improvement_400 | ≥ 15 | dB | 27.4 | 32.1 | 23 |
-| rejection_mismatch | ≥ 28 | dB | 37 (3sigma) |  |  |
-| passband_400 | ≤ 3 | dB | 0.174 | 2.27 | 0.641 |
-| passband_1g | ≤ 3 | dB | 0.355 | 2.1 | 0.503 |
-| edge_400 | ≥ 3 | dB | 9.81 | 14.2 | 6.67 |
-| edge_1g | ≥ 3 | dB | 9.76 | 14.3 | 6.46 |
-| symmetry_400 | ≤ 1.5 | dB | 0.144 | 0.341 | 0.0369 |
-| symmetry_1g | ≤ 1.5 | dB | 0.205 | 0.112 | 0.185 |
-| loss_400 | ≥ -10 | dB | 2.66 | 4.32 | 0.476 |
-| loss_1g | ≥ -10 | dB | 3.51 | 5.36 | 0.469 |
-| power_1g | ≤ 20 | mW | 10.1 |  |  |
-| rail_stability | ≥ 45 | deg | 66 | 66 | 65.5 |
-| rail_headroom | ≤ 1.04 | V | 0.742 | 0.859 | 0.607 |
-| bias_startup | ≤ 5 | % | 2.76e-06 | 1.44e-07 | 0.00039 |
-| model_agreement | ≤ 2 | dB | 0.272 | 1.63 | 0.0432 |
+| main_typical | ≥ 35 | dB | 38 |  |  |
+| rejection_400 | ≥ 35 | dB | 38 | 38.4 | 35.3 |
+| improvement_400 | ≥ 15 | dB | 27.2 | 31.7 | 22.9 |
+| rejection_mismatch | ≥ 28 | dB | 36.3 (3sigma) |  |  |
+| passband_400 | ≤ 3 | dB | 0.23 | 2.29 | 0.558 |
+| passband_1g | ≤ 3 | dB | 0.656 | 2.15 | 0.401 |
+| edge_400 | ≥ 3 | dB | 9.88 | 14.3 | 6.74 |
+| edge_1g | ≥ 3 | dB | 9.4 | 14.7 | 6.08 |
+| symmetry_400 | ≤ 1.5 | dB | 0.0302 | 0.13 | 0.0347 |
+| symmetry_1g | ≤ 1.5 | dB | 0.54 | 0.179 | 0.364 |
+| loss_400 | ≥ -10 | dB | 2.32 | 3.36 | 0.203 |
+| loss_1g | ≥ -10 | dB | 2.62 | 2.44 | -0.221 |
+| power_1g | ≤ 20 | mW | 13.2 |  |  |
+| rail_stability | ≥ 45 | deg | 67.3 | 67.2 | 67 |
+| rail_headroom | ≤ 1.04 | V | 0.741 | 0.858 | 0.606 |
+| bias_startup | ≤ 5 | % | 0.0428 | 0.0705 | 0.0297 |
+| model_agreement | ≤ 2 | dB | 0.176 | 1.35 | 0.0203 |
 | ctrl_bench | ≤ 0 |  | 0 | 0 | 0 |
 | ctrl_reset | ≤ 0 |  | 0 | 0 | 0 |
 | ctrl_setup_slow | ≥ 0 | ns | 14.9 | 14.9 | 14.9 |
@@ -137,37 +151,40 @@ Further values at tt, from the block testbenches of the same run on the schemati
 | ctrl_setup_fast | ≥ 0 | ns | 15.4 | 15.4 | 15.4 |
 | ctrl_hold_fast | ≥ 0 | ns | 0.148 | 0.148 | 0.148 |
 | ctrl_route | ≤ 0 |  | 0 | 0 | 0 |
-| iip3_oob (stretch) | ≥ 15 | dBm | 22.2 |  |  |
+| iip3_oob (stretch) | ≥ 15 | dBm | 22.1 |  |  |
 | noise_figure (stretch) | ≤ 10 | dB | 15.9 |  |  |
-| gm_nauta_g | ≥ 1.9 and ≤ 2.8 | mS | 2.29 | 2.02 | 2.47 |
-| gm_nauta_delta | ≥ 1.6 and ≤ 1.8 |  | 1.68 | 1.76 | 1.74 |
-| gm_nauta_output | ≥ 0 | uS | 32.7 | 18.8 | 48.7 |
-| gm_nauta_offset | ≤ 2 | mV | 1.05 (sigma) |  |  |
+| gm_nauta_g | ≥ 1.9 and ≤ 2.8 | mS | 2.28 | 2 | 2.46 |
+| gm_nauta_delta | ≥ 1.6 and ≤ 1.8 |  | 1.67 | 1.74 | 1.73 |
+| gm_nauta_output | ≥ 0 | uS | 32.5 | 18.4 | 48.5 |
+| gm_nauta_offset | ≤ 2 | mV | 1.09 (sigma) |  |  |
 | common_mode | ≤ 0.38 | V | 0.301 | 0.359 | 0.24 |
-| rail_floor | ≥ 0.55 | V | 0.742 | 0.859 | 0.607 |
-| phase_edges | ≤ 40 | ps | 27.2 | 32.1 | 23.8 |
-| phase_overlap | ≥ 0 | ps | 15.5 | 25.7 | 13.4 |
-| phase_gap | ≤ 5 | % | 1.66 | 2.72 | 1.42 |
-| phase_idle | ≤ 10 | mV | 0.00392 | 0.00289 | 0.0107 |
+| rail_sense | ≤ 0.5 | mV | 0.107 | 0.0561 | 0.164 |
+| rail_floor | ≥ 0.55 | V | 0.741 | 0.858 | 0.606 |
+| phase_edges | ≤ 40 | ps | 29.2 | 35.8 | 26.1 |
+| phase_overlap | ≥ 0 | ps | 13.4 | 38.7 | 11.2 |
+| phase_gap | ≤ 5 | % | 1.63 | 4.49 | 1.32 |
+| phase_idle | ≤ 10 | mV | 0.0027 | 0.00202 | 0.00994 |
 | divider_toggle | ≥ 1.999 and ≤ 2.001 |  | 2 | 2 | 2 |
 | switch_overdrive | ≥ 0.2 | V | 0.401 | 0.26 | 0.556 |
 | switch_resistance | ≤ 140 | ohm | 82.7 | 129 | 67.1 |
 | switch_capacitance | ≤ 62.5 | fF | 58.8 | 57.9 | 59.9 |
-| gm_out_gain | ≥ 0 | dB | 2.96 | 6.75 | 0.491 |
-| gm_out_gain_1g | ≥ 0 | dB | 4.37 | 8.35 | 1.01 |
-| gm_out_floor_leak | ≤ -50 | dB | -50.7 (3sigma) |  |  |
+| gm_out_gain | ≥ 0 | dB | 2.71 | 5.75 | 0.346 |
+| gm_out_gain_1g | ≥ 0 | dB | 3.72 | 5.98 | 0.595 |
+| gm_out_floor_leak | ≤ -50 | dB | -42.9 (3sigma) |  |  |
 | mim_area | ≤ 160000 | um2 | 1.39e+05 | 1.39e+05 | 1.39e+05 |
-| gm_out_input | ≤ 50 | fF | 49.1 |  |  |
-| lnta_bias | ≥ -0.1 and ≤ 0.1 | V | -1.9e-05 | -1.39e-05 | 5.4e-05 |
-| shift_equation | ≤ 10 | % | 0.775 |  |  |
-| model_passband | ≤ 3 | dB | 0.0677 | 2.33 | 0.83 |
-| model_symmetry | ≤ 1.5 | dB | 0.0177 | 0.0114 | 0.0137 |
+| gm_out_input | ≤ 50 | fF | 112 |  |  |
+| lnta_bias | ≥ -0.1 and ≤ 0.1 | V | -1.32e-05 | -1.46e-05 | 2.23e-05 |
+| shift_equation | ≤ 10 | % | 0.662 |  |  |
+| model_passband | ≤ 3 | dB | 0.229 | 2.49 | 0.764 |
+| model_symmetry | ≤ 1.5 | dB | 0.156 | 0.186 | 0.0398 |
+| standby_current | ≤ 1 | uA | 0.254 |  |  |
+| standby_current_hot | ≤ 5 | uA |  |  | 4.55 |
 | powerup_sequence | ≤ 0 |  | 0 | 0 | 0 |
-| powerup_rail | ≤ 5 | % | 0.129 | 0.0889 | 0.192 |
-| powerup_passband | ≥ -10 | dB | 2.74 | 4.26 | 0.417 |
-| powerup_ready | ≤ 0.5 | dB | 0.00325 | 0.108 | 0.00421 |
+| powerup_rail | ≤ 5 | % | 0.13 | 0.103 | 0.19 |
+| powerup_passband | ≥ -10 | dB | 2.32 | 3.28 | 0.233 |
+| powerup_ready | ≤ 0.5 | dB | 0.00722 | 0.102 | 0.00371 |
 
-Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, and the power-up rows) run on npath_core extracted from its drawn layout with lo_gen, gm_out, bias_cgm and rail_reg from their schematics. model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the extracted core. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. The other project rows run on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The logic's rows simulate no corner, so the same figure stands in each column. All figures are from the CI run of commit 3032037 on 2026-12-22 (`bash .ci/run` in a clean clone with an empty HOME).
+Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, the standby and the power-up rows) run with npath_core, lo_gen, gm_out and bias_rail each extracted from its drawn layout (capacitance only). model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the same extracted blocks. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. Of the other project rows, those of lo_gen, gm_out and the regulator run on the extracted block, and those of gm_nauta, the switch, the start-up and the bank shift on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The logic's rows simulate no corner, so the same figure stands in each column. All figures are from the CI run of commit c4df412 on 2026-12-22 (`bash .ci/run` in a clean clone with an empty HOME).
 
 ## Curves
 
@@ -185,25 +202,25 @@ rej50 at 400 MHz of the 20 fixed-seed mismatch samples of mismatch400 in the CI 
 
 ## Model
 
-pocnpath_model (model/pocnpath_model.sv) is a real-number SystemVerilog model of the periodically time-varying filter for Icarus, with one state per capacitor and the switches as time-varying conductances (see its block description). The model bench runs the block runs above, a short transistor run of the whole filter on the extracted core (the centre and ±50 MHz on a 10 MHz grid, 340 ns) and the model with the same tones, at every sign-off corner:
+pocnpath_model (model/pocnpath_model.sv) is a real-number SystemVerilog model of the periodically time-varying filter for Icarus, with one state per capacitor and the switches as time-varying conductances (see its block description). The model bench runs the block runs above, a short transistor run of the whole filter on the extracted blocks (the centre and ±50 MHz on a 10 MHz grid, 340 ns) and the model with the same tones, at every sign-off corner:
 
 | Corner | transistors rej50 | model rej50 | model_agreement (at most 2 dB) |
 |---|---|---|---|
-| tt | 38.25 dB | 37.97 dB | 0.27 dB |
-| slow_cold | 38.74 dB | 37.11 dB | 1.63 dB |
-| fast_hot | 35.49 dB | 35.45 dB | 0.04 dB |
+| tt | 38.04 dB | 37.86 dB | 0.18 dB |
+| slow_cold | 38.39 dB | 37.04 dB | 1.35 dB |
+| fast_hot | 35.33 dB | 35.31 dB | 0.02 dB |
 
 The model's floor cancels only as far as the two banks' switch resistances agree. Bank A's weaker shift cells hold its baseband a few mV above bank B's, and at slow_cold, where the switches have the least overdrive, that leaves about 2% between the banks' switch resistances and sets the rejection there (design note on the banks' switch resistance).
 
 ## Crossings and trim
 
-The sign-off corners run at the nominal code. At the crossings of process against passives, temperature and supply, signoff/crossings.toml chooses each part's code at 27 °C and 1.2 V and then runs the filter at the crossing. From the same CI run, on the extracted core:
+The sign-off corners run at the nominal code. At the crossings of process against passives, temperature and supply, signoff/crossings.toml chooses each part's code at 27 °C and 1.2 V and then runs the filter at the crossing. From the same CI run, on the extracted blocks:
 
 | Crossing | Code | dev5 at 400 MHz | rej50 at 400 MHz | dev5 at 1 GHz | asym5 at 1 GHz |
 |---|---|---|---|---|---|
-| ss, wcs, 85 °C, 1.14 V | 0 | 1.33 dB | 39.8 dB | 1.57 dB | 0.44 dB |
-| ff, bcs, −20 °C, 1.26 V | 7 | 0.55 dB | 36.1 dB | not run | not run |
-| ff, wcs, 85 °C, 1.14 V | 1 | not run | not run | 1.49 dB | 0.73 dB |
+| ss, wcs, 85 °C, 1.14 V | 0 | 1.48 dB | 39.6 dB | 1.66 dB | 0.77 dB |
+| ff, bcs, −20 °C, 1.26 V | 7 | 0.44 dB | 35.9 dB | not run | not run |
+| ff, wcs, 85 °C, 1.14 V | 1 | not run | not run | 1.84 dB | 1.17 dB |
 
 Each of these meets the specification's limit (dev5 at most 3 dB, rej50 at least 35 dB, asym5 at most 1.5 dB). At ff with bcs passives in the cold the search takes the top code, so that crossing has no trim range left. The block testbenches at every crossing are in the design note on the crossings, and the rows of signoff/crossings.toml hold vcm, δ, the phase edges, the start-up and the gm_out floor leak there. Only the floor leak misses (see Known limits).
 
@@ -223,25 +240,42 @@ The output at f_lo lay between −24.0 and −4.7 dB below the centre tone's res
 
 ## Layout
 
+Each analog block is drawn by one Magic script under layout/, which places the kit's device generators and draws straight wires, and is signed off alone in a configuration of its own (DRC in the kit's KLayout deck, LVS, extraction and one row at tt, slow_cold and fast_hot on its extraction).
+
+| Block | Size | MIM | Matching drawn | Row of its own configuration |
+|---|---|---|---|---|
+| npath_core | 600.0 µm × 841.7 µm | 129,601 µm² | banks interdigitated by phase, C_d common-centroid, shift cells mirrored | core_rejection |
+| lo_gen | 203.2 µm × 113.3 µm | none | phase cells alike and mirrored, symmetric divider, equal phase wires with the same neighbours | phase_edges_drawn, divider_toggle_drawn |
+| gm_out | 329.9 µm × 468.7 µm | 9,251 µm² | A and B halves mirrored, input pairs common-centroid, inputs in the core's order and pitch | gm_out_input_drawn, gm_out_floor_leak_drawn |
+| bias_rail | 191.4 µm × 328.2 µm | none | beta multiplier, mirrors, replica and error amplifier common-centroid, R_th replica drawn as R_iso | rail_stability_drawn |
+
 ![npath_core layout](layout.png)
 
-npath_core (both banks, their C_d arrays and trim units, and the four transconductor cells) is drawn by layout/npath_core.tcl and is 600 µm × 842 µm. Its block description gives the floorplan, the matching and the wire resistance of its routes. pocnpath_ctrl is placed and routed by the stock OpenROAD flow in a 100 µm × 100 µm die. The rest of the IP (lo_gen, gm_out, bias_cgm, rail_reg) is not drawn.
+![lo_gen layout](lo_gen_layout.png) ![gm_out layout](gm_out_layout.png) ![bias_rail layout](bias_rail_layout.png)
+
+The pictures are rendered from the GDS of `make layout` by scripts/plot_layout.py. Each script prints the squares, current and drop of its supply routes and the squares of its matched route pairs, and tests/test_block_routes.py holds every drop under 1 mV and every pair equal within 1%. pocnpath_ctrl is placed and routed by the stock OpenROAD flow in a 100 µm × 100 µm die.
+
+The whole IP holds 138,852 µm² of MIM with the core at its top trim code, which is 79% of the 174,800 µm² that the kit's recommended rule MIM.gR allows per chip. A chip that holds pocnpath therefore has about 36,000 µm² of MIM left for its other blocks.
 
 ## Known limits
 
-Every row that CI runs is met except those listed here, which stand in signoff/pending with their reasons.
+Every row of the specification that CI runs is met. The rows listed here miss and stand in signoff/pending with their reasons.
 
 | Limit | Figure | Status |
 |---|---|---|
 | noise_figure, at most 10 dB at tt (stretch row) | 15.9 dB, an estimate from .noise with the switches held in phase 1, folding ignored | missed; the 268 Ω isolation resistors set most of it, and it gates nothing |
-| gm_out floor leak at the crossings (row cross_floor_leak), at most −50 dB | −41.9 dB at ss with wcs passives, 85 °C and 1.14 V, misses at seven of ten crossings | out of reach after analysis and three recorded attempts (design note on the gm_out floor leak at the crossings); rejection_mismatch is met at tt |
+| gm_out floor leak at the crossings (row cross_floor_leak), at most −50 dB | −37.2 dB at ss with wcs passives, 85 °C and 1.14 V on the drawn gm_out, misses at seven of ten crossings | out of reach after analysis and three recorded attempts (design note on the gm_out floor leak at the crossings); rejection_mismatch is met at tt |
+| gm_out input capacitance through its coupling (rows gm_out_input and gm_out_input_drawn), at most 50 fF | 112, 87 and 130 fF at tt, slow_cold and fast_hot on the drawn gm_out | out of reach with this input stage after three recorded drawings (design note on the gm_out layout); the symmetry rows stay met with it |
+| gm_out floor leak at tt (rows gm_out_floor_leak and gm_out_floor_leak_drawn), at most −50 dB at mean plus three sigma | −42.9 dB taken in dB, every one of the 20 samples at −51.3 dB or below | out of reach after three recorded drawings (design note on the gm_out layout) |
 
 Other limits of the IP as built:
-- LO leakage at the RF port is −73.8 dBm on average and −51.1 dBm at mean plus three sigma (above). It is no row of the specification.
-- rej50 at 400 MHz has 0.5 dB of margin at fast_hot (35.5 dB against 35 dB). At slow_cold the two banks' switch resistances differ by about 2%, because bank A's weaker shift cells hold its baseband a few mV higher, and that sets the rejection there (38.7 dB instead of the model's 43 dB with matched banks).
+- The blocks are drawn and signed off one by one but not yet assembled into one macro, so the wires between them, the port's common-mode resistors, the pins and the LEF are missing, and only the extraction of each block enters the runs.
+- rej50 at 400 MHz has 0.3 dB of margin at fast_hot. asym5 at 1 GHz reaches 1.17 dB of its 1.5 dB at ff with wcs passives, 85 °C and 1.14 V, because the drawn gm_out puts about 60 fF more on each RF node than its schematic.
+- The slowest phase edge at ss with wcs passives, 85 °C and 1.14 V is 39.6 ps against 40 ps, with 20 fF allowed for the route from lo_gen to the core, so that route must stay short when the macro is assembled. The phase gap at slow_cold is 4.49 % of the LO period against 5%.
+- Standby at fast_hot is 4.55 µA against 5 µA. What remains is the off-state leakage of lo_gen's last driver stages and of rail_reg's pass device.
+- LO leakage at the RF port is −73.8 dBm on average and −51.1 dBm at mean plus three sigma on the extracted core with schematic blocks (above). It is no row of the specification yet; the offset work and its row lo_emission stand in signoff/pending.
 - vddgm stays above its floor of 0.55 V at every corner and crossing but falls to 0.568 V at ff with wcs passives, 85 °C and 1.14 V, under the 0.7 V of the first budget.
-- lo_gen, gm_out, bias_cgm and rail_reg are not drawn, so only their estimated wire loads enter the runs. The whole-filter rows run on the capacitance-only extraction of the core; its wire resistance is checked by the held-phase floor bench on signoff's RC extraction (row core_floor_leak, −52.7 dB at worst against −45 dB in the CI run of commit 3032037).
-- CI kept its budgets in the CI run of commit 3032037 (74.3 CPU-minutes against 200, and 14 minutes on eight cores against 30), but each run's CPU time moves with the host's load by up to a factor of 2.8: two earlier CI runs of nearly the same decks took 178.8 and 214.2 CPU-minutes and 36 and 41 minutes, and at the load of the second the present decks would take about 201 CPU-minutes (README, CPU time).
-- With both clock inputs low, lo_gen's divider oscillates and draws 0.42 mA while the phases stay low. Park a stopped clock with clk_p low and clk_n high.
+- CI kept its budgets in the CI run of commit c4df412 (123.4 CPU-minutes against 200, and 22 minutes on eight cores against 30), but each run's CPU time moves with the host's load: two earlier CI runs of nearly the same decks took 2.4 and 2.9 times the CPU of the lightly loaded run of commit 3032037 (README, CPU time).
+- With both clock inputs low, lo_gen's divider oscillates while the phases stay low. Park a stopped clock with clk_p low and clk_n high.
 - The model leaves out gm_out's roll-off above 1 GHz, the trim switches' on resistance, gm_nauta's output conductance and mismatch. At tt it holds codes 0 and 7 to the limits for information only: code 0 gives 33.8 to 34.4 dB of rej50 (below 35 dB) and code 7 up to 2.97 dB of dev5 at the top of the range, although a part trimmed to those codes has the opposite R·C spread.
-- The trim is static and chosen per part at 27 °C and 1.2 V. A part that needs code 7 at ff with bcs passives in the cold has no range left.
+- The trim is static and chosen per part at 27 °C and 1.2 V. A part that needs code 7 at ff with bcs passives in the cold has no range left (trim-range in signoff/pending).

@@ -13,11 +13,13 @@ The picture is rendered from the GDS of `make layout` with the kit's layer colou
 | ph1 to ph4 | in | switch gates of both banks |
 | cd_trim0 to cd_trim2 | in | static C_d trim code |
 | vddgm | supply | gm_nauta rail |
+| vsense | out | Kelvin sense of vddgm at the cells, through one square of rsil, to rail_reg |
+| gsense | out | Kelvin sense of the cells' ground, through one square of rsil, to rail_reg |
 | vss | supply | gm_nauta ground, switch bodies and substrate |
 
 ## Floorplan
 
-The core is 600 µm wide and 842 µm high. The baseband bus tracks carry labels ai_p to bq_n, so the extracted netlist keeps the schematic's names for the baseband nodes. From the bottom up:
+The core is 600 µm wide and 842 µm high. The two Kelvin sense lines leave the transconductor rails where bank A's Metal3 rails meet the Metal5 crossing to bank B, between the two banks' cells, run back over bank A on TopMetal1, and end in one square of rsil each and the pins vsense and gsense, 12 µm left of the rail pins. They carry no current, so rail_reg regulates the rail as the cells see it, whatever the route to the core drops. The baseband bus tracks carry labels ai_p to bq_n, so the extracted netlist keeps the schematic's names for the baseband nodes. From the bottom up:
 
 | Band | Contents |
 |---|---|
