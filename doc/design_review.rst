@@ -296,7 +296,7 @@ the schematic of their cell. The figures of the final CI run are in the README.
        drawn blocks and later on the extracted macro.
      - row ``gm_out_input_drawn`` of signoff/gm_out.toml and ``gm_out_input`` of
        signoff/pocnpath.toml; ``symmetry_1g`` and ``cross_symmetry_1g`` with gm_out extracted.
-     - open: the drawn gm_out adds 115 fF to each RF node at tt (signoff/pending), while the
+     - open: the drawn gm_out adds 112 fF to each RF node at tt (signoff/pending), while the
        symmetry rows stay met with it; the macro's routes come with the macro
    * - DR-27
      - At 550 and 850 MHz the trim search reached code 0 at ss with wcs passives, 85 °C and
