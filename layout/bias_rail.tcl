@@ -44,7 +44,6 @@ proc rect {layer x1 y1 x2 y2} {
 }
 set held_vias {}
 
-
 # stack of vias from one metal to another, with landing pads
 proc stack {x y low high {size 0.3}} {
     set half [expr {$size / 2.0}]
@@ -63,7 +62,6 @@ proc supply_joint {x1 y1 x2 y2} {
     rect via4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     rect via5 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
-
 
 # place a cell with its centre at x y and return its bounding box
 proc place {cell name x y} {
@@ -89,13 +87,6 @@ proc extent {cell} {
 
 # ports numbered in the schematic's order
 set port_order {ibias en_bias vsense gsense nbias vddgm vcm vdd vss}
-
-proc port_label {name metal x1 y1 x2 y2} {
-    global port_order
-    box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
-    label $name c metal$metal
-    port make [expr {[lsearch $port_order $name] + 1}]
-}
 
 proc is_supply {net} { return [expr {$net in {vdd vss}}] }
 

@@ -54,3 +54,38 @@ proc stack {x y low high {size 0.6}} {
         rect via$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
 }
+
+# drain strap on the gate's half of a MOS row and source strap on the far half, both on
+# metal3, with a via2 on every diffusion; returns the two straps
+proc mos_straps {first last nf pitch y sign half} {
+    set inner [expr {min($half - 0.3, 0.75 * $half)}]
+    set near_a [expr {$y + $sign * 0.15}]
+    set near_b [expr {$y + $sign * $inner}]
+    set far_a [expr {$y - $sign * 0.15}]
+    set far_b [expr {$y - $sign * $inner}]
+    set drain [list [expr {$first - 0.3}] [expr {min($near_a, $near_b)}] [expr {$last + 0.3}] [expr {max($near_a, $near_b)}]]
+    set source [list [expr {$first - 0.3}] [expr {min($far_a, $far_b)}] [expr {$last + 0.3}] [expr {max($far_a, $far_b)}]]
+    rect metal3 {*}$drain
+    rect metal3 {*}$source
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$first + $i * $pitch}]
+        set strap [expr {$i % 2 ? $drain : $source}]
+        rect via2 [expr {$sx - 0.1}] [expr {[lindex $strap 1] + 0.05}] [expr {$sx + 0.1}] [expr {[lindex $strap 3] - 0.05}]
+    }
+    return [list $drain $source]
+}
+
+# substrate tie strip on metal1
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# port label on metal, numbered in the schematic's order (port_order)
+proc port_label {name metal x1 y1 x2 y2} {
+    global port_order
+    box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
+    label $name c metal$metal
+    port make [expr {[lsearch $port_order $name] + 1}]
+}

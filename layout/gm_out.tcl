@@ -45,8 +45,6 @@ proc rect {layer x1 y1 x2 y2} {
 }
 set held_vias {}
 
-
-
 # Kit cells are mirrored by their position only, because they are the same
 # upside down.
 proc place {cell name x y {turn ""}} {
@@ -112,22 +110,8 @@ proc mos {type name x y w l nf args} {
         drain $drain source $source]
 }
 
-# substrate tie strip on metal1
-proc ptap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
 # ports numbered in the schematic's order
 set port_order {ina_p ina_n inb_p inb_n out_p out_n nbias en_bias vdd vss}
-
-proc port_label {name metal x1 y1 x2 y2} {
-    global port_order
-    box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
-    label $name c metal$metal
-    port make [expr {[lsearch $port_order $name] + 1}]
-}
 
 # ---------------------------------------------------------------- plan
 

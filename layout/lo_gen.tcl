@@ -42,7 +42,6 @@ proc rect {layer x1 y1 x2 y2} {
 set held_vias {}
 set dry 0
 
-
 proc place {cell name x y} {
     if {$::dry} { return }
     box values 0 0 0 0
@@ -102,41 +101,14 @@ proc mos {type name x y w l nf gate args} {
     }
 
     # drain strap next to the gate side, source strap on the far half
-    set inner [expr {min($half - 0.3, 0.75 * $half)}]
-    set near_a [expr {$y + $sign * 0.15}]
-    set near_b [expr {$y + $sign * $inner}]
-    set far_a [expr {$y - $sign * 0.15}]
-    set far_b [expr {$y - $sign * $inner}]
-    set drain [list [expr {$first - 0.3}] [expr {min($near_a, $near_b)}] [expr {$last + 0.3}] [expr {max($near_a, $near_b)}]]
-    set source [list [expr {$first - 0.3}] [expr {min($far_a, $far_b)}] [expr {$last + 0.3}] [expr {max($far_a, $far_b)}]]
-    rect metal3 {*}$drain
-    rect metal3 {*}$source
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$first + $i * $pitch}]
-        set strap [expr {$i % 2 ? $drain : $source}]
-        rect via2 [expr {$sx - 0.1}] [expr {[lindex $strap 1] + 0.05}] [expr {$sx + 0.1}] [expr {[lindex $strap 3] - 0.05}]
-    }
+    lassign [mos_straps $first $last $nf $pitch $y $sign $half] drain source
     dict set info drain $drain
     dict set info source $source
     return $info
 }
 
-# substrate tie strip on metal1
-proc ptap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
 # ports numbered in the schematic's order, which the extracted netlist keeps
 set port_order {clk_p clk_n en_lo ph1 ph2 ph3 ph4 vdd vss}
-
-proc port_label {name metal x1 y1 x2 y2} {
-    global port_order
-    box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
-    label $name c metal$metal
-    port make [expr {[lsearch $port_order $name] + 1}]
-}
 
 # devices of a netlisted leaf cell: drain gate source and w l ng (um)
 proc netlist_devices {path} {
@@ -449,7 +421,6 @@ proc row_cell {name parts columns order exits {track_gap 0.8} {groups {}} {taps 
     if {[info exists exit_x]} { dict set shape exit $exit_x }
     return $shape
 }
-
 
 # ---------------------------------------------------------------- cells
 

@@ -66,7 +66,6 @@ proc tap {route end x} {
     lappend taps($route,$end) $x
 }
 
-
 proc place {cell name x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um [snap $x]] [um [snap $y]]
@@ -90,20 +89,7 @@ proc mos {type name x y w l nf gate args} {
     set half [expr {$finger / 2.0}]
 
     # drain strap next to the gate side, source strap on the far half
-    set inner [expr {min($half - 0.3, 0.75 * $half)}]
-    set near_a [expr {$y + $sign * 0.15}]
-    set near_b [expr {$y + $sign * $inner}]
-    set far_a [expr {$y - $sign * 0.15}]
-    set far_b [expr {$y - $sign * $inner}]
-    set drain [list [expr {$first - 0.3}] [expr {min($near_a, $near_b)}] [expr {$last + 0.3}] [expr {max($near_a, $near_b)}]]
-    set source [list [expr {$first - 0.3}] [expr {min($far_a, $far_b)}] [expr {$last + 0.3}] [expr {max($far_a, $far_b)}]]
-    rect metal3 {*}$drain
-    rect metal3 {*}$source
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$first + $i * $pitch}]
-        set strap [expr {$i % 2 ? $drain : $source}]
-        rect via2 [expr {$sx - 0.1}] [expr {[lindex $strap 1] + 0.05}] [expr {$sx + 0.1}] [expr {[lindex $strap 3] - 0.05}]
-    }
+    lassign [mos_straps $first $last $nf $pitch $y $sign $half] drain source
     return [dict create left $first right $last sign $sign half $half \
         gate_x [expr {$first + $pitch / 2.0}] \
         gate_y [expr {$y + $sign * ($half + 0.22)}] \
@@ -111,22 +97,8 @@ proc mos {type name x y w l nf gate args} {
         drain $drain source $source]
 }
 
-# substrate tie strip on metal1
-proc ptap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
 # ports numbered in the schematic's order, which the extracted netlist keeps
 set port_order {rf_p rf_n rfa_p rfa_n rfb_p rfb_n ph1 ph2 ph3 ph4 cd_trim0 cd_trim1 cd_trim2 vddgm vsense gsense vss}
-
-proc port_label {name metal x1 y1 x2 y2} {
-    global port_order
-    box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
-    label $name c metal$metal
-    port make [expr {[lsearch $port_order $name] + 1}]
-}
 
 # device sizes (w l ng, in um) from a netlisted leaf cell
 proc netlist_sizes {path} {
