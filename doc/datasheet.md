@@ -30,7 +30,7 @@ The analog macro pocnpath:
 |---|---|---|
 | rf_p, rf_n | in | 50 Ω differential RF port, DC-coupled, common mode set inside to vcm through 20 kΩ; drive it from a floating or AC-coupled source |
 | clk_p, clk_n | in | differential clock at 2·f_lo, rail to rail |
-| out_p, out_n | out | filter output, AC-coupled through 5 pF, for an inverter LNTA input |
+| out_p, out_n | out | filter output, AC-coupled through 5 pF, for an inverter LNTA input that holds its own bias |
 | ibias | in | 10 µA bias current into the pin |
 | en_bias, en_lo | in | bias and phase-generator enables, active high, from pocnpath_ctrl |
 | cd_trim0, cd_trim1, cd_trim2 | in | static C_d trim code cd_trim[2:0], from pocnpath_ctrl |
@@ -94,7 +94,7 @@ The bandwidth is set by the static 3-bit code cd_trim[2:0], which switches C_d u
 
 ### Output
 
-The output stage gm_out compares bank A with bank B on each side in tailed inverter pairs, so the floor is common mode at its inputs, and drives the LNTA input through 5 pF of cap_cmim per side. The LNTA must sit at its own trip point, which gm_out's output common-mode loop holds within 0.1 V.
+The output stage gm_out compares bank A with bank B on each side in tailed inverter pairs, so the floor is common mode at its inputs, and drives the LNTA input through 5 pF of cap_cmim per side. The output is AC-coupled, so gm_out sets no DC level at the LNTA input: the LNTA must hold its own input at its trip point, as the LNTA of benches/lnta.spice does through 2 kΩ from its output. Row lnta_bias reads that LNTA's output against the trip point of a self-biased twin.
 
 ## Design values
 
@@ -184,7 +184,7 @@ Further values at tt, from the block testbenches of the same run (gm_nauta and b
 | powerup_passband | ≥ -10 | dB | 2.32 | 3.28 | 0.233 |
 | powerup_ready | ≤ 0.5 | dB | 0.00722 | 0.102 | 0.00371 |
 
-Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, the standby and the power-up rows) run with npath_core, lo_gen, gm_out and bias_rail each extracted from its drawn layout (capacitance only). model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the same extracted blocks. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. Of the other project rows, those of lo_gen, gm_out and the regulator run on the extracted block, and those of gm_nauta, the switch, the start-up and the bank shift on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. The logic's rows simulate no corner, so the same figure stands in each column. All figures are from the CI run of commit c4df412 on 2026-12-22 (`bash .ci/run` in a clean clone with an empty HOME).
+Origin of each figure: the whole-filter rows (main_typical to power_1g, iip3_oob, noise_figure, lnta_bias, the standby and the power-up rows) run with npath_core, lo_gen, gm_out and bias_rail each extracted from its drawn layout (capacitance only). model_agreement compares the real-number model, with its block parameters at the corner, against a short transistor run of the whole filter on the same extracted blocks. The model rows (model_passband, model_symmetry) are the model's own response with those parameters. The control-logic rows come from Icarus (ctrl_bench, ctrl_reset) and from the routed layout of pocnpath_ctrl in OpenSTA (slacks and route violations). The power-up rows run the whole filter on transistors with pocnpath_ctrl in Icarus through d_cosim. Of the other project rows, those of lo_gen, gm_out and the regulator run on the extracted block, and those of gm_nauta, the switch, the start-up and the bank shift on the schematic of their block. Rows with one figure run at tt alone: the mismatch rows (20 fixed-seed samples) and the rows that the specification gives at typical. rejection_mismatch is the small-signal response: each sample's own output at f_lo, read before its centre tone starts, is subtracted from the centre tone (section LO leakage). The logic's rows simulate no corner, so the same figure stands in each column. All figures are from the CI run of commit c4df412 on 2026-12-22 (`bash .ci/run` in a clean clone with an empty HOME).
 
 ## Curves
 
@@ -236,7 +236,7 @@ Offsets on the baseband capacitors (the input offsets of the gm_nauta cells and 
 | power average over the 20 samples | −69.0 dBm |
 | worst sample (seed 12) | −61.4 dBm |
 
-The output at f_lo lay between −24.0 and −4.7 dB below the centre tone's response over the same samples, so a receiver that needs its centre at exactly f_lo sees that tone on top of its signal. The figures are from the 20 mismatch400 samples of the CI run of commit 3032037, on the extracted core, read through the ring of the in-band poles (design note on the mismatch400 feedthrough window). The cause is in the design note on the LO leakage at the RF port.
+mismatch400 drives each of its tones at 10 mV peak, open-circuit, from the 50 Ω source. Over the same samples the output at f_lo lay 4.7 to 24.0 dB below the response to that 10 mV centre tone. The output at f_lo comes from the offsets and does not scale with the tone, so a weaker tone lies closer to it, and a receiver that needs its centre at exactly f_lo sees that output on top of its signal. The figures are from the 20 mismatch400 samples of the CI run of commit 3032037, on the extracted core, read through the ring of the in-band poles (design note on the mismatch400 feedthrough window). The cause is in the design note on the LO leakage at the RF port.
 
 ## Layout
 
