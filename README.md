@@ -49,7 +49,7 @@ Every figure below is from the CI run of commit c4df412 on 2026-12-22 (`bash .ci
 | iip3_oob (stretch) | ≥ 15 | dBm | 22.1 |  |  |
 | noise_figure (stretch) | ≤ 10 | dB | 15.9 |  |  |
 
-`signoff run signoff/pocnpath.toml` ended SIGNOFF OPEN: every row of the specification is met, with the three planted faults caught, and the project rows that miss stand in signoff/pending. Those are gm_out's input capacitance through its coupling (112 fF at tt against 50 fF) and its floor leak under mismatch (−42.9 dB at mean plus three sigma in dB against −50 dB, every sample at −51.3 dB or below), both on the drawn gm_out, where the schematic had met them. rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt, each read as the small-signal response with the sample's own output at f_lo subtracted (datasheet, section LO leakage). The stretch row noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its limit (15.9 dB against 10 dB); stretch rows gate nothing. Standby, with the clock parked and ibias at zero, draws 0.254 µA at tt and 4.55 µA at fast_hot (rows at most 1 and 5 µA).
+`signoff run signoff/pocnpath.toml` ended SIGNOFF OPEN: every row of the specification is met, with the three planted faults caught, and the project rows that miss stand in signoff/pending. Those are gm_out's input capacitance through its coupling (112 fF at tt against 50 fF) and its floor leak under mismatch (−42.9 dB at mean plus three sigma in dB against −50 dB, every sample at −51.3 dB or below), both on the drawn gm_out, where the schematic had met them. rejection_mismatch is mean minus three sigma of 20 fixed-seed samples at tt. The stretch row noise_figure is an estimate from .noise with the switches held in phase 1, folding ignored, and misses its limit (15.9 dB against 10 dB); stretch rows gate nothing. Standby, with the clock parked and ibias at zero, draws 0.254 µA at tt and 4.55 µA at fast_hot (rows at most 1 and 5 µA).
 
 Each drawn block has a configuration of its own. signoff/npath_core.toml ended SIGNOFF PASS (DRC with MIM.gR, LVS, extraction, the planted layout fault, and core_rejection of 38.9, 39.0 and 36.1 dB at tt, slow_cold and fast_hot against 35 dB), and signoff/npath_core_rc.toml SIGNOFF PASS, with the floor left after the subtraction on signoff's RC extraction at −54.9, −62.8 and −53.2 dB (row core_floor_leak, at most −45 dB). signoff/lo_gen.toml ended SIGNOFF PASS (slowest phase edge 29.2, 35.8 and 26.1 ps against 40 ps, the divider halving a 2.5 GHz clock at every corner) and signoff/bias_rail.toml SIGNOFF PASS (phase margin of the rail 67.3, 67.2 and 67.0° against 45°). signoff/gm_out.toml ended SIGNOFF OPEN with DRC, LVS and extraction passed and both of its rows in signoff/pending: input capacitance 112, 87 and 130 fF against 50 fF, floor leak −42.9 dB against −50 dB.
 

@@ -236,7 +236,7 @@ Offsets on the baseband capacitors (the input offsets of the gm_nauta cells and 
 | power average over the 20 samples | −69.0 dBm |
 | worst sample (seed 12) | −61.4 dBm |
 
-mismatch400 drives each of its tones at 10 mV peak, open-circuit, from the 50 Ω source. Over the same samples the output at f_lo lay 4.7 to 24.0 dB below the response to that 10 mV centre tone. The output at f_lo comes from the offsets and does not scale with the tone, so a weaker tone lies closer to it, and a receiver that needs its centre at exactly f_lo sees that output on top of its signal. The figures are from the 20 mismatch400 samples of the CI run of commit 3032037, on the extracted core, read through the ring of the in-band poles (design note on the mismatch400 feedthrough window). The cause is in the design note on the LO leakage at the RF port.
+mismatch400 drives each of its tones at 10 mV peak, open-circuit, from the 50 Ω source. Over the 20 samples of the table the output at f_lo lay 4.7 to 24.0 dB below the response to that 10 mV centre tone. The output at f_lo comes from the offsets and does not scale with the tone, so a weaker tone lies closer to it, and a receiver that needs its centre at exactly f_lo sees that output on top of its signal. The figures are from the 20 mismatch400 samples of the CI run of commit 3032037, on the extracted core, read through the ring of the in-band poles (design note on the mismatch400 feedthrough window). The cause is in the design note on the LO leakage at the RF port.
 
 ## Layout
 
