@@ -116,4 +116,4 @@ Every run that the seven `signoff run` commands of CI made in the CI runs of com
 | every block testbench, the block configurations of lo_gen, gm_out and bias_rail, model_response, ctrl_sim, core_floor, the fault reruns, DRC, LVS and extraction, wall time | | 14.4 min | 7.2 min | 5.1 min |
 | all | | 173.9 min | 123.4 min | 74.3 min |
 
-The 6c87150 column was summed from that run's logs in build/signoff: ngspice's analysis time where a deck prints it (commands included), and otherwise the wall time between a run's command file and its log. The budget is 200 CPU-minutes, and both the run of c4df412 and that of 6c87150 kept it. With the same benches and configurations, 6c87150 took 1.41 times the CPU of c4df412, 1.33 times for mismatch400's 20 samples, so the host and its load move the sum by that much. The drawn blocks and the longer mismatch400 deck (320 ns instead of 280 ns) add to every whole-filter run, but part of the rise is the host's load: the earlier CI run of commit 9c164a6, with the same decks but for the cell lists of the command benches and the mismatch400 timing, took 14.5 CPU-minutes for filter400 where c4df412 took 20.0. Two CI runs of nearly the same decks before 3032037 took 2.4 and 2.9 times its CPU, so on a host loaded like those the present decks could pass 200 CPU-minutes. The run of c4df412 took 1,301 s (22 minutes) of wall time including the build and the tests, against the plan's 30 minutes on eight cores; a two-core machine needs about 62 minutes for its CPU-minutes. Every bench's time-out, its minutes times the patience of 2, is at least four times its longest run there (filter400 6.7 minutes against 40, powerup 3.3 against 40, mismatch400 2.7 against 20), and was in the run of 6c87150 too (filter1g 6.3 minutes against 28, filter400 7.9 against 40, powerup 5.5 against 40, mismatch400 3.2 against 20). That run took 1,840 s of wall time, 40 s over the plan's 30 minutes on eight cores; on two cores its 173.9 CPU-minutes need about 87 minutes, within CI's 120, for its CPU-minutes alone.
+The 6c87150 column was summed from that run's logs in build/signoff: ngspice's analysis time where a deck prints it (commands included), and otherwise the wall time between a run's command file and its log. The budget is 200 CPU-minutes, and both the run of c4df412 and that of 6c87150 kept it. With the same benches and configurations, 6c87150 took 1.41 times the CPU of c4df412, 1.33 times for mismatch400's 20 samples, so the host and its load move the sum by that much. The drawn blocks and the longer mismatch400 deck (320 ns instead of 280 ns) add to every whole-filter run, but part of the rise is the host's load: the earlier CI run of commit 9c164a6, with the same decks but for the cell lists of the command benches and the mismatch400 timing, took 14.5 CPU-minutes for filter400 where c4df412 took 20.0. Two CI runs of nearly the same decks before 3032037 took 2.4 and 2.9 times its CPU, so on a host loaded like those the present decks could pass 200 CPU-minutes. The run of c4df412 took 1,301 s (22 minutes) of wall time including the build and the tests, against the plan's 30 minutes on eight cores; a two-core machine needs about 62 minutes for its CPU-minutes. Every bench's time-out, its minutes times the patience of 2, is at least four times its longest run there (filter400 6.7 minutes against 40, powerup 3.3 against 40, mismatch400 2.7 against 20), and was in the run of 6c87150 too (filter1g 6.3 minutes against 28, filter400 7.9 against 40, powerup 5.5 against 40, mismatch400 3.2 against 20). That run took 1,840 s of wall time on this project's eight-core development machine, 40 s over the plan's 30 minutes on eight cores, where CI's own run of commit 74cbeb7, with the same benches, took 951 s; on two cores its 173.9 CPU-minutes need about 87 minutes, within CI's 120, for its CPU-minutes alone.
