@@ -11,8 +11,9 @@ array set sheet {1 0.135 2 0.103 3 0.103 4 0.103 5 0.103 6 0.021 7 0.015}
 # Supply currents (uA) of the devices that carry them, from the regulator testbench's
 # operating point at fast_hot, the corner that draws the most. The pass device is
 # taken at the 1.8 mA that the four cells can draw, above the testbench's 1.37 mA.
+# Mz's 158 uA is split over its four devices, rounded up to 40 each.
 array set supply_ua {
-    Mz 158 Mp_mirror 198 Mnfi 40 Mnfo 41 Mpfd 41 Mpfo 41
+    Mz_a 40 Mz_b 40 Mz_c 40 Mz_d 40 Mp_mirror 198 Mnfi 40 Mnfo 41 Mpfd 41 Mpfo 41
     Mnbias 10 Mntail 9 Mp_load 9
 }
 set pass_ma 1.8
@@ -26,6 +27,11 @@ set spine_width 0.6
 set spine_pitch 1.6
 set supply_spine_width 10.0
 set strap_width 12.0
+
+# Rule LU.b wants every part of an nmos diffusion within 20 um of a substrate tie. An
+# nmos whose diffusion reaches further than this below its row's tap strip gets a tie
+# strip down each side (1.5 um of margin for the strip's half width and the snap).
+set tie_reach 18.5
 
 # ---------------------------------------------------------------- helpers
 
@@ -96,12 +102,14 @@ proc is_supply {net} { return [expr {$net in {vdd vss}}] }
 # with one net for each diffusion column from west to east. A resistor is
 # {res NAME TYPE W L TOP BOTTOM}. Matched devices carry their mirrored columns, so
 # each common-centroid group reads the same from both ends.
+#
+# The 64 um fingers of Mn2 and Mz get tie strips down both sides (rule LU.b), so no device
+# of theirs is wider than about 34 um: Mn2's middle 15 fingers are drawn as 4, 7 and 4,
+# and Mz's 16 fingers as four devices of 4.
 set multiplier_drain {nr pb nr pb nr pb nr pb nr}
-set middle_drain {}
-for {set k 0} {$k < 15} {incr k} { lappend middle_drain [expr {$k % 2 ? "pb" : "nr"}] }
-lappend middle_drain pb
-set reference_columns {}
-for {set k 0} {$k <= 16} {incr k} { lappend reference_columns [expr {$k % 2 ? "z" : "vss"}] }
+set inner_drain {nr pb nr pb nr}
+set centre_drain {nr pb nr pb nr pb nr pb}
+set reference_columns {vss z vss z vss}
 
 set rows [list \
     rail {
@@ -152,11 +160,16 @@ set rows [list \
     multiplier [list \
         [list mos Mn2_west nmos 64 4 $multiplier_drain nb vss] \
         {mos Mn1_west nmos 64 4 {z nb z} nb vss} \
-        [list mos Mn2_middle nmos 64 4 $middle_drain nb vss] \
+        [list mos Mn2_inner_west nmos 64 4 $inner_drain nb vss] \
+        [list mos Mn2_centre nmos 64 4 $centre_drain nb vss] \
+        [list mos Mn2_inner_east nmos 64 4 [lreverse $inner_drain] nb vss] \
         {mos Mn1_east nmos 64 4 {z nb z} nb vss} \
         [list mos Mn2_east nmos 64 4 [lreverse $multiplier_drain] nb vss]] \
     reference [list \
-        [list mos Mz nmos 64 8 $reference_columns z vss] \
+        [list mos Mz_a nmos 64 8 $reference_columns z vss] \
+        [list mos Mz_b nmos 64 8 $reference_columns z vss] \
+        [list mos Mz_c nmos 64 8 $reference_columns z vss] \
+        [list mos Mz_d nmos 64 8 $reference_columns z vss] \
         {res Rport rppd 4 1.2 ri1 nr} \
         {res Riso1 rsil 2 76 ri2 ri1} \
         {res Riso2 rsil 2 76 ri2 ri3} \
@@ -166,7 +179,7 @@ set rows [list \
 
 # common-centroid groups, reported as west and east halves
 set groups {
-    multiplier {Mn2_west Mn1_west Mn2_middle Mn1_east Mn2_east}
+    multiplier {Mn2_west Mn1_west Mn2_inner_west Mn2_centre Mn2_inner_east Mn1_east Mn2_east}
     mirror {Mp_mirror}
     amplifier {Mnfb_west Mnref_west Mnref_east Mnfb_east}
     load {Mp_load}
@@ -268,6 +281,13 @@ proc tap_strip {kind x1 x2 y} {
     rect ${kind}sd $x1 $y1 $x2 $y2
     rect ${kind}sc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     rect metal1 $x1 $y1 $x2 $y2
+}
+
+# substrate tie strip down the side of a device, from y1 up to the row's tap strip at y2
+proc tap_column {x y1 y2} {
+    rect psd [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    rect psc [expr {$x - 0.1}] [expr {$y1 + 0.1}] [expr {$x + 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
 # tie from a tap strip up to a rail on metal2
@@ -431,6 +451,15 @@ foreach {row items} $rows {
                 set run_key $key
                 set run_start [expr {$tie_x - 0.5}]
                 set run_end $east_edge
+            }
+            # tie strips down both sides of a tall nmos, 0.45 um off its diffusion so that
+            # their metal1 clears the top gate bar's stub (M1.b), and starting above the
+            # gate stub below the diffusion; they join the row's strip at the top
+            set diffusion_bottom [expr {$row_y - $finger / 2.0}]
+            if {$type eq "nmos" && $strip_y - $diffusion_bottom > $tie_reach} {
+                foreach sx [list [expr {$west_edge - 0.65}] [expr {$east_edge + 0.65}]] {
+                    tap_column $sx [expr {$diffusion_bottom + 0.3}] $strip_y
+                }
             }
         } else {
             lappend runs [list $type,$body [expr {$west_edge - 0.3}] [expr {$east_edge + 0.3}]]

@@ -69,7 +69,7 @@ You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice with d_co
 |---|---|
 | `make filters` | installs the Python packages, netlists the schematics and runs the filter benches (filter400 and filter1g) at the typical corner |
 | `make layout` | draws npath_core, lo_gen, gm_out and bias_rail with Magic (build/layout/NAME.gds), extracts their capacitance and writes their flat schematics |
-| `make test` | installs the Python packages, netlists the schematics and runs the pytest tests of the measurement, model, control-logic and layout scripts |
+| `make test` | installs the Python packages, netlists the schematics and runs the pytest tests of the measurement, model, control-logic and layout scripts, and of latch-up rule LU.b on each drawn block |
 | `make rtl` | lints pocnpath_ctrl with Icarus and with Yosys |
 | `make ctrl-sim` | runs the self-checking testbench of pocnpath_ctrl around the filter model and the reset test |
 | `make ctrl-flow` | takes pocnpath_ctrl through the stock OpenROAD flow and reports its slacks |
@@ -86,7 +86,7 @@ There are seven configurations. signoff/pocnpath.toml holds every row of the spe
 |---|---|
 | xschem/ | leaf cells (lo_div2, lo_phase, npath_bank, gm_nauta and its bank variants gm_nauta_up and gm_nauta_down, gm_out, bias_cgm, rail_reg) |
 | spice/ | lo_gen, npath_core, bias_rail and the top level pocnpath, and the wire estimate of a schematic bank |
-| layout/ | the Magic scripts that draw npath_core, lo_gen, gm_out and bias_rail with their shared drawing helpers, the extraction script, the junction-area fix of the merged extraction and the reader of the blocks' route reports |
+| layout/ | the Magic scripts that draw npath_core, lo_gen, gm_out and bias_rail with their shared drawing helpers, the extraction script, the junction-area fix of the merged extraction, the reader of the blocks' route reports and the check of latch-up rule LU.b |
 | rtl/ | pocnpath_ctrl, the power-up sequencer (SystemVerilog) |
 | flow/ | the OpenROAD flow configuration and constraints of pocnpath_ctrl |
 | model/ | the real-number model of the filter (SystemVerilog) and its tt parameters |

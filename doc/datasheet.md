@@ -240,14 +240,14 @@ mismatch400 drives each of its tones at 10 mV peak, open-circuit, from the 50 Ω
 
 ## Layout
 
-Each analog block is drawn by one Magic script under layout/, which places the kit's device generators and draws straight wires, and is signed off alone in a configuration of its own (DRC in the kit's KLayout deck, LVS, extraction and one row at tt, slow_cold and fast_hot on its extraction).
+Each analog block is drawn by one Magic script under layout/, which places the kit's device generators and draws straight wires, and is signed off alone in a configuration of its own (DRC in the kit's KLayout deck, LVS, extraction and one row at tt, slow_cold and fast_hot on its extraction). The kit's KLayout table for latch-up rule LU.b flags only nmos diffusion that no substrate tie grown by 20 µm touches at all, so the project checks the rule as the layout rules state it (section 7.2, latch-up): layout/latchup.py keeps every part of the nmos diffusion that lies more than 20 µm from a tie, and tests/test_latchup.py holds that empty on each of the four blocks.
 
 | Block | Size | MIM | Matching drawn | Row of its own configuration |
 |---|---|---|---|---|
 | npath_core | 600.0 µm × 841.7 µm | 129,601 µm² | banks interdigitated by phase, C_d common-centroid, shift cells mirrored | core_rejection |
 | lo_gen | 203.2 µm × 113.3 µm | none | phase cells alike and mirrored, symmetric divider, equal phase wires with the same neighbours | phase_edges_drawn, divider_toggle_drawn |
 | gm_out | 329.9 µm × 468.7 µm | 9,251 µm² | A and B halves mirrored, input pairs common-centroid, inputs in the core's order and pitch | gm_out_input_drawn, gm_out_floor_leak_drawn |
-| bias_rail | 191.4 µm × 328.2 µm | none | beta multiplier, mirrors, replica and error amplifier common-centroid, R_th replica drawn as R_iso | rail_stability_drawn |
+| bias_rail | 196.4 µm × 328.2 µm | none | beta multiplier, mirrors, replica and error amplifier common-centroid, R_th replica drawn as R_iso | rail_stability_drawn |
 
 ![npath_core layout](layout.png)
 

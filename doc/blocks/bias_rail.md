@@ -14,7 +14,7 @@ bias_rail holds bias_cgm and rail_reg in one drawn cell (spice/bias_rail.spice).
 
 ## Layout
 
-layout/bias_rail.tcl draws the block in 191.4 µm × 328.2 µm as six rows of kit devices: the pass device with the vddgm decoupling at the south edge, then the error amplifier, the replica inverter, the start-up and power-down logic with the pmos mirror, the beta multiplier's nmos pair, and Mz beside the R_th replica. The matched groups are drawn from split devices in mirrored order (Mn1 against Mn2, the pmos mirror, the amplifier's pair and load, the replica), and the four rsil pieces of the R_th replica have the bank's R_iso size. vddgm leaves the pass device on a Metal3 plate to the south edge, with vsense and gsense entering beside it. The route report and the failures met on the way are in the design note on the bias_rail layout.
+layout/bias_rail.tcl draws the block in 196.4 µm × 328.2 µm as six rows of kit devices: the pass device with the vddgm decoupling at the south edge, then the error amplifier, the replica inverter, the start-up and power-down logic with the pmos mirror, the beta multiplier's nmos pair, and Mz beside the R_th replica. The matched groups are drawn from split devices in mirrored order (Mn1 against Mn2, the pmos mirror, the amplifier's pair and load, the replica), and the four rsil pieces of the R_th replica have the bank's R_iso size. The tall nmos of the multiplier, Mz and Mcvcm have substrate tie strips down both sides, so that every part of their diffusion lies within 20 µm of a tie (rule LU.b). vddgm leaves the pass device on a Metal3 plate to the south edge, with vsense and gsense entering beside it. The route report and the failures met on the way are in the design note on the bias_rail layout.
 
 | Figure, extracted | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|

@@ -8,7 +8,7 @@ The matched groups are drawn from single devices or generator fingers in mirrore
 
 | Group | Order |
 |---|---|
-| Mn1 against Mn2 | Mn2 (8 fingers), Mn1 (2), Mn2 (15), Mn1 (2), Mn2 (8) |
+| Mn1 against Mn2 | Mn2 (8 fingers), Mn1 (2), Mn2 (4, 7 and 4), Mn1 (2), Mn2 (8) |
 | Mp1, Mp2, Mp3 | one 10-finger device, drains Mp1 Mp2 Mp3 Mp2 Mp1 |
 | Mnfb against Mnref | single fingers, Mnfb Mnref Mnref Mnfb |
 | Mpld against Mplo | one 4-finger device, drains Mpld Mplo Mpld |
@@ -18,7 +18,7 @@ The script prints a `route` line for each supply route (squares, resistance, cur
 
 ## Device forms
 
-Two forms changed in the schematics, with W and L kept. Mz has 16 fingers of 64 µm instead of 8 of 128 µm, so that the multiplier's nmos share one row height. Mnfb and Mnref have two fingers of 1 µm each instead of one of 2 µm, so that the pair can be drawn A B B A. The figures below are from `signoff sim signoff/pocnpath.toml startup gm_nauta regulator --corner tt` on the schematics.
+Two forms changed in the schematics, with W and L kept. Mz has 16 fingers of 64 µm instead of 8 of 128 µm, so that the multiplier's nmos share one row height. The layout draws Mz as four devices of four fingers and the middle 15 fingers of Mn2 as three devices of 4, 7 and 4, so that substrate tie strips run between them (section on nmos out of a tie's reach); LVS merges the parallel pieces. Mnfb and Mnref have two fingers of 1 µm each instead of one of 2 µm, so that the pair can be drawn A B B A. The figures below are from `signoff sim signoff/pocnpath.toml startup gm_nauta regulator --corner tt` on the schematics.
 
 | Figure | Before | After |
 |---|---|---|
@@ -38,6 +38,12 @@ The first LVS run put the body of every nmos on a node of its own (untied_substr
 ## Gate bars on narrow fingers
 
 On fingers under 1 µm the kit's Metal2 gate bars come 0.14 µm from the diffusion Metal2 (M2.b), and on the 0.15 µm finger of Mpst the gate contacts come 0.12 µm from the diffusion Metal1 (M1.b). In the same run LVS found bias_cgm's enb joined to vdd. Mpst is the one device with its gate on enb and a column on vdd, and the short went away with the fix below. Every device is now generated with its bars on Metal1 only, and the gate leaves from the west end of the lower bar through a via of its own. Mpst is generated without gate contacts and contacted on a poly stub below the channel.
+
+## Nmos out of a tie's reach
+
+Each row had its substrate tie strip only above the devices. The bottom of Mcvcm's 20 µm finger lay 21 µm below its strip, and the lower 45 to 51 µm of the 64 µm fingers of Mn1, Mn2 and Mz lay more than 20 µm from any tie, against rule LU.b of the layout rules (section 7.2, latch-up): every part of an nmos diffusion within 20 µm of a substrate tie. The kit's KLayout table for the rule flags only diffusion that no tie grown by 20 µm touches at all, and each of these devices has its top edge close to its strip, so that table does not flag them.
+
+Every nmos whose diffusion reaches more than 18.5 µm below its row's strip now has a tie strip down each side, 0.4 µm wide and 0.45 µm off its diffusion, from 0.3 µm above the diffusion's bottom edge (clear of the gate stub) up into the row's strip. A 64 µm finger is then reached from the side, so no such device may be wider than about 36 µm: Mz is drawn as four devices and Mn2's middle as three (section on device forms). The strips sit in the 2 µm gaps that the rows already had, and the block grew by 5 µm in x. layout/latchup.py keeps what is left of the nmos diffusion after every tie is grown by 20 µm, and tests/test_latchup.py holds that empty on every drawn block and catches the planted copy without the side strips (tests/faults/bias_rail_side_ties.patch).
 
 ## Small fixes
 
