@@ -57,13 +57,13 @@ Every nmos whose diffusion reaches more than 18.5 µm below its row's strip now 
 
 ## Results
 
-`signoff run signoff/bias_rail.toml` ends SIGNOFF PASS with DRC, LVS and the extraction check passing. The row rail_stability_drawn runs benches/regulator.sp on the capacitance-only extraction:
+`signoff run signoff/bias_rail.toml` on commit 94086ca (development machine, 2026-12-24) ended SIGNOFF PASS with DRC, LVS and the extraction check passing. The row rail_stability_drawn runs benches/regulator.sp on the capacitance-only extraction:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase_margin_deg | 70.26 | 70.02 | 70.14 |
-| ugf_mhz | 11.17 | 12.12 | 9.93 |
+| phase_margin_deg | 67.37 | 67.26 | 67.05 |
+| ugf_mhz | 12.92 | 13.94 | 11.52 |
 | loop_gain_dc_db | 34.13 | 30.93 | 35.32 |
 | rail_v (V) | 0.741 | 0.858 | 0.606 |
 
-The extracted loop crosses over lower than the schematic (11.2 MHz against 14.8 MHz at tt), which fits the wiring capacitance added to the pass gate pg, where the dominant pole is. The block is 191.4 µm by 328.2 µm and uses no MIM.
+The same run on the layout before the side tie strips (commit f563a76) gave 67.33, 67.22 and 67.01° and 12.95, 13.96 and 11.55 MHz, with loop gain and rail voltage unchanged. The extracted loop crosses over lower than the schematic (12.9 MHz against 14.8 MHz at tt), which fits the wiring capacitance added to the pass gate pg, where the dominant pole is. The block is 196.4 µm by 328.2 µm and uses no MIM; its extraction holds 3,434 fF of wiring capacitance against 3,352 fF before the side strips.
