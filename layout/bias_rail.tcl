@@ -104,7 +104,7 @@ proc is_supply {net} { return [expr {$net in {vdd vss}}] }
 # each common-centroid group reads the same from both ends.
 #
 # The 64 um fingers of Mn2 and Mz get tie strips down both sides (rule LU.b), so no device
-# of theirs is wider than about 34 um: Mn2's middle 15 fingers are drawn as 4, 7 and 4,
+# of theirs is wider than about 35 um: Mn2's middle 15 fingers are drawn as 4, 7 and 4,
 # and Mz's 16 fingers as four devices of 4.
 set multiplier_drain {nr pb nr pb nr pb nr pb nr}
 set inner_drain {nr pb nr pb nr}
@@ -283,13 +283,6 @@ proc tap_strip {kind x1 x2 y} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
-# substrate tie strip down the side of a device, from y1 up to the row's tap strip at y2
-proc tap_column {x y1 y2} {
-    rect psd [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    rect psc [expr {$x - 0.1}] [expr {$y1 + 0.1}] [expr {$x + 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-}
-
 # tie from a tap strip up to a rail on metal2
 proc tap_tie {x y_strip y_rail} {
     stack $x $y_strip 1 2
@@ -458,7 +451,7 @@ foreach {row items} $rows {
             set diffusion_bottom [expr {$row_y - $finger / 2.0}]
             if {$type eq "nmos" && $strip_y - $diffusion_bottom > $tie_reach} {
                 foreach sx [list [expr {$west_edge - 0.65}] [expr {$east_edge + 0.65}]] {
-                    tap_column $sx [expr {$diffusion_bottom + 0.3}] $strip_y
+                    ptap [expr {$sx - 0.2}] [expr {$diffusion_bottom + 0.3}] [expr {$sx + 0.2}] $strip_y
                 }
             }
         } else {

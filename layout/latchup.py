@@ -16,7 +16,7 @@ import sys
 import klayout.db as db
 
 LU_B_UM = 20.0
-ACTIV, GATPOLY, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (5, 0), (7, 21), (14, 0), (31, 0), (46, 21)
+ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (7, 21), (14, 0), (31, 0), (46, 21)
 CIRCLE_POINTS = 64
 
 
@@ -65,8 +65,6 @@ def far_n_activ(path, cell_name=None):
     psd = region(layout, cell, PSD)
     n_activ = (activ - (psd + region(layout, cell, NSD_BLOCK))) & pwell
     ties = (activ & psd) & pwell
-    if ties.is_empty() and not n_activ.is_empty():
-        return [box_um(layout, p.bbox()) for p in n_activ.merged().each()], n_activ.count(), 0
     far = (n_activ - grown(ties, LU_B_UM / layout.dbu)).merged()
     return [box_um(layout, p.bbox()) for p in far.each()], n_activ.count(), ties.count()
 

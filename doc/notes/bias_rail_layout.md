@@ -43,7 +43,7 @@ On fingers under 1 µm the kit's Metal2 gate bars come 0.14 µm from the diffusi
 
 Each row had its substrate tie strip only above the devices. The bottom of Mcvcm's 20 µm finger lay 21 µm below its strip, and the lower 45 to 51 µm of the 64 µm fingers of Mn1, Mn2 and Mz lay more than 20 µm from any tie, against rule LU.b of the layout rules (section 7.2, latch-up): every part of an nmos diffusion within 20 µm of a substrate tie. The kit's KLayout table for the rule flags only diffusion that no tie grown by 20 µm touches at all, and each of these devices has its top edge close to its strip, so that table does not flag them.
 
-Every nmos whose diffusion reaches more than 18.5 µm below its row's strip now has a tie strip down each side, 0.4 µm wide and 0.45 µm off its diffusion, from 0.3 µm above the diffusion's bottom edge (clear of the gate stub) up into the row's strip. A 64 µm finger is then reached from the side, so no such device may be wider than about 36 µm: Mz is drawn as four devices and Mn2's middle as three (section on device forms). The strips sit in the 2 µm gaps that the rows already had, and the block grew by 5 µm in x. layout/latchup.py keeps what is left of the nmos diffusion after every tie is grown by 20 µm, and tests/test_latchup.py holds that empty on every drawn block and catches the planted copy without the side strips (tests/faults/bias_rail_side_ties.patch).
+Every nmos whose diffusion reaches more than 18.5 µm below its row's strip now has a tie strip down each side, 0.4 µm wide and 0.45 µm off its diffusion, from 0.3 µm above the diffusion's bottom edge (clear of the gate stub) up into the row's strip. A 64 µm finger is then reached from the side, so no such device may be wider than about 36 µm: Mz is drawn as four devices and Mn2's middle as three (section on device forms). The strips sit in the 2 µm gaps that the rows already had, and the block grew by 5 µm in x. A first placement 0.35 µm off the diffusion put the strip's metal1 0.15 µm from the stub of the top gate bar (M1.b, 0.18 µm), hence the 0.45 µm. The strips and the split devices moved the extracted regulator's phase margin by less than 0.05° and its crossover by less than 0.03 MHz at each corner (`signoff run signoff/bias_rail.toml` on commits f563a76 and 94086ca). layout/latchup.py keeps what is left of the nmos diffusion after every tie is grown by 20 µm, and tests/test_latchup.py holds that empty on every drawn block and catches the planted copy without the side strips (tests/faults/bias_rail_side_ties.patch).
 
 ## Small fixes
 
@@ -66,4 +66,4 @@ Every nmos whose diffusion reaches more than 18.5 µm below its row's strip now 
 | loop_gain_dc_db | 34.13 | 30.93 | 35.32 |
 | rail_v (V) | 0.741 | 0.858 | 0.606 |
 
-The same run on the layout before the side tie strips (commit f563a76) gave 67.33, 67.22 and 67.01° and 12.95, 13.96 and 11.55 MHz, with loop gain and rail voltage unchanged. The extracted loop crosses over lower than the schematic (12.9 MHz against 14.8 MHz at tt), which fits the wiring capacitance added to the pass gate pg, where the dominant pole is. The block is 196.4 µm by 328.2 µm and uses no MIM; its extraction holds 3,434 fF of wiring capacitance against 3,352 fF before the side strips.
+The extracted loop crosses over lower than the schematic (12.9 MHz against 14.8 MHz at tt), which fits the wiring capacitance added to the pass gate pg, where the dominant pole is. The block is 196.4 µm by 328.2 µm and uses no MIM; its extraction holds 3,434 fF of wiring capacitance.
