@@ -29,8 +29,10 @@ xclock clk_p clk_n 0 clock frequency=800e6 high={vdd}
 xdut rf_p rf_n clk_p clk_n out_p out_n ibias en_bias en_lo trim0 trim1 trim2 vdd 0 pocnpath
 xload out_p out_n lnta_p lnta_n trip vdd_lnta 0 lnta_pair
 
-* Loosen the step control to save CPU, within 0.1 dB of the project's settings
-.option reltol=2e-3 trtol=10
+* The configuration's reltol and ngspice's default trtol. The filter benches' looser 2e-3 and 10
+* left the far tones of sample 4 moving by 2.1 to 2.5% between their readings on the drawn
+* blocks, so the measurement refused it (design note on the mismatch400 feedthrough window).
+.option reltol=1e-3 trtol=7
 
 .control
 set wr_singlescale

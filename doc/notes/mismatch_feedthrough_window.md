@@ -47,3 +47,9 @@ Closer windows are more sensitive to a wrong pair. On samples 1 to 3 of the 280 
 ## On the drawn blocks
 
 With lo_gen, gm_out and bias_rail drawn, the RF nodes carry about 60 fF more, and the CI run of commit 7f85ecb refused two of the 20 samples: in sample 4 the −50 MHz tone moved by 2.7% between its two readings, and in sample 7 the f_lo output moved by 0.57% of the centre response. A fit of the centre tone's start in samples 1 to 3 put the pole pair at +4.54 to +4.74 MHz and −4.43 to −4.69 MHz with decay times of 51.0 to 51.6 ns, and the measurement now takes their mean (+4.62 MHz, −4.54 MHz, 51.4 ns). Read again with that pair, the 20 runs of that CI run passed but sample 4, whose −50 MHz tone still moved by 2.8%, because its far tones had not settled by the first window. The centre tone now starts at 160 ns and the run ends at 320 ns, which puts the readings 40 ns later. A copy of sample 4's deck with that timing gave rej50_db 37.10 dB and passed every check.
+
+## Step control
+
+The deck ran with the filter benches' looser step control (reltol 2e-3, trtol 10). Sample 4 at tt sat at the edge of the far tones' 2% check with it: the CI run of commit 3eed249 refused it because its +50 MHz tone moved by 2.5% between its two readings, and the CI run of efd092f, with the same layout, read it. Sample 4's deck from the 3eed249 run, run again alone, was refused again with the same 2.5%, and with reltol 1e-3 (the configuration's) and trtol 7 (ngspice's default) it passed with rej50_db 37.16 dB. The deck now uses those two settings.
+
+With them, `signoff sim signoff/pocnpath.toml mismatch400 --corner tt` on the extracted blocks (development machine, 2026-12-24) read every one of the 20 samples: rej50_db 36.75 to 38.87 dB, mean minus three sigma 36.33 dB (36.33 dB in the CI run of efd092f). The 20 runs took 64.6 CPU-minutes of ngspice analysis time, against 46.1 and 49.7 minutes with the looser settings in the CI runs of efd092f and 3eed249, and the longest took 3.8 minutes of wall time against the bench's time-out of 20.
