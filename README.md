@@ -99,21 +99,21 @@ There are seven configurations. signoff/pocnpath.toml holds every row of the spe
 
 ## CPU time
 
-Every run that the seven `signoff run` commands of CI made in the CI runs of commits efd092f, 6c87150 and c4df412 (eight cores, every core busy for most of each run), with ngspice's own analysis time, and beside them the same kind of runs in the CI run of commit 3032037, when only the core was drawn. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included. The figures were summed from the runs' logs in build/signoff.
+Every run that the seven `signoff run` commands of CI made in the CI runs of commits 79caea8, 6c87150 and c4df412 (eight cores, every core busy for most of each run), with ngspice's own analysis time, and beside them the same kind of runs in the CI run of commit 3032037, when only the core was drawn. Runs whose decks print no analysis time are counted by their wall time, which is at least their CPU time. The fault reruns are included. The figures were summed from the runs' logs in build/signoff.
 
-| Run | Runs | CPU, efd092f | CPU, 6c87150 | CPU, c4df412 | CPU, 3032037 |
+| Run | Runs | CPU, 79caea8 | CPU, 6c87150 | CPU, c4df412 | CPU, 3032037 |
 |---|---|---|---|---|---|
-| mismatch400, 20 samples at tt | 20 | 46.1 min | 60.7 min | 45.5 min | 22.7 min |
+| mismatch400, 20 samples at tt | 20 | 65.1 min | 60.7 min | 45.5 min | 22.7 min |
 | filter400 (filter and single-bank reference), tt, slow_cold, fast_hot | 3 | 19.6 min | 22.9 min | 20.0 min | 10.7 min |
-| filter1g, tt, slow_cold, fast_hot | 3 | 13.5 min | 17.5 min | 12.4 min | 7.8 min |
-| trim1g and trim400 (search and filter) at their crossings | 4 | 13.7 min | 14.8 min | 9.6 min | 7.9 min |
-| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 14.1 min | 15.8 min | 9.6 min | 7.7 min |
-| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 7.7 min | 9.3 min | 6.4 min | 4.2 min |
-| iip3 (two filters), tt | 1 | 5.8 min | 6.3 min | 4.3 min | 3.5 min |
-| core400, tt, slow_cold, fast_hot | 3 | 3.2 min | 3.3 min | 2.3 min | 2.1 min |
-| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 3.5 min | 4.6 min | 3.4 min | 2.6 min |
+| filter1g, tt, slow_cold, fast_hot | 3 | 13.2 min | 17.5 min | 12.4 min | 7.8 min |
+| trim1g and trim400 (search and filter) at their crossings | 4 | 14.4 min | 14.8 min | 9.6 min | 7.9 min |
+| powerup (whole filter under pocnpath_ctrl), tt, slow_cold, fast_hot | 3 | 11.5 min | 15.8 min | 9.6 min | 7.7 min |
+| model (block runs, transistor run, model), tt, slow_cold, fast_hot | 3 | 7.3 min | 9.3 min | 6.4 min | 4.2 min |
+| iip3 (two filters), tt | 1 | 4.8 min | 6.3 min | 4.3 min | 3.5 min |
+| core400, tt, slow_cold, fast_hot | 3 | 3.1 min | 3.3 min | 2.3 min | 2.1 min |
+| ctrl_flow (the OpenROAD flow, which signoff runs at each corner), wall time | 3 | 3.2 min | 4.6 min | 3.4 min | 2.6 min |
 | standby (two IPs, one clock running), tt and fast_hot, wall time | 2 | 3.6 min | 4.2 min | 2.7 min | |
-| every block testbench, the block configurations of lo_gen, gm_out and bias_rail, model_response, ctrl_sim, core_floor, the fault reruns, DRC, LVS and extraction, wall time | | 12.2 min | 14.4 min | 7.2 min | 5.1 min |
-| all | | 143.1 min | 173.9 min | 123.4 min | 74.3 min |
+| every block testbench, the block configurations of lo_gen, gm_out and bias_rail, model_response, ctrl_sim, core_floor, the fault reruns, DRC, LVS and extraction, wall time | | 11.3 min | 14.4 min | 7.2 min | 5.1 min |
+| all | | 157.0 min | 173.9 min | 123.4 min | 74.3 min |
 
-The efd092f and 6c87150 columns were summed from those runs' logs in build/signoff: ngspice's analysis time where a deck prints it (commands included), and otherwise the wall time between a run's command file and its log. The budget is 200 CPU-minutes, and both the run of c4df412 and that of 6c87150 kept it. With the same benches and configurations, 6c87150 took 1.41 times the CPU of c4df412, 1.33 times for mismatch400's 20 samples, so the host and its load move the sum by that much. The drawn blocks and the longer mismatch400 deck (320 ns instead of 280 ns) add to every whole-filter run, but part of the rise is the host's load: the earlier CI run of commit 9c164a6, with the same decks but for the cell lists of the command benches and the mismatch400 timing, took 14.5 CPU-minutes for filter400 where c4df412 took 20.0. Two CI runs of nearly the same decks before 3032037 took 2.4 and 2.9 times its CPU, so on a host loaded like those the present decks could pass 200 CPU-minutes. The run of c4df412 took 1,301 s (22 minutes) of wall time including the build and the tests, against the plan's 30 minutes on eight cores; a two-core machine needs about 62 minutes for its CPU-minutes. Every bench's time-out, its minutes times the patience of 2, is at least four times its longest run there (filter400 6.7 minutes against 40, powerup 3.3 against 40, mismatch400 2.7 against 20), and was in the run of 6c87150 too (filter1g 6.3 minutes against 28, filter400 7.9 against 40, powerup 5.5 against 40, mismatch400 3.2 against 20). That run took 1,840 s of wall time on this project's eight-core development machine, 40 s over the plan's 30 minutes on eight cores, where CI's own run of commit 74cbeb7, with the same benches, took 951 s; on two cores its 173.9 CPU-minutes need about 87 minutes, within CI's 120, for its CPU-minutes alone. The CI run of commit efd092f, with bias_rail's side tie strips and the same benches, took 143.1 CPU-minutes and 1,566 s of wall time on the same development machine; there too every time-out was at least five times the bench's longest run (filter1g 5.2 minutes against 28, filter400 6.8 against 40, iip3 5.9 against 56, powerup 4.7 against 40, trim1g 4.1 against 36, trim400 2.9 against 24, mismatch400 2.8 against 20).
+The 79caea8 and 6c87150 columns were summed from those runs' logs in build/signoff: ngspice's analysis time where a deck prints it (commands included), and otherwise the wall time between a run's command file and its log. The budget is 200 CPU-minutes, and both the run of c4df412 and that of 6c87150 kept it. With the same benches and configurations, 6c87150 took 1.41 times the CPU of c4df412, 1.33 times for mismatch400's 20 samples, so the host and its load move the sum by that much. The drawn blocks and the longer mismatch400 deck (320 ns instead of 280 ns) add to every whole-filter run, but part of the rise is the host's load: the earlier CI run of commit 9c164a6, with the same decks but for the cell lists of the command benches and the mismatch400 timing, took 14.5 CPU-minutes for filter400 where c4df412 took 20.0. Two CI runs of nearly the same decks before 3032037 took 2.4 and 2.9 times its CPU, so on a host loaded like those the present decks could pass 200 CPU-minutes. The run of c4df412 took 1,301 s (22 minutes) of wall time including the build and the tests, against the plan's 30 minutes on eight cores; a two-core machine needs about 62 minutes for its CPU-minutes. Every bench's time-out, its minutes times the patience of 2, is at least four times its longest run there (filter400 6.7 minutes against 40, powerup 3.3 against 40, mismatch400 2.7 against 20), and was in the run of 6c87150 too (filter1g 6.3 minutes against 28, filter400 7.9 against 40, powerup 5.5 against 40, mismatch400 3.2 against 20). That run took 1,840 s of wall time on this project's eight-core development machine, 40 s over the plan's 30 minutes on eight cores, where CI's own run of commit 74cbeb7, with the same benches, took 951 s; on two cores its 173.9 CPU-minutes need about 87 minutes, within CI's 120, for its CPU-minutes alone. The CI run of commit efd092f, with bias_rail's side tie strips and the same benches, took 143.1 CPU-minutes (mismatch400 46.1) and 1,566 s of wall time on the same development machine. mismatch400 then moved to the configuration's reltol of 1e-3 and ngspice's default trtol of 7, because with the looser step control one of its samples sat at the edge of its settling check (design note on the mismatch400 feedthrough window). The CI run of commit 79caea8, with that deck, took 157.0 CPU-minutes (mismatch400 65.1) and 1,672 s, 128 s under the plan's 30 minutes; every time-out there was at least five times the bench's longest run (filter400 6.6 minutes against 40, filter1g 4.8 against 28, iip3 4.8 against 56, powerup 4.0 against 40, trim1g 4.3 against 36, trim400 2.9 against 24, mismatch400 3.5 against 20). On a host loaded like that of 6c87150's run, whose mismatch400 took 1.32 times the CPU of efd092f's with the same deck, the present decks would come near the 200 CPU-minutes.

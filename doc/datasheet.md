@@ -275,7 +275,7 @@ Other limits of the IP as built:
 - Standby at fast_hot is 4.55 µA against 5 µA. What remains is the off-state leakage of lo_gen's last driver stages and of rail_reg's pass device.
 - LO leakage at the RF port is −73.8 dBm on average and −51.1 dBm at mean plus three sigma on the extracted core with schematic blocks (above). It is no row of the specification yet; the offset work and its row lo_emission stand in signoff/pending.
 - vddgm stays above its floor of 0.55 V at every corner and crossing but falls to 0.568 V at ff with wcs passives, 85 °C and 1.14 V, under the 0.7 V of the first budget.
-- CI kept its budgets in the CI run of commit c4df412 (123.4 CPU-minutes against 200, and 22 minutes on eight cores against 30). The CI run of commit 6c87150, with the same benches, took 173.9 CPU-minutes and 1,840 s, 40 s over the 30 minutes. The CI run of commit efd092f, with the same benches, took 143.1 CPU-minutes and 1,566 s. Each run's CPU time moves with the host's load: two earlier CI runs of nearly the same decks took 2.4 and 2.9 times the CPU of the lightly loaded run of commit 3032037 (README, CPU time).
+- CI kept its budgets in the CI run of commit c4df412 (123.4 CPU-minutes against 200, and 22 minutes on eight cores against 30). The CI run of commit 6c87150, with the same benches, took 173.9 CPU-minutes and 1,840 s, 40 s over the 30 minutes. The CI run of commit 79caea8, whose mismatch400 uses tighter step control (reltol 1e-3, trtol 7), took 157.0 CPU-minutes and 1,672 s. Each run's CPU time moves with the host's load: two earlier CI runs of nearly the same decks took 2.4 and 2.9 times the CPU of the lightly loaded run of commit 3032037 (README, CPU time).
 - With both clock inputs low, lo_gen's divider oscillates while the phases stay low. Park a stopped clock with clk_p low and clk_n high.
 - The model leaves out gm_out's roll-off above 1 GHz, the trim switches' on resistance, gm_nauta's output conductance and mismatch. At tt it holds codes 0 and 7 to the limits for information only: code 0 gives 33.8 to 34.4 dB of rej50 (below 35 dB) and code 7 up to 2.97 dB of dev5 at the top of the range, although a part trimmed to those codes has the opposite R·C spread.
 - The trim is static and chosen per part at 27 °C and 1.2 V. A part that needs code 7 at ff with bcs passives in the cold has no range left (trim-range in signoff/pending).
